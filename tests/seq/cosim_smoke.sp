@@ -1,0 +1,116 @@
+Sequencer co-simulation smoke test
+
+.param vdd=1.8
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/refbuf_seq_cosim.spice
+.model refbuf_seq_cosim d_cosim simulation="$ROOT/build/seq/refbuf_seq_cosim.so"
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+* CLOCK AND POWER-DOWN
+* Rising clock edges cross mid-rail at 0.5 ns + k * 100 ns. PD falls at
+* 1.07 us (clock low) and at 4.02 us (clock high), and rises at 3.07 us
+* and 6.02 us.
+vclock clock_source 0 PULSE(0 {vdd} 0 1n 1n 49n 100n)
+rclock clock_source clk 100
+vpd pd_source 0 PWL(0 {vdd} 1.0695u {vdd} 1.0705u 0 3.0695u 0 3.0705u {vdd}
++ 4.0195u {vdd} 4.0205u 0 6.0195u 0 6.0205u {vdd})
+rpd pd_source pd 100
+
+* SEQUENCER
+xseq clk pd kick ready vdd 0 refbuf_seq
+ckick kick 0 5f
+cready ready 0 5f
+
+.control
+set num_threads=1
+tran 0.1n 6.3u
+
+let half = v(vdd)[0] / 2
+let high = v(vdd)[0] * 0.9
+let low = v(vdd)[0] * 0.1
+let margin = 5e-9
+let failures = 0
+
+* RESET STATE
+let kick_reset = -1
+let ready_reset = -1
+meas tran kick_reset FIND v(kick) AT=0.5u
+meas tran ready_reset FIND v(ready) AT=0.5u
+if kick_reset < high | ready_reset < 0 | ready_reset > low
+  echo "FAIL reset state: kick $&kick_reset V, ready $&ready_reset V"
+  let failures = failures + 1
+end
+
+* WAKE WITH THE CLOCK LOW
+* Release at the second rising edge after PD falls, kick low at the sixth
+* edge and ready high at the twelfth.
+let kick_fall_low = -1
+let ready_rise_low = -1
+meas tran kick_fall_low TRIG v(pd) VAL=$&half FALL=1 TARG v(kick) VAL=$&half FALL=1
+meas tran ready_rise_low TRIG v(pd) VAL=$&half FALL=1 TARG v(ready) VAL=$&half RISE=1
+if kick_fall_low < 530.5e-9 | kick_fall_low > 530.5e-9 + margin
+  echo "FAIL kick fall, clock low: $&kick_fall_low s"
+  let failures = failures + 1
+end
+if ready_rise_low < 1130.5e-9 | ready_rise_low > 1130.5e-9 + margin
+  echo "FAIL ready rise, clock low: $&ready_rise_low s"
+  let failures = failures + 1
+end
+
+* WAKE WITH THE CLOCK HIGH
+* The gated clock rises as PD falls, so every step comes one edge earlier.
+let kick_fall_high = -1
+let ready_rise_high = -1
+meas tran kick_fall_high TRIG v(pd) VAL=$&half FALL=2 TARG v(kick) VAL=$&half FALL=2
+meas tran ready_rise_high TRIG v(pd) VAL=$&half FALL=2 TARG v(ready) VAL=$&half RISE=2
+if kick_fall_high < 480.5e-9 | kick_fall_high > 480.5e-9 + margin
+  echo "FAIL kick fall, clock high: $&kick_fall_high s"
+  let failures = failures + 1
+end
+if ready_rise_high < 1080.5e-9 | ready_rise_high > 1080.5e-9 + margin
+  echo "FAIL ready rise, clock high: $&ready_rise_high s"
+  let failures = failures + 1
+end
+
+* POWER-DOWN
+* The d_cosim outputs start low and the model first runs on the PD input
+* event, so kick has its first rise about 1 ns after time 0.
+let ready_fall_low = -1
+let ready_fall_high = -1
+let kick_rise_low = -1
+let kick_rise_high = -1
+meas tran ready_fall_low TRIG v(pd) VAL=$&half RISE=1 TARG v(ready) VAL=$&half FALL=1
+meas tran ready_fall_high TRIG v(pd) VAL=$&half RISE=2 TARG v(ready) VAL=$&half FALL=2
+meas tran kick_rise_low TRIG v(pd) VAL=$&half RISE=1 TARG v(kick) VAL=$&half RISE=2
+meas tran kick_rise_high TRIG v(pd) VAL=$&half RISE=2 TARG v(kick) VAL=$&half RISE=3
+if ready_fall_low < 0 | ready_fall_low > margin | ready_fall_high < 0 | ready_fall_high > margin
+  echo "FAIL ready fall after PD rise: $&ready_fall_low s, $&ready_fall_high s"
+  let failures = failures + 1
+end
+if kick_rise_low < 0 | kick_rise_low > margin | kick_rise_high < 0 | kick_rise_high > margin
+  echo "FAIL kick rise after PD rise: $&kick_rise_low s, $&kick_rise_high s"
+  let failures = failures + 1
+end
+
+* KICK LOW WHILE READY IS HIGH
+let kick_peak_low = -1
+let kick_peak_high = -1
+meas tran kick_peak_low MAX v(kick) FROM=2.21u TO=3.065u
+meas tran kick_peak_high MAX v(kick) FROM=5.11u TO=6.015u
+if kick_peak_low < 0 | kick_peak_low > low | kick_peak_high < 0 | kick_peak_high > low
+  echo "FAIL kick high while ready is high: $&kick_peak_low V, $&kick_peak_high V"
+  let failures = failures + 1
+end
+
+echo "failures = $&failures"
+if failures > 0
+  quit 1
+end
+echo "cosim smoke: pass"
+quit 0
+.endc
+
+.end
