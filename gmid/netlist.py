@@ -20,6 +20,7 @@ class Mos:
     w: float
     l: float
     nf: int
+    junctions: tuple = ()  # ad, as, pd, ps as written
 
 
 def logical_lines(text):
@@ -86,8 +87,12 @@ def parse(text, source="netlist"):
         nf = number(params.get("nf", "1"), where)
         if nf != int(nf) or nf < 1:
             raise NetlistError(f"{where}: nf={params['nf']} is not a positive integer")
+        missing = [key for key in ("ad", "as", "pd", "ps") if key not in params]
+        if missing:
+            raise NetlistError(f"{where}: {words[0]} has no {', '.join(missing)}")
+        junctions = tuple(number(params[key], where) for key in ("ad", "as", "pd", "ps"))
         devices.append(Mos(cell, words[0], model, number(params["w"], where),
-                           number(params["l"], where), int(nf)))
+                           number(params["l"], where), int(nf), junctions))
     if cell is not None:
         raise NetlistError(f"{source}: .subckt {cell} has no .ends")
     return devices

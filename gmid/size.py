@@ -13,6 +13,9 @@ DEVICE_FILE = ROOT / "gmid" / "devices.toml"
 GRID = 0.01  # um
 MIN_FINGER = 0.42  # um, narrowest bin of the 1.8 V devices
 
+# Contacted source or drain strip, gate edge to diffusion edge
+STRIP = 0.29  # um
+
 # The tables hold 10 um fingers. Below 7 um the model bins change, and pfet_01v8_lvt
 # then loses 10 to 20 percent of its ID/W, so such devices are flagged in the report.
 NARROW_FINGER = 7.0  # um
@@ -164,6 +167,27 @@ def size_all(entries, table_dir=tables.TABLE_DIR):
     return [size_device(entry, load) for entry in entries]
 
 
+# JUNCTIONS
+def junctions(w, nf):
+    """ad, as, pd, ps of a device of nf fingers, inner strips shared."""
+    finger = w / nf
+    if nf == 1:
+        drains = sources = 1
+    elif nf % 2:
+        drains = sources = (nf + 1) // 2
+    else:
+        drains, sources = nf // 2, nf // 2 + 1
+    area = finger * STRIP
+    perimeter = 2 * (finger + STRIP)
+    return tuple(round(value, 2) for value in
+                 (drains * area, sources * area, drains * perimeter, sources * perimeter))
+
+
+def spice_parameters(s):
+    ad, as_, pd, ps = junctions(s.w, s.nf)
+    return f"w={s.w:.2f} l={s.l:g} nf={s.nf} ad={ad:g} as={as_:g} pd={pd:g} ps={ps:g}"
+
+
 # REPORT
 def note(result):
     finger = result.w / result.nf
@@ -198,8 +222,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="device widths from the gm/ID tables")
     parser.add_argument("--devices", default=str(DEVICE_FILE))
     parser.add_argument("--tables", default=str(tables.TABLE_DIR))
+    parser.add_argument("--spice", action="store_true", help="print instance parameters instead")
     args = parser.parse_args(argv)
-    print(format_sizes(size_all(read_devices(args.devices), args.tables)))
+    sizes = size_all(read_devices(args.devices), args.tables)
+    if args.spice:
+        for s in sizes:
+            print(f"{s.cell:15s} {s.name:12s} sky130_fd_pr__{s.model} {spice_parameters(s)}")
+    else:
+        print(format_sizes(sizes))
 
 
 if __name__ == "__main__":

@@ -310,20 +310,21 @@ NETLIST = """* stage
 xpair_p tail inp d1 tail sky130_fd_pr__pfet_01v8_lvt w=150.4 l=2 nf=8
 + ad=1 as=1 pd=2 ps=2 ; pair
 xres a b sky130_fd_pr__res_high_po_0p35 l=10
-xsw tail pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xsw tail pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 """
 
 
 def test_netlist_parse():
     assert netlist.parse(NETLIST) == [
-        netlist.Mos("refbuf_stage1", "xpair_p", "pfet_01v8_lvt", 150.4, 2.0, 8),
-        netlist.Mos("refbuf_stage1", "xsw", "nfet_01v8", 0.42, 0.15, 1),
+        netlist.Mos("refbuf_stage1", "xpair_p", "pfet_01v8_lvt", 150.4, 2.0, 8, (1.0, 1.0, 2.0, 2.0)),
+        netlist.Mos("refbuf_stage1", "xsw", "nfet_01v8", 0.42, 0.15, 1, (0.12, 0.12, 1.42, 1.42)),
     ]
 
 
 @pytest.mark.parametrize("change", [("w=0.42", "w=0.42u"), ("l=0.15", "l={lmin}"), ("w=0.42", "w=0.42 m=2"),
-                                    (".ends", ""), ("l=0.15", "l = 0.15")])
+                                    (".ends", ""), ("l=0.15", "l = 0.15"),
+                                    ("ad=0.12 ", "")])
 def test_netlist_rejects_what_it_cannot_read(change):
     with pytest.raises(netlist.NetlistError):
         netlist.parse(NETLIST.replace(*change))

@@ -39,6 +39,9 @@ def test_netlists_match_sizing():
             problems.append(f"{label}: l={device.l:g} in ip/, sizing gives {sized.l:g}")
         if device.nf != sized.nf:
             problems.append(f"{label}: nf={device.nf} in ip/, sizing gives {sized.nf}")
+        expected = size.junctions(sized.w, sized.nf)
+        if any(abs(a - b) > 0.006 for a, b in zip(device.junctions, expected)):
+            problems.append(f"{label}: ad, as, pd, ps = {device.junctions} in ip/, {expected} for w and nf")
     assert not problems, "netlists and sizing disagree:\n" + "\n".join(problems)
 
 
@@ -49,3 +52,11 @@ def test_real_tables_size_by_vds():
     assert abs(low / high - 1) > 0.01, "ID/W at gm/ID 15 hardly moves between VDS 0.2 and 0.9 V"
     gain_low, gain_high = (table.lookup(15.0, 1.0, vds)["gain"] for vds in (0.2, 0.9))
     assert gain_low < gain_high, "gm/gds at VDS 0.2 V should be below that at 0.9 V"
+
+
+def test_junctions_share_inner_strips():
+    assert size.junctions(10.0, 1) == (2.9, 2.9, 20.58, 20.58)
+    ad, as_, pd, ps = size.junctions(40.0, 4)
+    assert (ad, as_) == (5.8, 8.7)
+    assert (pd, ps) == (41.16, 61.74)
+    assert size.junctions(30.0, 3)[:2] == (5.8, 5.8)

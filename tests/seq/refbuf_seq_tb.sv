@@ -162,8 +162,10 @@ module refbuf_seq_tb;
         set_pd(1'b1);
         wait_ns(3 * PERIOD);
 
-        $display("checks = %0d, complete wakes = %0d, ready delay %0.3f to %0.3f ns",
-                 checks, wakes, ready_delay_min, ready_delay_max);
+        $display("checks = %0d", checks);
+        $display("wakes = %0d", wakes);
+        $display("ready_delay_min_ns = %0.3f", ready_delay_min);
+        $display("ready_delay_max_ns = %0.3f", ready_delay_max);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish(0);

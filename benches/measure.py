@@ -1,0 +1,241 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SETTLE_BAND = 1e-3  # V
+QUIET_SHARE = 0.25  # of a settling window
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# WAVEFORM FILES
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds fewer than two data rows")
+    header = [word.lower() for word in lines[0]]
+    rows = []
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{number} has {len(words)} values for {len(header)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    columns = {}
+    for name in names:
+        if name.lower() not in header:
+            raise MeasureError(f"{path} has no column {name} (columns: {' '.join(header)})")
+        columns[name] = data[:, header.index(name.lower())]
+    return columns
+
+
+# LOOP GAIN
+def loop_figures(frequency, loop):
+    """DC gain (dB), unity-gain frequency (Hz) and phase margin (deg) of a complex loop gain.
+
+    The loop gain is T = -v(out)/v(in) of a negative-feedback loop, so its phase starts
+    near 0 deg and the margin is 180 deg plus the phase where |T| first falls through 1.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequency.size < 2 or frequency.size != loop.size:
+        raise MeasureError("loop gain needs matching frequency and gain arrays of two or more points")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must rise")
+    magnitude = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"loop gain phase is {phase[0]:.0f} deg at the lowest frequency; the loop is not negative feedback")
+    if magnitude[0] <= 0:
+        raise MeasureError(f"loop gain is {magnitude[0]:.1f} dB at the lowest frequency")
+    below = np.flatnonzero(magnitude <= 0)
+    if below.size == 0:
+        raise MeasureError("loop gain never falls to 0 dB in the swept range")
+    k = int(below[0])
+    span = magnitude[k - 1] - magnitude[k]
+    weight = magnitude[k - 1] / span
+    log_f = math.log10(frequency[k - 1]) + weight * (math.log10(frequency[k]) - math.log10(frequency[k - 1]))
+    phase_at = phase[k - 1] + weight * (phase[k] - phase[k - 1])
+    return {
+        "dc_gain_db": float(magnitude[0]),
+        "unity_gain_mhz": 10 ** log_f / 1e6,
+        "phase_margin_deg": float(180 + phase_at),
+    }
+
+
+# SETTLING
+def settle_time(time, value, start, end, band=SETTLE_BAND):
+    """Seconds from start until the value stays within band of its value at end."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
+    inside = (time >= start) & (time <= end)
+    t, v = time[inside], value[inside]
+    final = float(np.interp(end, time, value))
+    error = np.abs(v - final)
+    if error[0] <= band:
+        raise MeasureError(f"no step at {start:g} s: the value starts within {band:g} V of its final value")
+    outside = np.flatnonzero(error > band)
+    k = int(outside[-1])
+    # interpolate the last exit from the band
+    weight = (error[k] - band) / (error[k] - error[k + 1]) if k + 1 < t.size else 0.0
+    settled = float(t[k] + weight * (t[min(k + 1, t.size - 1)] - t[k]))
+    # The final value is read at the end of the window, so a value still moving
+    # would look settled just before it. Demand a quiet last quarter.
+    if end - settled < QUIET_SHARE * (end - start):
+        raise MeasureError(f"the value has not settled by {end:g} s (last outside the band at {settled:g} s)")
+    return settled - start
+
+
+def crossings(time, value, level, direction):
+    """Times where value crosses level, rising (+1) or falling (-1)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if direction > 0:
+        edges = np.flatnonzero((value[:-1] < 0) & (value[1:] >= 0))
+    else:
+        edges = np.flatnonzero((value[:-1] > 0) & (value[1:] <= 0))
+    return [float(time[k] - value[k] * (time[k + 1] - time[k]) / (value[k + 1] - value[k])) for k in edges]
+
+
+def steps(time, value, threshold=0.05):
+    """Start times of the steps of a piecewise-constant stimulus.
+
+    ngspice puts a time point on every PWL corner, so a step starts at the last
+    sample that still holds the old level.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    starts = []
+    level, moving = value[0], False
+    for k in range(1, value.size):
+        if not moving and abs(value[k] - level) > 1e-6:
+            start, moving = k - 1, True
+        if moving and abs(value[k] - value[k - 1]) <= 1e-9:
+            if abs(value[k] - level) > threshold:
+                starts.append(float(time[start]))
+            level, moving = value[k], False
+    return starts
+
+
+def worst(values, sense):
+    """The worst of several figures: the largest for a maximum limit, the smallest for a minimum."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick the worst from")
+    return max(values) if sense == "max" else min(values)
+
+
+# BENCHES
+def bench_loop(folder):
+    data = read_columns(folder / "loop.dat", ["frequency", "real(loop)", "imag(loop)"])
+    return loop_figures(data["frequency"], data["real(loop)"] + 1j * data["imag(loop)"])
+
+
+def bench_settle(folder):
+    data = read_columns(folder / "settle.dat", ["time", "v(refin_src)", "v(refout)"])
+    time, refout = data["time"], data["v(refout)"]
+    edges = steps(time, data["v(refin_src)"])
+    if len(edges) != 2:
+        raise MeasureError(f"settle expects two REFIN steps, found {len(edges)}")
+    rise = settle_time(time, refout, edges[0], edges[1])
+    fall = settle_time(time, refout, edges[1], time[-1])
+    return {"rise_ns": rise * 1e9, "fall_ns": fall * 1e9}
+
+
+def bench_frame(folder):
+    names = ["time", "v(vdd_pin)", "v(pd)", "v(refin_src)", "v(refout)", "v(ready)", "kick"]
+    data = read_columns(folder / "frame.dat", names)
+    time, refout, ready = data["time"], data["v(refout)"], data["v(ready)"]
+    half = float(np.median(data["v(vdd_pin)"])) / 2
+    pd_falls = crossings(time, data["v(pd)"], half, -1)
+    pd_rises = crossings(time, data["v(pd)"], half, +1)
+    ready_rises = crossings(time, ready, half, +1)
+    ready_falls = crossings(time, ready, half, -1)
+    edges = steps(time, data["v(refin_src)"])
+    end = float(time[-1])
+
+    # wakes that reach READY and run undisturbed to the next event
+    wakes = []
+    for wake in pd_falls:
+        later = [t for t in pd_rises + edges if t > wake]
+        stop = min(later) if later else end
+        rise = [t for t in ready_rises if wake < t < stop]
+        if rise:
+            wakes.append((wake, rise[0], stop))
+    if len(wakes) < 2:
+        raise MeasureError(f"frame expects two complete wakes, found {len(wakes)}")
+
+    wake_ns, ready_error_uv, kick_mv = [], [], []
+    for wake, rise, stop in wakes:
+        settled = wake + settle_time(time, refout, wake, stop)
+        wake_ns.append((max(settled, rise) - wake) * 1e9)
+        final = float(np.interp(stop, time, refout))
+        window = (time >= rise) & (time <= stop)
+        ready_error_uv.append(float(np.max(np.abs(refout[window] - final))) * 1e6)
+        kick_mv.append(float(np.interp(rise, time, data["kick"])) * 1e3)
+
+    # steps made awake that run undisturbed to the next step are judged for settling
+    settle_ns = []
+    for step in edges:
+        next_step = min([t for t in edges if t > step], default=end)
+        next_rise = min([t for t in pd_rises if t > step], default=math.inf)
+        asleep = float(np.interp(step, time, data["v(pd)"])) > half
+        if asleep or next_rise < next_step or any(step < t < next_step for t in pd_falls):
+            continue
+        settle_ns.append(settle_time(time, refout, step, next_step) * 1e9)
+    if len(settle_ns) < 2:
+        raise MeasureError(f"frame expects a rising and a falling step that settle, found {len(settle_ns)}")
+
+    fall_ns = []
+    for rise in pd_rises:
+        after = [t for t in ready_falls if t >= rise]
+        was_ready = float(np.interp(rise, time, ready)) > half
+        if was_ready:
+            if not after:
+                raise MeasureError(f"READY never falls after PD rises at {rise:g} s")
+            fall_ns.append((after[0] - rise) * 1e9)
+
+    figures = {
+        "wake_ns": worst(wake_ns, "max"),
+        "settle_ns": worst(settle_ns, "max"),
+        "ready_error_uv": worst(ready_error_uv, "max"),
+        "kick_at_ready_mv": worst(kick_mv, "max"),
+    }
+    if fall_ns:
+        figures["ready_fall_ns"] = worst(fall_ns, "max")
+    return figures
+
+
+BENCHES = {"loop": bench_loop, "settle": bench_settle, "frame": bench_frame}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m benches.measure {{{','.join(BENCHES)}}}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except MeasureError as error:
+        raise SystemExit(f"benches.measure {argv[0]}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

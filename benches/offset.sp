@@ -1,0 +1,33 @@
+refbuf input offset in unity gain
+
+.param vref=0.3
+.include "$ROOT/ip/refbuf_ota.spice"
+
+* SUPPLIES AND BIAS
+vbench vdd 0 {vdd}
+vpin vdd vdd_pin 0
+ibias vdd ibias 10u
+
+* INPUTS
+vrefin refin_src 0 {vref}
+rrefin refin_src refin 1k
+vpd pd_src 0 {0.3*vdd}
+rpd pd_src pd 100
+vkick kick_src 0 0
+rkick kick_src kick 100
+
+* CIRCUIT
+xota refin refout refout ibias pd pdi vbn vbp vdd_pin 0 refbuf_ota
+xkicker kick pdi vbn ibias vbp vdd_pin 0 refbuf_kicker
+
+* LOAD
+xrload refout load sky130_fd_pr__res_generic_po w=2 l=2.1
+xcload load 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+.control
+set num_threads=1
+op
+let offset_mv = (v(refout) - v(refin_src)) * 1000
+echo "offset_mv = $&offset_mv"
+.endc
+.end

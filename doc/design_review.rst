@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had only the requirements and the plan, and it was corrected without easing any requirement. This table keeps every finding with the test or run that now covers it. R1 is ``signoff run signoff/refbuf.toml`` on 2026-12-25 (schematic) and R2 is the 300-sample offset run of the datasheet.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - A pfet_01v8 pair needs about 1.25 V of VSG at ss, 1.62 V, -40 C, but REFIN = 0.55 V leaves 1.07 V, so the tail drops out.
+     - serious
+     - Every analog PMOS is pfet_01v8_lvt (logic PMOS, see N3).
+     - dc_gain, phase_margin and settle rows at ss_cold and REFIN 0.55 V; the pair_headroom row from the loop bench.
+   * - F2
+     - At 20 um2 a side an lvt pair alone gives 3.4 mV of offset sigma, above 2.5 mV.
+     - serious
+     - Pair of 315 um2 a side (W 105 um, L 3 um) and a nfet_01v8 mirror of 78 um2 a side (N2).
+     - offset_sigma row at both REFIN values (0.84 mV in R1); 1.04 mV over 300 samples in R2.
+   * - F3
+     - At REFIN = 0.3 V, ff, 1.98 V, 85 C, a mirror at gm/ID 8 leaves the diode-side pair device in triode.
+     - serious
+     - Mirror in weak inversion (gm/ID 20). This alone still left the gain at 61 dB, so the pair's n-well also moved to VDD (N1).
+     - dc_gain row at ff_hot, REFIN 0.3 V (70.2 dB in R1); pair_headroom row (at least 225 mV).
+   * - F4
+     - Tables swept only at VDS = VDD/2 overstate the gain of the common source at REFOUT = 0.3 V.
+     - serious
+     - VDS (0.2, 0.3, 0.5, 0.9 V) is a table axis and every device is sized at its own VDS, the common source at 0.3 V.
+     - tests/test_sizes.py (ID/W and gm/gds move with VDS), tests/test_gmid.py, dc_gain at REFIN 0.3 V, phase_margin at kick 1 and REFIN 0.3 V.
+   * - F5
+     - p2 without C1 overstated the phase margin, which came out near 53 deg with Rz = 1 kOhm.
+     - serious
+     - C1 (about 1.2 pF) is budgeted and Rz of about 2.3 kOhm puts the zero near p2, checked kicked and not.
+     - phase_margin row at every corner, kick 0 and 1, both REFIN values (68.6 deg worst in R1).
+   * - F6
+     - A raw PD pin at a legal 0.3 VDD low half-opens the NMOS clamps at ff, 85 C.
+     - serious
+     - A two-inverter PD buffer in refbuf_bias drives every switch and the sequencer reset.
+     - Every awake bench drives PD at 0.3 VDD through 100 ohm.
+   * - F7
+     - With VBN and VBC low, each cascode midpoint floats between two off devices.
+     - serious
+     - An NMOS clamp on PDI holds each of the five midpoints (input, 1x leg, three kicker legs).
+     - pd_midpoints row (under 0.1 uV in R1).
+   * - F8
+     - No bench entered power-down from operation, so a wrong clamp phase, a missing IBIAS diversion or a clock-bound READY could not show.
+     - serious
+     - The pd bench wakes first and then raises PD. The frame bench raises PD during a falling step with CLK high, applies a 500 ns PD pulse and wakes again.
+     - pd_refout, pd_ibias, pd_midpoints, pd_ready_fall and frame_ready_fall rows; wake and ready_settled over both wakes.
+   * - F9
+     - A single sample of the READY error misses a wrapping counter and a KICK that falls with READY.
+     - serious
+     - The figure is the largest error from READY rising to the first step, the counter saturates, and KICK must be low when READY rises.
+     - ready_settled and kick_at_ready rows, the sequencer bench, and the seq_counter_wraps fault.
+   * - F10
+     - The wake row was to stay on the co-simulated RTL.
+     - serious
+     - Not fixed yet. The sequencer has not been through the flow, so the wake and pd_current rows still run the RTL in Verilator.
+     - Listed as routed_sequencer in signoff/pending.
+   * - F11
+     - A mirror at gm/ID 8 and a common source at 12 differ in VGS by 0.13 V, about 2 mV at the input.
+     - minor
+     - The mirror (L 2 um) and the common source (L 0.5 um) are sized to the same VGS instead of the same density and length (N4). The tables put the two within 5 mV of each other at every corner.
+     - Offset mean of R2, 0.06 to 0.08 mV.
+   * - F12
+     - Logic leakage and a free-running clock eat most of the power-down budget.
+     - minor
+     - A plain AND on the buffered PD stops the clock in the RTL, and logic PMOS are standard Vt (N3). At ff_hot the analog part draws 156 nA.
+     - pd_current row (156 nA in R1, without the sequencer's own leakage until it is routed).
+   * - F13
+     - Release on the second edge puts READY 1.1 to 1.3 us after PD falls, not 1.0 to 1.2 us.
+     - minor
+     - Taken into the timing. The plain clock gate adds an edge when PD falls with CLK high, so READY comes 1.05 to 1.15 us after PD falls.
+     - wake row (1126 ns in R1); the sequencer bench checks 10.5 to 11.5 periods.
+   * - F14
+     - The plan's CI budget mixed CPU and wall time.
+     - minor
+     - The CI log prints its own wall time.
+     - .ci/run.
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - Power-up with PD low leaves every flip-flop unreset, so READY can start high while the bias is still rising. In Icarus both outputs stay X for 20 clocks.
+     - serious
+     - The pin table and the datasheet require PD high from VDD rising until VDD, IBIAS and CLK are valid.
+     - The sequencer's reset test. A power-up bench on the routed sequencer is listed as powerup_bench in signoff/pending.
+   * - S2
+     - A legal PD high of 0.7 VDD leaves VSG = 0.59 V on the first PD inverter's PMOS at ff, 1.98 V, 85 C. With the plan's lvt device of 1/0.35 um the inverter draws 20 uA.
+     - serious
+     - The first inverter is a standard-Vt pfet_01v8 of 1/0.5 um with an NMOS of 0.42/6 um. It trips at 0.40 to 0.52 VDD and draws 15 nA at 0.7 VDD. The pd bench drives PD to 0.7 VDD.
+     - pd_current and pd_ready_fall rows.
+   * - S3
+     - The frame raised PD during a falling step that it also had to measure, so only one step direction was judged at each REFIN value.
+     - serious
+     - Both steps now settle before the next event and the frame judges the worse. A separate falling step follows, and PD rises 20 ns into it.
+     - function and function_tt rows; the frame tests in tests/test_measure.py.
+
+Findings from the first-cut simulations
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - With the pair's n-well at its tail, the pair keeps only 0.22 to 0.26 V of VSD at REFIN 0.3 V, ff_hot, where an lvt PMOS has a gm/gds near 40. The DC gain was 61 to 64 dB with the sizings tried.
+     - serious
+     - The pair's own n-well is tied to VDD. Body effect raises its VSG by about 0.25 V at that corner and by under 0.1 V at REFIN 0.55 V, ss_cold, where the tail needs the room. The gain is now 70.2 dB or more.
+     - dc_gain and pair_headroom rows.
+   * - N2
+     - The kit's mismatch for nfet_01v8_lvt is 5.46 mV um a device against 3.36 for nfet_01v8, and the mirror's gm is 1.5 times the pair's. An lvt mirror would need about 130 um2 a side.
+     - serious
+     - The mirror is nfet_01v8 of 78 um2 a side.
+     - offset_sigma row and R2.
+   * - N3
+     - A pfet_01v8_lvt of L 0.35 um leaks 0.41 uA/um at ff, 85 C. The kicker's KICK inverter alone drew 407 nA in power-down.
+     - serious
+     - PMOS in logic (PD buffer, KICK inverter, VBP pull-up) are standard Vt. The pass PMOS of the kicker stays lvt, to pass VBC at ss_cold, but at L 1 um (6 nA/um).
+     - pd_current row.
+   * - N4
+     - The common source at the mirror's density and length (L 1 um) needs W = 340 um, C1 reaches 1.6 pF, and the phase margin with the kicker on fell to 16 to 32 deg.
+     - serious
+     - The common source is at L 0.5 um (C1 near 1.2 pF), with gm/ID 21.7 so that its VGS equals the mirror's.
+     - phase_margin row at kick 1 (74 deg or more in R1), offset mean of R2.
+   * - N5
+     - gm/ID 20 is out of reach for the pfet_01v8_lvt pair: 10 uA needs W of about 2100 um at L 2 um at tt.
+     - minor
+     - The pair runs at gm/ID 13, L 3 um (W 105 um), which also gives the offset its area.
+     - ``make sizes``.
+   * - N6
+     - REFOUT overshoots to 0.70 to 0.84 V during a wake, because the load PMOS turns on before OUT1 reaches the common source's threshold.
+     - minor
+     - None. Nothing may use the reference before READY, and the datasheet says so.
+     - frame bench waveform (datasheet plot).
