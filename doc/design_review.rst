@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the requirements and the plan, and it was corrected without easing any requirement. This table keeps every finding with the test or run that now covers it. R1 is ``signoff run signoff/refbuf.toml`` on 2026-12-25 (schematic) and R2 is the 300-sample offset run of the datasheet.
+The plan was reviewed before any design work, from the requirements and the plan alone, and it was corrected without easing any requirement. This table keeps every finding with the test or run that now covers it. R1 is ``signoff run signoff/refbuf.toml`` on 2026-12-25 (schematic) and R2 is the 300-sample offset run of the datasheet.
 
 Findings on the plan
 --------------------
