@@ -28,9 +28,9 @@ Operation
 
 Awake, the OTA runs in unity gain with the kicker off. The bias mirror copies IBIAS into a 10 uA leg that sets VBP, and the tail (20 uA) and the output stage (150 uA) are mirrored from it.
 
-When PD falls, the sequencer leaves reset with KICK high, so three more legs run the bias at four times its current from the first instant. A two-flop synchroniser releases a saturating counter on the second CLK edge. KICK falls four cycles later and READY rises six cycles after that, 1.05 to 1.15 us after PD falls depending on the clock phase. The counter stops at its terminal count, so KICK never returns while READY is high.
+When PD falls, the sequencer leaves reset with KICK high, so three more legs run the bias at four times its current from the first instant. A two-flop synchroniser releases a saturating counter on the second CLK edge. KICK falls four cycles later and READY rises six cycles after that, 1.05 to 1.15 us after PD falls depending on the clock phase (sequencer bench in R1, Icarus). The counter stops at its terminal count, so KICK never returns while READY is high.
 
-When PD rises, READY falls within 10 ns without a clock edge, the bench current is diverted to VSS, REFOUT and every internal node are clamped, and the clock is stopped by a plain gate ahead of the flip-flops.
+When PD rises, READY falls within 10 ns without a clock edge (3.5 to 8.0 ns in R1), the bench current is diverted to VSS, REFOUT and every internal node are clamped, and the clock is stopped by a plain gate ahead of the flip-flops.
 
 Before READY rises, REFOUT overshoots during the wake-up, to 0.70 to 0.84 V for some tens of nanoseconds (R1, frame bench, all corners). The comparators must not use the reference before READY.
 
@@ -82,7 +82,7 @@ Plots
 Sizing
 ------
 
-Each device is sized by gm/ID at its own VDS from tables that gmid/ sweeps at tt, ss and ff. ``make sizes`` prints the table, and a test fails if any W, L or nf in ip/ differs from it.
+Each device is sized by gm/ID at its own VDS from tables that gmid/ sweeps at tt, ss and ff. ``make sizes`` prints the table below (its figures are table look-ups at tt, not simulations of the circuit), and a test fails if any W, L or nf in ip/ differs from it.
 
 =============  ==============  ======  =====  ======  ====  =====================================
 Device         Model           gm/ID   L um   W um    ID    Why
@@ -94,4 +94,4 @@ Common source  nfet_01v8       21.7    0.5    470     150   short for a small C1
 Load           pfet_01v8_lvt   10      2      383     150   15 times the VBP diode
 =============  ==============  ======  =====  ======  ====  =====================================
 
-ID is in uA. Cc is a 1.8 pF cap_mim_m3_1 and Rz a res_high_po of about 2.3 kOhm.
+ID is in uA. Cc is a 1.8 pF cap_mim_m3_1 and Rz a res_high_po of about 2.3 kOhm, both nominal values from the kit's model equations.

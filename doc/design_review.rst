@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, from the requirements and the plan alone, and it was corrected without easing any requirement. This table keeps every finding with the test or run that now covers it. R1 is ``signoff run signoff/refbuf.toml`` on 2026-12-25 (schematic) and R2 is the 300-sample offset run of the datasheet.
+The plan was reviewed before any design work, from the requirements and the plan alone, and it was corrected without easing any requirement. This table keeps every finding with the test or run that now covers it. R1 is ``signoff run signoff/refbuf.toml`` on 2026-12-25 (schematic) and R2 is the 300-sample offset run of the datasheet. Figures marked P or D come from prototype decks or single-device and single-inverter DC runs made by hand outside the project (schematic, not kept), as in the design notes. The failing cases of F1 to F14 and S1 to S3 are stated as the reviews worked them, by hand from the kit's model files, except where a mark names a run.
 
 Findings on the plan
 --------------------
@@ -99,14 +99,14 @@ Cases from a second reading of the plan
      - Fix, or reason for none
      - Covered by
    * - S1
-     - Power-up with PD low leaves every flip-flop unreset, so READY can start high while the bias is still rising. In Icarus both outputs stay X for 20 clocks.
+     - Power-up with PD low leaves every flip-flop unreset, so READY can start high while the bias is still rising. In Icarus both outputs stay X for 20 clocks (a scratch bench around rtl/refbuf_seq.sv, not kept).
      - serious
      - The pin table and the datasheet require PD high from VDD rising until VDD, IBIAS and CLK are valid.
      - The sequencer's reset test. A power-up bench on the routed sequencer is listed as powerup_bench in signoff/pending.
    * - S2
-     - A legal PD high of 0.7 VDD leaves VSG = 0.59 V on the first PD inverter's PMOS at ff, 1.98 V, 85 C. With the plan's lvt device of 1/0.35 um the inverter draws 20 uA.
+     - A legal PD high of 0.7 VDD leaves VSG = 0.59 V on the first PD inverter's PMOS at ff, 1.98 V, 85 C. With the plan's lvt device of 1/0.35 um the inverter draws 20 uA (D).
      - serious
-     - The first inverter is a standard-Vt pfet_01v8 of 1/0.5 um with an NMOS of 0.42/6 um. It trips at 0.40 to 0.52 VDD and draws 15 nA at 0.7 VDD. The pd bench drives PD to 0.7 VDD.
+     - The first inverter is a standard-Vt pfet_01v8 of 1/0.5 um with an NMOS of 0.42/6 um. It trips at 0.40 to 0.52 VDD and draws 15 nA at 0.7 VDD (D). The pd bench drives PD to 0.7 VDD.
      - pd_current and pd_ready_fall rows.
    * - S3
      - The frame raised PD during a falling step that it also had to measure, so only one step direction was judged at each REFIN value.
@@ -127,9 +127,9 @@ Findings from the first-cut simulations
      - Fix, or reason for none
      - Covered by
    * - N1
-     - With the pair's n-well at its tail, the pair keeps only 0.22 to 0.26 V of VSD at REFIN 0.3 V, ff_hot, where an lvt PMOS has a gm/gds near 40. The DC gain was 61 to 64 dB with the sizings tried.
+     - With the pair's n-well at its tail, the pair keeps only 0.22 to 0.26 V of VSD at REFIN 0.3 V, ff_hot, where an lvt PMOS has a gm/gds near 40. The DC gain was 61 to 64 dB with the sizings tried (P).
      - serious
-     - The pair's own n-well is tied to VDD. Body effect raises its VSG by about 0.25 V at that corner and by under 0.1 V at REFIN 0.55 V, ss_cold, where the tail needs the room. The gain is now 70.2 dB or more.
+     - The pair's own n-well is tied to VDD. Body effect raises its VSG by about 0.25 V at that corner and by under 0.1 V (hand estimates from the kit's body-effect parameters) at REFIN 0.55 V, ss_cold, where the tail needs the room. The gain is now 70.2 dB or more (R1).
      - dc_gain and pair_headroom rows.
    * - N2
      - The kit's mismatch for nfet_01v8_lvt is 5.46 mV um a device against 3.36 for nfet_01v8, and the mirror's gm is 1.5 times the pair's. An lvt mirror would need about 130 um2 a side.
@@ -137,22 +137,22 @@ Findings from the first-cut simulations
      - The mirror is nfet_01v8 of 78 um2 a side.
      - offset_sigma row and R2.
    * - N3
-     - A pfet_01v8_lvt of L 0.35 um leaks 0.41 uA/um at ff, 85 C. The kicker's KICK inverter alone drew 407 nA in power-down.
+     - A pfet_01v8_lvt of L 0.35 um leaks 0.41 uA/um at ff, 85 C. The kicker's KICK inverter alone drew 407 nA in power-down (pd bench at ff_hot before the fix).
      - serious
      - PMOS in logic (PD buffer, KICK inverter, VBP pull-up) are standard Vt. The pass PMOS of the kicker stays lvt, to pass VBC at ss_cold, but at L 1 um (6 nA/um).
      - pd_current row.
    * - N4
-     - The common source at the mirror's density and length (L 1 um) needs W = 340 um, C1 reaches 1.6 pF, and the phase margin with the kicker on fell to 16 to 32 deg.
+     - The common source at the mirror's density and length (L 1 um) needs W = 340 um, C1 reaches 1.6 pF, and the phase margin with the kicker on fell to 16 to 32 deg (P).
      - serious
      - The common source is at L 0.5 um (C1 near 1.2 pF), with gm/ID 21.7 so that its VGS equals the mirror's.
      - phase_margin row at kick 1 (74 deg or more in R1), offset mean of R2.
    * - N5
-     - gm/ID 20 is out of reach for the pfet_01v8_lvt pair: 10 uA needs W of about 2100 um at L 2 um at tt.
+     - gm/ID 20 is out of reach for the pfet_01v8_lvt pair: 10 uA needs W of about 2100 um at L 2 um at tt (gm/ID tables).
      - minor
      - The pair runs at gm/ID 13, L 3 um (W 105 um), which also gives the offset its area.
      - ``make sizes``.
    * - N6
-     - REFOUT overshoots to 0.70 to 0.84 V during a wake, because the load PMOS turns on before OUT1 reaches the common source's threshold.
+     - REFOUT overshoots to 0.70 to 0.84 V during a wake (R1), because the load PMOS turns on before OUT1 reaches the common source's threshold.
      - minor
      - None. Nothing may use the reference before READY, and the datasheet says so.
      - frame bench waveform (datasheet plot).
