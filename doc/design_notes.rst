@@ -11,7 +11,7 @@ The first loop-gain run showed 180 deg of phase at DC. INN sat on the output sid
 Gain at REFIN 0.3 V, ff_hot
 ----------------------------
 
-With the pair's n-well at its tail, as planned, the DC gain at ff_hot and REFIN 0.3 V stayed at 61 to 64 dB over every sizing tried, against 64 dB (P). The lvt PMOS has so little VSG at 85 C that the pair keeps only 0.22 to 0.26 V of VSD, where its gm/gds is near 40 (P). Longer pairs, a deeper weak-inversion mirror and an lvt mirror each moved it by a dB or two. Tying the pair's own n-well to VDD lets the body effect raise VSG where it is needed (0.25 V at low REFIN and high temperature) while costing under 0.1 V at REFIN 0.55 V, slow and cold. The worst gain is now 70.2 dB (R1).
+With the pair's n-well at its tail, as planned, the DC gain at ff_hot and REFIN 0.3 V stayed at 61 to 64 dB over every sizing tried, against 64 dB (P). The lvt PMOS has so little VSG at 85 C that the pair keeps only 0.22 to 0.26 V of VSD, where its gm/gds is near 40 (P). Longer pairs, a deeper weak-inversion mirror and an lvt mirror each moved it by a dB or two. Tying the pair's own n-well to VDD lets the body effect raise VSG where it is needed, adding about 0.22 V of pair VSD at low REFIN and high temperature while taking about 0.06 V from the tail at REFIN 0.55 V, slow and cold (P). The worst gain is now 70.2 dB (R1).
 
 Kicked phase margin and C1
 --------------------------

@@ -129,7 +129,7 @@ Findings from the first-cut simulations
    * - N1
      - With the pair's n-well at its tail, the pair keeps only 0.22 to 0.26 V of VSD at REFIN 0.3 V, ff_hot, where an lvt PMOS has a gm/gds near 40. The DC gain was 61 to 64 dB with the sizings tried (P).
      - serious
-     - The pair's own n-well is tied to VDD. Body effect raises its VSG by about 0.25 V at that corner and by under 0.1 V (hand estimates from the kit's body-effect parameters) at REFIN 0.55 V, ss_cold, where the tail needs the room. The gain is now 70.2 dB or more (R1).
+     - The pair's own n-well is tied to VDD. Body effect adds about 0.22 V to the pair's VSD at that corner and about 0.06 V at REFIN 0.55 V, ss_cold, where the tail needs the room (P, same devices with the well at the tail and at VDD). The gain is now 70.2 dB or more (R1).
      - dc_gain and pair_headroom rows.
    * - N2
      - The kit's mismatch for nfet_01v8_lvt is 5.46 mV um a device against 3.36 for nfet_01v8, and the mirror's gm is 1.5 times the pair's. An lvt mirror would need about 130 um2 a side.

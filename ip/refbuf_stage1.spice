@@ -6,8 +6,8 @@ xtail tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=51.22 l=2 nf=2 ad=7.43 as=1
 * INPUT PAIR
 * INN sits on the diode side, so INN to REFOUT is inverting through stage 2.
 * The n-well goes to VDD, not to the tail. The body effect then raises VSG by about
-* 0.25 V at REFIN = 0.3 V, ff, 85 C, where the pair would otherwise keep 0.2 V of VSD,
-* and by under 0.1 V at REFIN = 0.55 V, slow and cold, where the tail needs the room.
+* 0.2 V at REFIN = 0.3 V, ff, 85 C, where the pair would otherwise keep 0.25 V of VSD,
+* and by about 0.06 V at REFIN = 0.55 V, slow and cold, where the tail needs the room.
 xinn d1 INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=105.08 l=3 nf=4 ad=15.24 as=22.85 pd=106.24 ps=159.36 ; gm/ID 13, 315 um2 for offset
 xinp OUT1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=105.08 l=3 nf=4 ad=15.24 as=22.85 pd=106.24 ps=159.36 ; gm/ID 13, 315 um2 for offset
 
