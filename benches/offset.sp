@@ -21,7 +21,7 @@ xota refin refout refout ibias pd pdi vbn vbp vdd_pin 0 refbuf_ota
 xkicker kick pdi vbn ibias vbp vdd_pin 0 refbuf_kicker
 
 * LOAD
-xrload refout load sky130_fd_pr__res_generic_po w=2 l=2.1
+xrload refout load sky130_fd_pr__res_generic_po w=2 l=2.02
 xcload load 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 .control

@@ -24,7 +24,7 @@ rclk clk_src clk 100
 xrefbuf refin refout ibias pd clk ready vdd_pin 0 refbuf
 
 * LOAD
-xrload refout load sky130_fd_pr__res_generic_po w=2 l=2.1
+xrload refout load sky130_fd_pr__res_generic_po w=2 l=2.02
 xcload load 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 .control

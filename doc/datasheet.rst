@@ -43,9 +43,9 @@ R1 is ``signoff run signoff/refbuf.toml`` on 2026-12-25, at tt (1.8 V, 27 C), ss
 Parameter                              Limit        Least to worst      Unit        Run
 =====================================  ===========  ==================  ==========  ===
 DC loop gain                           >= 64        75.9 to 70.2        dB          R1
-Phase margin, kicker off and on        >= 55        88.8 to 68.6        deg         R1
+Phase margin, kicker off and on        >= 55        88.7 to 68.6        deg         R1
 Unity-gain frequency, kicker off                    9.2 to 12.5         MHz         R1
-Rising 0.25 V step to 1 mV             <= 150       45.9 to 81.7        ns          R1
+Rising 0.25 V step to 1 mV             <= 150       45.9 to 81.8        ns          R1
 Falling 0.25 V step to 1 mV            <= 150       52.2 to 73.1        ns          R1
 Supply current, kicker off, tt                      188                 uA          R1
 Power-down current, ff_hot             <= 1000      156                 nA          R1
@@ -94,4 +94,4 @@ Common source  nfet_01v8       21.7    0.5    470     150   short for a small C1
 Load           pfet_01v8_lvt   10      2      383     150   15 times the VBP diode
 =============  ==============  ======  =====  ======  ====  =====================================
 
-ID is in uA. Cc is a 1.8 pF cap_mim_m3_1 and Rz a res_high_po of about 2.3 kOhm, both nominal values from the kit's model equations.
+ID is in uA. Cc is a 1.8 pF cap_mim_m3_1 and Rz a res_high_po of about 2.0 kOhm, both nominal values from the kit's model equations.

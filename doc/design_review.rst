@@ -38,7 +38,7 @@ Findings on the plan
    * - F5
      - p2 without C1 overstated the phase margin, which came out near 53 deg with Rz = 1 kOhm.
      - serious
-     - C1 (about 1.2 pF) is budgeted and Rz of about 2.3 kOhm puts the zero near p2, checked kicked and not.
+     - C1 (about 1.2 pF) is budgeted and Rz of about 2.0 kOhm puts the zero near p2, checked kicked and not.
      - phase_margin row at every corner, kick 0 and 1, both REFIN values (68.6 deg worst in R1).
    * - F6
      - A raw PD pin at a legal 0.3 VDD low half-opens the NMOS clamps at ff, 85 C.

@@ -23,7 +23,7 @@ All figures come from the schematic (transistor netlists with junction areas and
 |---|---|---|---|---|
 | Open-loop DC gain | at least 64 dB | 70.2 dB | ff_hot, REFIN 0.3 V | R1 |
 | Phase margin, kicker off and on | at least 55 deg | 68.6 deg | ff_hot, kick 0, REFIN 0.55 V | R1 |
-| Rising step settling to 1 mV | at most 150 ns | 81.7 ns | ss_hot | R1 |
+| Rising step settling to 1 mV | at most 150 ns | 81.8 ns | ss_hot | R1 |
 | Falling step settling to 1 mV | at most 150 ns | 73.1 ns | ss_hot | R1 |
 | Supply current, kicker off | at most 500 uA | 188 uA | tt | R1 |
 | Power-down current (sequencer logic not on transistors yet) | at most 1000 nA | 156 nA | ff_hot | R1 |
@@ -31,7 +31,7 @@ All figures come from the schematic (transistor netlists with junction areas and
 | Offset sigma, 30 samples | at most 2.5 mV | 0.84 mV | ss_cold, REFIN 0.55 V | R1 |
 | Offset sigma, 300 samples | | 1.04 mV | ss_cold, REFIN 0.55 V | R2 |
 | Whole circuit, step each way, typical | at most 150 ns | 64.6 ns | tt | R1 |
-| Whole circuit, step each way | at most 150 ns | 81.7 ns | ss_hot | R1 |
+| Whole circuit, step each way | at most 150 ns | 81.8 ns | ss_hot | R1 |
 | REFOUT error once READY is high | at most 1000 uV | 0.04 uV | ff_hot | R1 |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | R1 |
 | Output noise, 1 Hz to 10 MHz (stretch, from .noise) | at most 150 uVrms | 105 uVrms | ff_hot | R1 |
