@@ -37,3 +37,8 @@ Settling measurement
 --------------------
 
 The settling measurement takes the final value at the end of its window. A signal still moving at that point would look settled just before it, so the measurement now fails unless the last quarter of the window stays inside the band. A tone that never settles is one of its test cases.
+
+Bench load resistor
+-------------------
+
+The load was first drawn as res_generic_po of 2 by 2.1 um, which the kit's model makes 52.1 ohm at tt (D), not 50 ohm, because of the poly width correction. It is now 2 by 2.02 um (50.1 ohm). R1 was run after the change.
