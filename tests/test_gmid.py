@@ -1,9 +1,12 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from gmid import netlist, size, sweep, tables
+
+CASES = Path(__file__).resolve().parent / "cases" / "gmid"
 
 # SYNTHETIC DEVICE
 # gm/ID falls linearly from 25 to 7 over VGS, and ID scales with (1 + VDS), so
@@ -163,17 +166,7 @@ def write_devices(tmp_path, text):
     return path
 
 
-SIZED = """
-[[device]]
-cell = "refbuf_stage2"
-name = "xcs"
-model = "nfet_01v8"
-corner = "tt"
-gmid = 15.0
-l = 1.0
-id = 10e-6
-vds = 0.3
-"""
+SIZED = (CASES / "sized_device.toml").read_text()
 
 
 def test_device_file_reads(tmp_path):
@@ -305,14 +298,7 @@ def test_deck_contents(tmp_path):
 
 
 # NETLIST PARSER
-NETLIST = """* stage
-.subckt refbuf_stage1 vdd vss inp inn out1 vbp pd
-xpair_p tail inp d1 tail sky130_fd_pr__pfet_01v8_lvt w=150.4 l=2 nf=8
-+ ad=1 as=1 pd=2 ps=2 ; pair
-xres a b sky130_fd_pr__res_high_po_0p35 l=10
-xsw tail pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends
-"""
+NETLIST = (CASES / "stage_netlist.spice").read_text()
 
 
 def test_netlist_parse():
