@@ -1,7 +1,7 @@
-.subckt refbuf_stage1 INP INN OUT1 VBP PDI VDD VSS
+.subckt refbuf_stage1 INP INN OUT1 VBT PDI VDD VSS
 
 * TAIL
-xtail tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=51.22 l=2 nf=2 ad=7.43 as=14.85 pd=51.8 ps=103.6 ; 2x the VBP diode
+xtail tail VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=51.22 l=2 nf=2 ad=7.43 as=14.85 pd=51.8 ps=103.6 ; 2 units of the tail diode
 
 * INPUT PAIR
 * INN sits on the diode side, so INN to REFOUT is inverting through stage 2.
@@ -20,10 +20,5 @@ xmiro OUT1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=38.78 l=2 nf=2 ad=5.62 as=11.25 
 xstail tail PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsd1 d1 PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsout1 OUT1 PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* WIRE ESTIMATES
-cwtail tail VSS 20f
-cwd1 d1 VSS 15f
-cwout1 OUT1 VSS 25f
 
 .ends refbuf_stage1
