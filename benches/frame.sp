@@ -1,7 +1,6 @@
 refbuf frame, two wakes, steps each way, power-down during a step
 
 .param vref=0.3
-.include "$ROOT/ip/refbuf_ota.spice"
 .include "$ROOT/ip/refbuf.spice"
 .include "$ROOT/benches/refbuf_seq_cosim.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

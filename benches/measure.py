@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from gmid.sweep import SweepError, read_raw
+
 SETTLE_BAND = 1e-3  # V
 QUIET_SHARE = 0.25  # of a settling window
 
@@ -43,11 +45,42 @@ def read_columns(path, names):
 
 
 # LOOP GAIN
-def loop_figures(frequency, loop):
-    """DC gain (dB), unity-gain frequency (Hz) and phase margin (deg) of a complex loop gain.
+def double_injection(voltage_x, voltage_y, current_x):
+    """Loop gain from Middlebrook's voltage and current injections at one break.
 
-    The loop gain is T = -v(out)/v(in) of a negative-feedback loop, so its phase starts
-    near 0 deg and the margin is 180 deg plus the phase where |T| first falls through 1.
+    Voltage injection: voltage_x and voltage_y on the forward-path input and output
+    sides of the source. Current injection: a unit current into the output side,
+    of which current_x flows on into the input side.
+    """
+    voltage_x = np.asarray(voltage_x, dtype=complex)
+    voltage_y = np.asarray(voltage_y, dtype=complex)
+    current_x = np.asarray(current_x, dtype=complex)
+    if np.any(voltage_x == 0) or np.any(current_x == 0):
+        raise MeasureError("an injection left the far side of the break at zero")
+    by_voltage = -voltage_y / voltage_x
+    by_current = (1 - current_x) / current_x
+    return (by_voltage * by_current - 1) / (by_voltage + by_current + 2)
+
+
+def zero_crossings(x, y):
+    """Interpolated x where y changes sign, in both directions."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    found = []
+    for k in np.flatnonzero(np.sign(y[:-1]) * np.sign(y[1:]) < 0):
+        found.append(float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])))
+    for k in np.flatnonzero(y == 0):
+        found.append(float(x[k]))
+    return sorted(found)
+
+
+def loop_figures(frequency, loop):
+    """DC gain, unity-gain frequency, phase margin and gain margin of a loop gain.
+
+    The loop gain is T of a negative-feedback loop, so its phase starts near 0 deg.
+    The phase margin is the smallest 180 deg plus phase at any crossing of 0 dB,
+    and the gain margin the smallest -|T| in dB wherever the phase passes -180 deg.
+    A crossing above 0 dB gives a negative gain margin.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
@@ -61,19 +94,37 @@ def loop_figures(frequency, loop):
         raise MeasureError(f"loop gain phase is {phase[0]:.0f} deg at the lowest frequency; the loop is not negative feedback")
     if magnitude[0] <= 0:
         raise MeasureError(f"loop gain is {magnitude[0]:.1f} dB at the lowest frequency")
-    below = np.flatnonzero(magnitude <= 0)
-    if below.size == 0:
+    log_f = np.log10(frequency)
+
+    unity = zero_crossings(log_f, magnitude)
+    if not unity:
         raise MeasureError("loop gain never falls to 0 dB in the swept range")
-    k = int(below[0])
-    span = magnitude[k - 1] - magnitude[k]
-    weight = magnitude[k - 1] / span
-    log_f = math.log10(frequency[k - 1]) + weight * (math.log10(frequency[k]) - math.log10(frequency[k - 1]))
-    phase_at = phase[k - 1] + weight * (phase[k] - phase[k - 1])
+    margins = [180 + float(np.interp(at, log_f, phase)) for at in unity]
+
+    # phase crossings of -180 deg and of every further turn
+    gains = []
+    for turn in range(1, int(-phase.min() // 360) + 2):
+        for at in zero_crossings(log_f, phase + 360 * turn - 180):
+            gains.append(-float(np.interp(at, log_f, magnitude)))
+    if not gains:
+        raise MeasureError("loop phase never reaches -180 deg in the swept range")
+
     return {
         "dc_gain_db": float(magnitude[0]),
-        "unity_gain_mhz": 10 ** log_f / 1e6,
-        "phase_margin_deg": float(180 + phase_at),
+        "unity_gain_mhz": 10 ** unity[0] / 1e6,
+        "phase_margin_deg": worst(margins, "min"),
+        "gain_margin_db": worst(gains, "min"),
+        "return_difference_min": float(np.min(np.abs(1 + loop))),
     }
+
+
+def peaking_db(frequency, response):
+    """Closed-loop peaking: the highest gain over the gain at the lowest frequency, in dB."""
+    response = np.asarray(response, dtype=complex)
+    if response.size < 2 or response.size != np.asarray(frequency).size:
+        raise MeasureError("peaking needs matching frequency and response arrays of two or more points")
+    magnitude = 20 * np.log10(np.abs(response))
+    return float(magnitude.max() - magnitude[0])
 
 
 # SETTLING
@@ -141,9 +192,32 @@ def worst(values, sense):
 
 
 # BENCHES
+def read_loop(folder):
+    """The loop gain from the voltage and current injection runs of one folder."""
+    voltage = read_columns(folder / "loop_voltage.dat",
+                           ["frequency", "real(vx)", "imag(vx)", "real(vy)", "imag(vy)"])
+    current = read_columns(folder / "loop_current.dat", ["frequency", "real(ix)", "imag(ix)"])
+    frequency = voltage["frequency"]
+    if current["frequency"].shape != frequency.shape or np.any(current["frequency"] != frequency):
+        raise MeasureError("the loop runs do not share one frequency grid")
+    loop = double_injection(voltage["real(vx)"] + 1j * voltage["imag(vx)"],
+                            voltage["real(vy)"] + 1j * voltage["imag(vy)"],
+                            current["real(ix)"] + 1j * current["imag(ix)"])
+    return frequency, loop
+
+
 def bench_loop(folder):
-    data = read_columns(folder / "loop.dat", ["frequency", "real(loop)", "imag(loop)"])
-    return loop_figures(data["frequency"], data["real(loop)"] + 1j * data["imag(loop)"])
+    frequency, loop = read_loop(folder)
+    closed = read_columns(folder / "loop_closed.dat", ["frequency", "real(out)", "imag(out)"])
+    if closed["frequency"].shape != frequency.shape or np.any(closed["frequency"] != frequency):
+        raise MeasureError("the loop runs do not share one frequency grid")
+    figures = loop_figures(frequency, loop)
+    figures["peaking_db"] = peaking_db(frequency, closed["real(out)"] + 1j * closed["imag(out)"])
+    return figures
+
+
+def bench_ota_loop(folder):
+    return loop_figures(*read_loop(folder))
 
 
 def bench_settle(folder):
@@ -180,9 +254,10 @@ def bench_frame(folder):
     if len(wakes) < 2:
         raise MeasureError(f"frame expects two complete wakes, found {len(wakes)}")
 
-    wake_ns, ready_error_uv, kick_mv = [], [], []
+    wake_ns, wake_settle_ns, ready_error_uv, kick_mv = [], [], [], []
     for wake, rise, stop in wakes:
         settled = wake + settle_time(time, refout, wake, stop)
+        wake_settle_ns.append((settled - wake) * 1e9)
         wake_ns.append((max(settled, rise) - wake) * 1e9)
         final = float(np.interp(stop, time, refout))
         window = (time >= rise) & (time <= stop)
@@ -212,6 +287,7 @@ def bench_frame(folder):
 
     figures = {
         "wake_ns": worst(wake_ns, "max"),
+        "wake_settle_ns": worst(wake_settle_ns, "max"),
         "settle_ns": worst(settle_ns, "max"),
         "ready_error_uv": worst(ready_error_uv, "max"),
         "kick_at_ready_mv": worst(kick_mv, "max"),
@@ -221,7 +297,34 @@ def bench_frame(folder):
     return figures
 
 
-BENCHES = {"loop": bench_loop, "settle": bench_settle, "frame": bench_frame}
+def quiet_resistors(vectors, at_hz=1e3, least=3):
+    """Kit resistors with no thermal noise at one frequency, from a .noise run's vectors.
+
+    A resistor inside a subcircuit (every kit poly resistor) reports its thermal
+    noise as onoise_r.<path>_thermal. Plain bench resistors sit at the top level.
+    """
+    if "frequency" not in vectors:
+        raise MeasureError("the noise vectors have no frequency")
+    frequency = np.asarray(vectors["frequency"], dtype=float)
+    names = sorted(name for name in vectors if name.startswith("onoise_r.") and name.endswith("_thermal"))
+    if len(names) < least:
+        raise MeasureError(f"the noise run lists {len(names)} kit resistor sources, fewer than {least}")
+    index = int(np.argmin(np.abs(np.log10(frequency / at_hz))))
+    if abs(math.log10(frequency[index] / at_hz)) > 0.1:
+        raise MeasureError(f"the noise run has no point near {at_hz:g} Hz")
+    quiet = [name for name in names if not vectors[name][index] > 0]
+    return {"quiet_resistors": len(quiet), "poly_noise_sources": len(names)}
+
+
+def bench_noise(folder):
+    try:
+        vectors = read_raw(folder / "noise_parts.raw")
+    except SweepError as error:
+        raise MeasureError(str(error)) from error
+    return quiet_resistors(vectors)
+
+
+BENCHES = {"loop": bench_loop, "ota_loop": bench_ota_loop, "settle": bench_settle, "frame": bench_frame, "noise": bench_noise}
 
 
 def main(argv=None):

@@ -1,7 +1,6 @@
 refbuf output noise in unity gain, 1 Hz to 10 MHz
 
 .param vref=0.3
-.include "$ROOT/ip/refbuf_ota.spice"
 
 * SUPPLIES AND BIAS
 vbench vdd 0 {vdd}
@@ -32,18 +31,10 @@ let noise_uvrms = onoise_total * 1e6
 echo "noise_uvrms = $&noise_uvrms"
 
 * POLY RESISTOR NOISE
-* Index 60 is 1 kHz. A poly resistor with no thermal noise there is a model fault.
+* Every noise source of the run goes to a raw file. The measurement counts the
+* kit resistors whose thermal noise is zero at 1 kHz, whatever extraction named them.
 setplot noise1
-let quiet = 0
-if onoise_r.xota.xbias.xrcas.rbody_thermal[60] <= 0
-  let quiet = quiet + 1
-end
-if onoise_r.xota.xstage2.xrz.rbody_thermal[60] <= 0
-  let quiet = quiet + 1
-end
-if onoise_r.xrload.rsky130_fd_pr__res_generic_po_thermal[60] <= 0
-  let quiet = quiet + 1
-end
-echo "quiet_resistors = $&quiet"
+set filetype=binary
+write noise_parts.raw
 .endc
 .end

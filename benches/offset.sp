@@ -1,7 +1,6 @@
 refbuf input offset in unity gain
 
 .param vref=0.3
-.include "$ROOT/ip/refbuf_ota.spice"
 
 * SUPPLIES AND BIAS
 vbench vdd 0 {vdd}

@@ -1,6 +1,5 @@
 refbuf power-down entered from operation, clock running
 
-.include "$ROOT/ip/refbuf_ota.spice"
 .include "$ROOT/ip/refbuf.spice"
 .include "$ROOT/benches/refbuf_seq_cosim.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -31,7 +30,7 @@ xcload load 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 .control
 set num_threads=1
 save i(vpin) v(vdd_pin) v(pd) v(ready) v(refout) v(ibias)
-+ v(xrefbuf.xota.xbias.min) v(xrefbuf.xota.xbias.mleg)
++ v(xrefbuf.xota.xbias_min) v(xrefbuf.xota.xbias_mleg) v(xrefbuf.xota.xbias_mleg2)
 + v(xrefbuf.xkicker.mid1) v(xrefbuf.xkicker.mid2) v(xrefbuf.xkicker.mid3)
 tran 0.5n 4u 0 2n
 let half = v(vdd_pin)[0] / 2
@@ -47,7 +46,7 @@ let ibias_mv = abs(ibias_v) * 1000
 echo "refout_pd_mv = $&refout_mv"
 echo "ibias_pd_mv = $&ibias_mv"
 let mid = 0
-foreach node xrefbuf.xota.xbias.min xrefbuf.xota.xbias.mleg xrefbuf.xkicker.mid1 xrefbuf.xkicker.mid2 xrefbuf.xkicker.mid3
+foreach node xrefbuf.xota.xbias_min xrefbuf.xota.xbias_mleg xrefbuf.xota.xbias_mleg2 xrefbuf.xkicker.mid1 xrefbuf.xkicker.mid2 xrefbuf.xkicker.mid3
   meas tran mid_v find v($node) at=3.02u
   if abs(mid_v) > mid
     let mid = abs(mid_v)

@@ -1,6 +1,5 @@
 refbuf settling of a 0.25 V step each way, kicker off
 
-.include "$ROOT/ip/refbuf_ota.spice"
 
 * SUPPLIES AND BIAS
 vbench vdd 0 {vdd}

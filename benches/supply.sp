@@ -1,6 +1,5 @@
 refbuf supply current, awake with the kicker off
 
-.include "$ROOT/ip/refbuf_ota.spice"
 .include "$ROOT/ip/refbuf.spice"
 .include "$ROOT/benches/refbuf_seq_cosim.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

@@ -1,56 +1,216 @@
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import measure
 
+CASES = Path(__file__).resolve().parent / "cases" / "measure"
+
 # LOOP GAIN
 
 
-def two_pole(frequency, dc_gain, pole1, pole2):
-    s = 2j * np.pi * frequency
-    return dc_gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+def poles(frequency, dc_gain, *corners):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    loop = np.full(s.shape, dc_gain, dtype=complex)
+    for corner in corners:
+        loop /= 1 + s / (2 * np.pi * corner)
+    return loop
 
 
-def analytic_margin(dc_gain, pole1, pole2):
-    # |T| = 1 solved for the unity-gain frequency, then the phase there
-    low, high = pole1, 1e12
+def solve(function, low, high):
+    # bisection on a log scale for a falling function's zero
     for _ in range(200):
         middle = math.sqrt(low * high)
-        magnitude = dc_gain / math.sqrt((1 + (middle / pole1) ** 2) * (1 + (middle / pole2) ** 2))
-        low, high = (middle, high) if magnitude > 1 else (low, middle)
-    unity = math.sqrt(low * high)
-    return unity, 180 - math.degrees(math.atan(unity / pole1) + math.atan(unity / pole2))
+        low, high = (middle, high) if function(middle) > 0 else (low, middle)
+    return math.sqrt(low * high)
+
+
+def analytic_margins(dc_gain, *corners):
+    magnitude = lambda f: dc_gain / math.prod(math.sqrt(1 + (f / p) ** 2) for p in corners)
+    phase = lambda f: -sum(math.degrees(math.atan(f / p)) for p in corners)
+    unity = solve(lambda f: magnitude(f) - 1, corners[0], 1e12)
+    turn = solve(lambda f: phase(f) + 180, corners[0], 1e12)
+    return unity, 180 + phase(unity), -20 * math.log10(magnitude(turn))
+
+
+FREQUENCY = np.logspace(0, 9, 901)
 
 
 def test_loop_known_answer():
-    frequency = np.logspace(0, 9, 901)
-    loop = two_pole(frequency, 1000.0, 10e3, 20e6)
-    figures = measure.loop_figures(frequency, loop)
-    unity, margin = analytic_margin(1000.0, 10e3, 20e6)
+    figures = measure.loop_figures(FREQUENCY, poles(FREQUENCY, 1000.0, 10e3, 20e6, 100e6))
+    unity, margin, gain_margin = analytic_margins(1000.0, 10e3, 20e6, 100e6)
     assert figures["dc_gain_db"] == pytest.approx(60.0, abs=0.01)
     assert figures["unity_gain_mhz"] == pytest.approx(unity / 1e6, rel=0.005)
     assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.2)
+    assert figures["gain_margin_db"] == pytest.approx(gain_margin, abs=0.1)
 
 
-def test_loop_margin_tracks_second_pole():
-    frequency = np.logspace(0, 9, 901)
-    near = measure.loop_figures(frequency, two_pole(frequency, 1000.0, 10e3, 10e6))
-    far = measure.loop_figures(frequency, two_pole(frequency, 1000.0, 10e3, 40e6))
+def test_loop_margins_track_the_poles():
+    near = measure.loop_figures(FREQUENCY, poles(FREQUENCY, 1000.0, 10e3, 10e6, 100e6))
+    far = measure.loop_figures(FREQUENCY, poles(FREQUENCY, 1000.0, 10e3, 40e6, 100e6))
     assert near["phase_margin_deg"] < far["phase_margin_deg"] - 10
+    assert near["gain_margin_db"] < far["gain_margin_db"] - 1
+
+
+def test_gain_margin_halves_with_double_gain():
+    once = measure.loop_figures(FREQUENCY, poles(FREQUENCY, 1000.0, 10e3, 20e6, 100e6))
+    twice = measure.loop_figures(FREQUENCY, poles(FREQUENCY, 2000.0, 10e3, 20e6, 100e6))
+    assert once["gain_margin_db"] - twice["gain_margin_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_phase_margin_is_the_worst_crossing():
+    # A loop that falls through 0 dB near 1 MHz, rises above it again on a zero
+    # pair and falls a last time near 100 MHz, where the margin is smallest.
+    frequency = np.logspace(0, 9, 90001)
+    s = 2j * np.pi * frequency
+    bump = (1 + s / (2 * np.pi * 2e6)) ** 2 / (1 + s / (2 * np.pi * 20e6)) ** 2
+    loop = poles(frequency, 1000.0, 1e3, 200e6, 400e6, 800e6) * bump
+    magnitude = 20 * np.log10(np.abs(loop))
+    crossings = np.flatnonzero(np.diff(np.sign(magnitude)))
+    assert crossings.size == 3
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    expected = min(180 + phase[k] for k in crossings)
+    assert expected == pytest.approx(180 + phase[crossings[-1]])
+    assert measure.loop_figures(frequency, loop)["phase_margin_deg"] == pytest.approx(expected, abs=0.2)
 
 
 def test_loop_rejects_positive_feedback():
-    frequency = np.logspace(0, 9, 901)
     with pytest.raises(measure.MeasureError, match="not negative feedback"):
-        measure.loop_figures(frequency, -two_pole(frequency, 1000.0, 10e3, 20e6))
+        measure.loop_figures(FREQUENCY, -poles(FREQUENCY, 1000.0, 10e3, 20e6, 100e6))
 
 
 def test_loop_without_crossing_fails():
     frequency = np.logspace(0, 3, 31)
     with pytest.raises(measure.MeasureError, match="never falls to 0 dB"):
-        measure.loop_figures(frequency, two_pole(frequency, 1000.0, 10e3, 20e6))
+        measure.loop_figures(frequency, poles(frequency, 1000.0, 10e3, 20e6, 100e6))
+
+
+def test_unstable_loop_has_negative_margins():
+    # two close poles and no compensation: the phase reaches -180 deg above 0 dB
+    figures = measure.loop_figures(FREQUENCY, poles(FREQUENCY, 1e4, 1e6, 2e6, 3e6))
+    assert figures["phase_margin_deg"] < 0
+    assert figures["gain_margin_db"] < 0
+
+
+def test_loop_without_phase_crossing_fails():
+    with pytest.raises(measure.MeasureError, match="never reaches -180"):
+        measure.loop_figures(FREQUENCY, poles(FREQUENCY, 1000.0, 10e3, 20e6))
+
+
+# DOUBLE INJECTION
+
+
+def loaded_loop(frequency, gain=1000.0, input_side=1e-4, output=1e-3, load_cap=1e-12, input_cap=2e-12):
+    """Injections at a break between an amplifier's output (y) and its input (x).
+
+    The amplifier drives y from -gain * v(x) through its output conductance, y
+    carries a capacitive load, and x loads the break with a resistance and a
+    capacitance. Returns the true loop gain and what each injection measures.
+    """
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    g_x = input_side + s * input_cap
+    g_load = s * load_cap
+    true_loop = gain * output / (output + g_load + g_x)
+    # voltage source of 1 between y and x: v(x) = v(y) + 1
+    voltage_y = -(gain * output + g_x) / (output * (1 + gain) + g_load + g_x)
+    voltage_x = voltage_y + 1
+    # unit current into y with the source at zero: the share that flows on into x
+    node = 1 / (g_x + g_load + output * (1 + gain))
+    current_x = node * g_x
+    return true_loop, voltage_x, voltage_y, current_x
+
+
+def test_double_injection_known_answer():
+    true_loop, voltage_x, voltage_y, current_x = loaded_loop(FREQUENCY)
+    assert np.allclose(measure.double_injection(voltage_x, voltage_y, current_x), true_loop, rtol=1e-9)
+
+
+def test_double_injection_sees_the_loading():
+    # with heavy loading at x, voltage injection alone overstates the loop gain
+    true_loop, voltage_x, voltage_y, current_x = loaded_loop(FREQUENCY, input_side=1e-3)
+    by_voltage = -voltage_y / voltage_x
+    assert abs(by_voltage[0] / true_loop[0]) > 1.5
+    assert measure.double_injection(voltage_x, voltage_y, current_x)[0] == pytest.approx(true_loop[0], rel=1e-9)
+
+
+def test_double_injection_catches_swapped_current():
+    true_loop, voltage_x, voltage_y, current_x = loaded_loop(FREQUENCY, input_side=1e-3)
+    swapped = measure.double_injection(voltage_x, voltage_y, 1 - current_x)
+    assert abs(swapped[0] / true_loop[0] - 1) > 0.1
+
+
+def test_double_injection_rejects_a_dead_side():
+    true_loop, voltage_x, voltage_y, current_x = loaded_loop(FREQUENCY)
+    with pytest.raises(measure.MeasureError, match="zero"):
+        measure.double_injection(voltage_x, voltage_y, np.zeros_like(current_x))
+
+
+# CLOSED LOOP
+
+
+def test_peaking_known_answer():
+    # second order with Q = 2 peaks at Q / sqrt(1 - 1 / (4 Q^2))
+    quality, natural = 2.0, 10e6
+    s = 2j * np.pi * FREQUENCY
+    response = 1 / (1 + s / (2 * np.pi * natural * quality) + (s / (2 * np.pi * natural)) ** 2)
+    expected = 20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality**2)))
+    assert measure.peaking_db(FREQUENCY, response) == pytest.approx(expected, abs=0.05)
+
+
+def test_single_pole_does_not_peak():
+    assert measure.peaking_db(FREQUENCY, poles(FREQUENCY, 1.0, 10e6)) == pytest.approx(0, abs=1e-9)
+
+
+def test_peaking_needs_matching_arrays():
+    with pytest.raises(measure.MeasureError):
+        measure.peaking_db(FREQUENCY[:-1], poles(FREQUENCY, 1.0, 10e6))
+
+
+LOOP_FILES = ("loop_voltage.dat", "loop_current.dat", "loop_closed.dat")
+
+
+def write_loop_files(folder, frequency=FREQUENCY):
+    gain = poles(frequency, 1000.0, 10e3, 20e6, 100e6)
+    true_loop, voltage_x, voltage_y, current_x = loaded_loop(frequency, gain=gain)
+    closed = true_loop / (1 + true_loop)
+    columns = {
+        "loop_voltage.dat": {"real(vx)": voltage_x.real, "imag(vx)": voltage_x.imag,
+                             "real(vy)": voltage_y.real, "imag(vy)": voltage_y.imag},
+        "loop_current.dat": {"real(ix)": current_x.real, "imag(ix)": current_x.imag},
+        "loop_closed.dat": {"real(out)": closed.real, "imag(out)": closed.imag},
+    }
+    for name, values in columns.items():
+        lines = [" frequency " + " ".join(values)]
+        for k, f in enumerate(frequency):
+            lines.append(" ".join(f"{v:.15e}" for v in [f] + [column[k] for column in values.values()]))
+        (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def test_loop_bench_reads_its_three_files(tmp_path):
+    write_loop_files(tmp_path)
+    figures = measure.bench_loop(tmp_path)
+    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(1000 * 1e-3 / 1.1e-3), abs=0.01)
+    assert figures["peaking_db"] >= 0
+
+
+@pytest.mark.parametrize("missing", LOOP_FILES)
+def test_loop_bench_missing_file(tmp_path, missing):
+    write_loop_files(tmp_path)
+    (tmp_path / missing).unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.bench_loop(tmp_path)
+
+
+def test_loop_bench_mixed_grids(tmp_path):
+    write_loop_files(tmp_path)
+    shutil.copy(tmp_path / "loop_closed.dat", tmp_path / "keep.dat")
+    write_loop_files(tmp_path, FREQUENCY * 1.01)
+    shutil.copy(tmp_path / "keep.dat", tmp_path / "loop_closed.dat")
+    with pytest.raises(measure.MeasureError, match="grid"):
+        measure.bench_loop(tmp_path)
 
 
 # SETTLING
@@ -127,28 +287,21 @@ def test_worst_of_nothing_fails():
 # FILES
 
 
-def write(path, text):
-    path.write_text(text)
-    return path
-
-
-def test_read_columns(tmp_path):
-    path = write(tmp_path / "a.dat", " time v(out)\n 0 0.1\n 1e-9 0.2\n")
-    data = measure.read_columns(path, ["time", "v(out)"])
+def test_read_columns():
+    data = measure.read_columns(CASES / "two_rows.dat", ["time", "v(out)"])
     assert list(data["v(out)"]) == [0.1, 0.2]
 
 
-@pytest.mark.parametrize("text, message", [
-    (" time v(out)\n 0 0.1\n 1e-9 abc\n", "could not convert"),
-    (" time v(out)\n 0 0.1\n 1e-9\n", "values for 2 columns"),
-    (" time v(in)\n 0 0.1\n 1e-9 0.2\n", "no column v\\(out\\)"),
-    (" time v(out)\n 0 0.1\n 1e-9 nan\n", "not finite"),
-    (" time v(out)\n 0 0.1\n", "fewer than two"),
+@pytest.mark.parametrize("case, message", [
+    ("garbled_word.dat", "could not convert"),
+    ("short_row.dat", "values for 2 columns"),
+    ("wrong_column.dat", "no column v\\(out\\)"),
+    ("not_finite.dat", "not finite"),
+    ("one_row.dat", "fewer than two"),
 ])
-def test_read_columns_rejects_garbled_files(tmp_path, text, message):
-    path = write(tmp_path / "a.dat", text)
+def test_read_columns_rejects_garbled_files(case, message):
     with pytest.raises(measure.MeasureError, match=message):
-        measure.read_columns(path, ["time", "v(out)"])
+        measure.read_columns(CASES / case, ["time", "v(out)"])
 
 
 def test_read_columns_missing_file(tmp_path):
@@ -195,6 +348,7 @@ def test_frame_known_answer(tmp_path):
     synthetic_frame(tmp_path)
     figures = measure.bench_frame(tmp_path)
     assert figures["wake_ns"] == pytest.approx(1100, abs=1)
+    assert figures["wake_settle_ns"] == pytest.approx(10 * math.log(300), rel=0.02)
     assert figures["settle_ns"] == pytest.approx(10 * math.log(250), rel=0.02)
     assert figures["ready_error_uv"] < 1
     assert figures["kick_at_ready_mv"] == 0
@@ -213,7 +367,15 @@ def test_frame_early_ready_is_caught(tmp_path):
     assert figures["wake_ns"] == pytest.approx(10 * math.log(300), rel=0.02)
 
 
+def test_frame_slow_wake_is_read_from_refout(tmp_path):
+    # READY at 1.1 us, REFOUT within 1 mV 100 ln(300) ns after PD falls
+    synthetic_frame(tmp_path, tau=100e-9)
+    figures = measure.bench_frame(tmp_path)
+    assert figures["wake_settle_ns"] == pytest.approx(100 * math.log(300), rel=0.02)
+    assert figures["wake_ns"] == pytest.approx(1100, abs=1)
+
+
 def test_frame_missing_column(tmp_path):
-    (tmp_path / "frame.dat").write_text(" time v(pd)\n 0 1\n 1 1\n")
+    shutil.copy(CASES / "frame_no_columns.dat", tmp_path / "frame.dat")
     with pytest.raises(measure.MeasureError, match="no column"):
         measure.bench_frame(tmp_path)
