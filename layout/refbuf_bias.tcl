@@ -1,0 +1,366 @@
+if {![info exists ::layout_dir]} {
+    set ::layout_dir build/layout
+}
+
+source [file join [file dirname [info script]] common.tcl]
+
+# HELPERS
+
+proc pad {layer x y {half 0.16}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via {x y} {
+    pad metal1 $x $y
+    pad metal2 $x $y
+    pad via1 $x $y 0.13
+}
+
+proc hwire {layer y x1 x2 {half 0.16}} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {half 0.16}} {
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# The generators keep the poly centred on the cell origin, so the diffusion
+# sits off centre by the gate contact on one side; place by diffusion centre.
+proc device {name type x y w l gate args} {
+    if {[string match *pfet* $type]} {
+        set shift 0.18
+    } else {
+        set shift 0.155
+    }
+    if {$gate eq "top"} {
+        set contacts {topc 1 botc 0}
+        set dy $shift
+    } else {
+        set contacts {topc 0 botc 1}
+        set dy [expr {-$shift}]
+    }
+    box 0 0 0 0
+    magic::gencell sky130::$type $name w $w l $l nf 1 guard 0 {*}$contacts {*}$args
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $def child 0 0 parent [format %.3fum $x] [format %.3fum [expr {$y + $dy}]]
+    identify $name
+    select clear
+    set ::dev($name) [list $x $y $w $l $gate [string match *pfet* $type]]
+}
+
+# Device terminal geometry from the diffusion centre
+proc strip {name side} {
+    lassign $::dev($name) x y w l
+    set inner [expr {$l / 2.0 + 0.03}]
+    set outer [expr {$l / 2.0 + 0.26}]
+    if {$side eq "left"} {
+        return [list [expr {$x - $outer}] [expr {$y - $w / 2.0}] [expr {$x - $inner}] [expr {$y + $w / 2.0}]]
+    }
+    return [list [expr {$x + $inner}] [expr {$y - $w / 2.0}] [expr {$x + $outer}] [expr {$y + $w / 2.0}]]
+}
+
+proc gate_strip {name} {
+    lassign $::dev($name) x y w l gate pmos
+    set half [expr {max($l / 2.0 - 0.02, 0.145)}]
+    if {$gate eq "top"} {
+        set y1 [expr {$y + $w / 2.0 + 0.16}]
+    } elseif {$pmos} {
+        set y1 [expr {$y - $w / 2.0 - 0.435}]
+    } else {
+        set y1 [expr {$y - $w / 2.0 - 0.39}]
+    }
+    return [list [expr {$x - $half}] $y1 [expr {$x + $half}] [expr {$y1 + 0.23}]]
+}
+
+proc strip_center {name side} {
+    lassign [strip $name $side] x1 y1 x2 y2
+    return [expr {($x1 + $x2) / 2.0}]
+}
+
+# Gate to a metal2 via just outside the gate contact
+proc gate_via {name {x ""}} {
+    lassign $::dev($name) xd - - - gate
+    lassign [gate_strip $name] x1 y1 x2 y2
+    if {$x eq ""} {
+        set x $xd
+    }
+    if {$gate eq "top"} {
+        set y [expr {$y1 + 0.16}]
+    } else {
+        set y [expr {$y2 - 0.16}]
+    }
+    rect metal1 [expr {min($x1, $x - 0.16)}] $y1 [expr {max($x2, $x + 0.16)}] $y2
+    via $x $y
+    return $y
+}
+
+# Drain strip to a metal2 via at x, level with the diffusion centre
+proc strip_via {name side x} {
+    lassign $::dev($name) - y
+    lassign [strip $name $side] x1 y1 x2 y2
+    rect metal1 [expr {min($x1, $x - 0.16)}] [expr {$y - 0.16}] [expr {max($x2, $x + 0.16)}] [expr {$y + 0.16}]
+    via $x $y
+}
+
+proc strip_extend {name side y} {
+    lassign [strip $name $side] x1 y1 x2 y2
+    rect metal1 $x1 [expr {min($y1, $y)}] $x2 [expr {max($y2, $y)}]
+}
+
+proc pin {name x1 y1 x2 y2} {
+    rect metal2 $x1 $y1 $x2 $y2
+    label $name c metal2
+    port make
+}
+
+# Magic would reopen a stale refbuf_bias.mag from the working folder
+# instead of starting an empty cell.
+file delete -force refbuf_bias.mag
+load refbuf_bias -force
+snap internal
+box 0 0 0 0
+
+# FLOORPLAN
+
+set width 38.6
+set height 54.4
+
+set pitch 4.0
+set xg 16.0
+set y_mirror 5.8
+set y_cascode 13.135
+set y_diode 35.6
+set y_logic 50.7
+set y_axis 19.15
+set y_vbn [expr {$y_mirror - 3.55}]
+set diode_width 25.61
+set y_diode_bottom [expr {$y_diode - $diode_width / 2.0}]
+set y_vbp [expr {$y_diode_bottom - 0.365}]
+
+set x_ibias_pin 1.5
+set x_pd 5.35
+set x_pdb 7.08
+set x_pdi 10.6
+set x_vbt 12.3
+set x_vbp 32.0
+set x_vbn 36.3
+set x_switch 11.8
+set x_jog 12.7
+
+# RAILS
+
+rect metal1 0 0 $width 1.2
+rect metal1 0 [expr {$height - 1.2}] $width $height
+
+rect psubdiff 0.3 0.25 [expr {$width - 0.3}] 0.7
+rect psubdiffcont 0.5 0.39 [expr {$width - 0.5}] 0.56
+rect locali 0.42 0.39 [expr {$width - 0.42}] 0.56
+rect mcon 0.5 0.39 [expr {$width - 0.5}] 0.56
+
+# NMOS MIRROR AND CASCODES
+
+# Columns: dummy, VBT leg, input, VBP leg, dummy
+set legs {dummy {xmleg2 xcleg2} {xmin xcin} {xmleg xcleg} dummy}
+set tracks {0 7.0 7.6 8.2 0}
+
+for {set c 0} {$c < 5} {incr c} {
+    set x [expr {$xg + $c * $pitch}]
+    set pair [lindex $legs $c]
+    if {$pair eq "dummy"} {
+        set mirror xmdummy$c
+        set cascode xcdummy$c
+    } else {
+        lassign $pair mirror cascode
+    }
+    device $mirror sky130_fd_pr__nfet_01v8 $x $y_mirror 6.46 2 bottom
+    device $cascode sky130_fd_pr__nfet_01v8 [expr {$x + 0.5}] $y_cascode 6.21 1 top
+
+    # mirror drain to cascode source
+    rect metal1 [expr {$x + 1.03}] [expr {$y_mirror + 3.1}] [expr {$x + 1.26}] [expr {$y_cascode - 3.0}]
+
+    if {$pair eq "dummy"} {
+        rect metal1 [expr {$x - 1.66}] 1.3 [expr {$x + 1.26}] [expr {$y_mirror - 3.0}]
+        rect metal1 [expr {$x - 0.26}] [expr {$y_cascode + 2.8}] [expr {$x + 1.26}] 17.7
+        continue
+    }
+
+    # source jog clears the gate contact by 0.15
+    rect metal1 [expr {$x - 1.66}] 1.3 [expr {$x - 1.13}] [expr {$y_mirror - 3.0}]
+    gate_via $mirror
+    via [expr {$x + 1.145}] [lindex $tracks $c]
+    via [expr {$x - 0.145}] [expr {$y_cascode + 2.46}]
+}
+
+ring 13.24 1.0 34.515 17.8 psubdiff psubdiffcont
+
+# VBN bus on the mirror gates, out to the switch and the right-hand lane
+hwire metal2 $y_vbn 11.42 [expr {$x_vbn + 0.16}]
+
+# IBIAS on the cascode gates, out past the left dummy
+set x_ibias_tap [expr {$xg + $pitch - 1.3}]
+lassign [gate_strip xcleg] - gy1 gx2 gy2
+rect metal1 [expr {$x_ibias_tap - 0.16}] $gy1 $gx2 $gy2
+rect metal1 [expr {$x_ibias_tap - 0.16}] $gy1 [expr {$x_ibias_tap + 0.16}] [expr {$gy1 + 0.32}]
+via $x_ibias_tap [expr {$gy1 + 0.16}]
+set y_ibias [expr {$gy1 + 0.16}]
+
+# POWER-DOWN SWITCHES
+
+set switches [list xsvbn 0.42 $y_vbn xsmleg2 0.42 5.6 xsmin 0.42 7.6 xsmleg 0.42 9.6 xsib 1.00 $y_ibias]
+foreach {name w y} $switches {
+    device $name sky130_fd_pr__nfet_01v8 $x_switch $y $w 0.15 top
+    strip_via $name left [strip_center $name left]
+    lassign [strip $name right] sx1 sy1 sx2 sy2
+    rect metal1 $sx1 $sy1 13.74 $sy2
+    set gy [gate_via $name]
+    hwire metal2 $gy [expr {$x_pdi - 0.16}] [expr {$x_switch + 0.16}]
+    if {$name eq "xsvbn"} {
+        set y_pdi_end $gy
+    }
+}
+
+# switch drains fan out from the tracks
+set x_drain [strip_center xsmleg2 left]
+hwire metal2 5.6 $x_drain [expr {$x_jog + 0.16}]
+vwire metal2 $x_jog 5.6 7.0
+hwire metal2 7.0 [expr {$x_jog - 0.16}] [expr {$xg + $pitch + 1.145}]
+hwire metal2 7.6 $x_drain [expr {$xg + 2 * $pitch + 1.145}]
+hwire metal2 9.6 $x_drain [expr {$x_jog + 0.16}]
+vwire metal2 $x_jog 8.2 9.6
+hwire metal2 8.2 [expr {$x_jog - 0.16}] [expr {$xg + 3 * $pitch + 1.145}]
+hwire metal2 $y_ibias $x_drain $x_ibias_tap
+
+# CASCODE RESISTOR
+
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrcas l 32
+set def [instance list celldef xrcas]
+select cell xrcas
+delete
+getcell $def 90 child 0 0 parent [format %.3fum 19.255] [format %.3fum $y_axis]
+identify xrcas
+select clear
+
+# IBIAS to the left end, VBN to the right end
+vwire metal2 $x_jog $y_ibias $y_axis
+via $x_jog $y_axis
+hwire metal1 $y_axis 1.205 $x_jog
+via $x_ibias_pin $y_axis
+
+set x_vbn_drop [expr {$xg + 2 * $pitch - 0.145}]
+vwire metal2 $x_vbn_drop [expr {$y_cascode + 2.46}] $y_axis
+via $x_vbn_drop $y_axis
+hwire metal1 $y_axis $x_vbn_drop 37.305
+via $x_vbn $y_axis
+
+# PMOS DIODES
+
+# Units: dummy, VBT, VBP, dummy
+set units {dummy xtdiode xpdiode dummy}
+for {set u 0} {$u < 4} {incr u} {
+    set x [expr {$xg + 2.0 + $u * $pitch}]
+    set kind [lindex $units $u]
+    if {$kind eq "dummy"} {
+        set name xpdummy$u
+    } else {
+        set name $kind
+    }
+    device $name sky130_fd_pr__pfet_01v8_lvt $x $y_diode $diode_width 2 bottom
+    strip_extend $name left 49.7
+    if {$kind eq "dummy"} {
+        strip_extend $name right 49.7
+        rect metal1 [expr {$x - 1.26}] 21.5 [expr {$x + 1.26}] [expr {$y_diode_bottom - 0.205}]
+        continue
+    }
+
+    # diode: gate to drain
+    rect metal1 [expr {$x + 0.9}] [expr {$y_diode_bottom - 0.435}] [expr {$x + 1.26}] [expr {$y_diode_bottom + 0.105}]
+    gate_via $name
+    if {$kind eq "xtdiode"} {
+        via [expr {$x + 1.145}] 47.8
+    }
+}
+
+ring 11.6 21.2 36.4 49.8 nsubdiff nsubdiffcont
+rect nwell 11.3 20.9 36.7 50.1
+
+# VBT: cascode drain up to the gate, drain over the top to the lane
+set x_vbt_drop [expr {$xg + $pitch - 0.145}]
+set x_vbt_unit [expr {$xg + 6.0}]
+vwire metal2 $x_vbt_drop [expr {$y_cascode + 2.46}] 20.5
+hwire metal2 20.5 [expr {$x_vbt_drop - 0.16}] [expr {$x_vbt_unit + 0.16}]
+vwire metal2 $x_vbt_unit 20.5 $y_vbp
+hwire metal2 47.8 [expr {$x_vbt - 0.16}] [expr {$x_vbt_unit + 1.145}]
+
+# VBP: cascode drain up to the gate row
+set x_vbp_drop [expr {$xg + 3 * $pitch - 0.145}]
+vwire metal2 $x_vbp_drop [expr {$y_cascode + 2.46}] $y_vbp
+hwire metal2 $y_vbp [expr {$xg + 10.0}] [expr {$x_vbp + 0.16}]
+
+# n-well ring to VDD clear of the gate bus
+rect metal1 33.5 49.6 35.5 [expr {$height - 1.0}]
+
+# PD BUFFER
+
+device xbufn1 sky130_fd_pr__nfet_01v8 3.6 2.2 0.84 3 top
+strip_extend xbufn1 left 1.0
+strip_via xbufn1 right $x_pdb
+gate_via xbufn1 $x_pd
+
+device xbufn2 sky130_fd_pr__nfet_01v8 9.3 4.0 1.00 0.15 top
+strip_extend xbufn2 left 1.0
+strip_via xbufn2 right $x_pdi
+set gy [gate_via xbufn2]
+hwire metal2 $gy $x_pdb 9.46
+
+set y_top_row [expr {$y_logic + 0.5}]
+device xbufp1 sky130_fd_pr__pfet_01v8 6.35 [expr {$y_logic + 1.0}] 2.00 0.5 bottom
+device xbufp2 sky130_fd_pr__pfet_01v8 9.945 [expr {$y_logic + 1.0}] 2.00 0.35 bottom
+device xsvbt sky130_fd_pr__pfet_01v8 11.645 $y_top_row 1.00 0.35 bottom
+device xsvbp sky130_fd_pr__pfet_01v8 31.345 $y_top_row 1.00 0.35 bottom
+
+foreach {name lane} [list xbufp1 $x_pdb xbufp2 $x_pdi xsvbt $x_vbt xsvbp $x_vbp] {
+    strip_extend $name left [expr {$height - 1.0}]
+    strip_via $name right $lane
+}
+gate_via xbufp1 $x_pd
+
+# PDB bus on the gates of the second inverter and both PMOS switches
+lassign [gate_strip xsvbp] - gy1 gx2 gy2
+rect metal1 [expr {$x_pdb - 0.16}] $gy1 $gx2 $gy2
+via $x_pdb [expr {($gy1 + $gy2) / 2.0}]
+
+rect nwell 4.6 50.0 36.7 54.3
+
+# LANES AND PINS
+
+set y_pin [expr {$height - 1.0}]
+vwire metal2 $x_ibias_pin $y_axis $height
+vwire metal2 $x_pd 2.73 $height
+vwire metal2 $x_pdb 2.2 $height
+vwire metal2 $x_pdi $y_pdi_end $height
+vwire metal2 $x_vbt 47.8 $height
+vwire metal2 $x_vbp $y_vbp $height
+vwire metal2 $x_vbn $y_vbn $height
+
+foreach {name x} [list IBIAS $x_ibias_pin PD $x_pd PDB $x_pdb PDI $x_pdi VBT $x_vbt VBP $x_vbp VBN $x_vbn] {
+    pin $name [expr {$x - 0.5}] $y_pin [expr {$x + 0.5}] $height
+}
+
+for {set x 20.4} {$x < 23.7} {set x [expr {$x + 0.6}]} {
+    pad via1 $x [expr {$height - 0.6}] 0.13
+    pad via1 $x 0.6 0.13
+}
+pin VDD 20.0 [expr {$height - 1.2}] 24.0 $height
+pin VSS 20.0 0 24.0 1.2
+
+select clear
+box 0 0 0 0
+
+if {![info exists ::refbuf_top]} {
+    file mkdir $::layout_dir
+    gds write [file join $::layout_dir refbuf_bias.gds]
+    quit -noprompt
+}
