@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met so far, with its cause and its fix. Every figure here is from the schematic. Those marked P come from prototype decks run by hand in ngspice at the locked corners, outside the project, and were not kept. Those marked D come from single-device or single-inverter DC runs of the same kind. R1 is the signoff run of the datasheet, and the earlier pd figure is from ``signoff sim signoff/refbuf.toml pd --corner ff_hot`` before the fix.
+Each design failure met so far, with its cause and its fix. Runs A to E are those of the design review. Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core and run G is ``make crossings``, both on this revision. Run I is ``signoff run signoff/refbuf.toml`` on the first drawn core (commit b4cdf26), and run J the same on the schematic just before the core was drawn (commit 02d5f10). Runs A, B, C, H and J are on the schematic, and runs D to G and I on the extracted core. Figures marked P come from prototype decks run by hand in ngspice at the locked corners, outside the project, and were not kept. Those marked D come from single-device or single-inverter DC runs of the same kind. The pd figure before the lvt fix is from ``signoff sim signoff/refbuf.toml pd --corner ff_hot`` on the design of that time.
 
 Loop polarity of the first prototype
 ------------------------------------
@@ -11,12 +11,12 @@ The first loop-gain run showed 180 deg of phase at DC. INN sat on the output sid
 Gain at REFIN 0.3 V, ff_hot
 ----------------------------
 
-With the pair's n-well at its tail, as planned, the DC gain at ff_hot and REFIN 0.3 V stayed at 61 to 64 dB over every sizing tried, against 64 dB (P). The lvt PMOS has so little VSG at 85 C that the pair keeps only 0.22 to 0.26 V of VSD, where its gm/gds is near 40 (P). Longer pairs, a deeper weak-inversion mirror and an lvt mirror each moved it by a dB or two. Tying the pair's own n-well to VDD lets the body effect raise VSG where it is needed, adding about 0.22 V of pair VSD at low REFIN and high temperature while taking about 0.06 V from the tail at REFIN 0.55 V, slow and cold (P). The worst gain is now 70.2 dB (R1).
+With the pair's n-well at its tail, as planned, the DC gain at ff_hot and REFIN 0.3 V stayed at 61 to 64 dB over every sizing tried, against 64 dB (P). The lvt PMOS has so little VSG at 85 C that the pair keeps only 0.22 to 0.26 V of VSD, where its gm/gds is near 40 (P). Longer pairs, a deeper weak-inversion mirror and an lvt mirror each moved it by a dB or two. Tying the pair's own n-well to VDD lets the body effect raise VSG where it is needed, adding about 0.22 V of pair VSD at low REFIN and high temperature while taking about 0.06 V from the tail at REFIN 0.55 V, slow and cold (P). The worst gain is now 70.2 dB (run A).
 
 Kicked phase margin and C1
 --------------------------
 
-With the common source at the mirror's density and length (L 1 um, W 338 um), C1 grew to about 1.6 pF and the phase margin with the kicker on fell to 16 to 32 deg (P), because the pole near 1/(Rz C1) stays put while the kicked unity-gain frequency rises fourfold. The common source is now at L 0.5 um with gm/ID 21.7, which puts its VGS on the mirror diode's (L 2 um, gm/ID 20). The gm/ID tables give the two VGS within 5 mV of each other at every corner, and the offset mean over 300 samples is under 0.1 mV (R2 of the datasheet).
+With the common source at the mirror's density and length (L 1 um, W 338 um), C1 grew to about 1.6 pF and the phase margin with the kicker on fell to 16 to 32 deg (P), because the pole near 1/(Rz C1) stays put while the kicked unity-gain frequency rises fourfold. The common source is now at L 0.5 um with gm/ID 21.7, which puts its VGS on the mirror diode's (L 2 um, gm/ID 20). The gm/ID tables give the two VGS within 5 mV of each other at every corner, and the offset mean over 300 samples is under 0.1 mV (run B of the datasheet).
 
 Mirror offset
 -------------
@@ -31,7 +31,7 @@ A first PD inverter with a standard-Vt PMOS of 0.42/4 um and an NMOS of 0.42/1 u
 lvt leakage in power-down
 -------------------------
 
-The first pd run at ff_hot drew 573 nA. The KICK inverter's PMOS, a pfet_01v8_lvt of 1/0.35 um, was off with 1.98 V across it and leaked 407 nA. Short lvt PMOS leak about 0.4 uA/um at ff, 85 C, against 6 nA/um at L 1 um and a few pA for pfet_01v8 (D). Logic PMOS are now standard Vt, and the kicker's pass PMOS stays lvt at L 1 um. R1 gives 156 nA, of which the load PMOS leaks 124 nA.
+The first pd run at ff_hot drew 573 nA. The KICK inverter's PMOS, a pfet_01v8_lvt of 1/0.35 um, was off with 1.98 V across it and leaked 407 nA. Short lvt PMOS leak about 0.4 uA/um at ff, 85 C, against 6 nA/um at L 1 um and a few pA for pfet_01v8 (D). Logic PMOS are now standard Vt, and the kicker's pass PMOS stays lvt at L 1 um. run A gives 156 nA, of which the load PMOS leaks 124 nA.
 
 Settling measurement
 --------------------
@@ -41,4 +41,81 @@ The settling measurement takes the final value at the end of its window. A signa
 Bench load resistor
 -------------------
 
-The load was first drawn as res_generic_po of 2 by 2.1 um, which the kit's model makes 52.1 ohm at tt (D), not 50 ohm, because of the poly width correction. It is now 2 by 2.02 um (50.1 ohm). R1 was run after the change.
+The load was first drawn as res_generic_po of 2 by 2.1 um, which the kit's model makes 52.1 ohm at tt (D), not 50 ohm, because of the poly width correction. It is now 2 by 2.02 um (50.1 ohm). run A was run after the change.
+
+Kicked loop on the Rz-Cc zero
+-----------------------------
+
+With the tail mirrored from the VBP diode, the kicker's fourfold current also reached the tail. The pair's gm rose about 3.5 times and the kicked crossover moved from 12 MHz onto the zero of Rz and Cc near 45 MHz. The loop gain then stayed within a few dB of 0 dB from 20 to 63 MHz, with a gain margin of 4.7 to 6.7 dB at ff_hot and ss_cold (run H). The phase margin passed only because it was read at the first 0 dB crossing. The tail now mirrors its own diode (VBT), fed by its own 1x leg, and the kicker reaches only the VBP diode and so the second stage. Kicked, the gain margin is 15.1 dB or more and the phase margin 77.8 deg or more (run D).
+
+Loop measurement
+----------------
+
+The inductor that opened the loop at INN also removed the pair's gate capacitance from REFOUT at AC, so the loop was measured into a lighter load than the closed loop drives. Middlebrook's double injection reads the loop with both sides loaded. The inductor break read the phase margin up to 3.8 deg high on the same circuit (run H, figures in the design review).
+
+Overshoot during a wake
+-----------------------
+
+In power-down OUT1 is clamped to VSS, and the common source needs OUT1 near 0.65 V to sink the load current. When PD falls, REFOUT starts below REFIN, so the pair steers its current into the mirror diode and holds OUT1 at VSS. The kicked load PMOS (600 uA) charges REFOUT through REFIN and on, and stage 1 can lift OUT1 only after REFOUT has passed REFIN. OUT1 then has to climb 0.65 V with the tail's 20 uA, while REFOUT couples it up through Cc. REFOUT peaks 85 to 128 ns after PD falls, at 0.76 to 0.87 V with REFIN at 0.3 V and 0.81 to 0.92 V at 0.55 V, and then slews back at about I_tail / Cc (run D, frame bench). It is within 1 mV after 690 ns at most.
+
+No order of the power-down release removes it. OUT1 starts at VSS in every order, a later release of the load only delays the same start, and clamping OUT1 high in power-down would conduct from OUT1 through the pair into the clamped tail. A precharge of OUT1 to the common source's VGS would need a reference of its own, so it was not built. READY gates the reference, so the overshoot costs no row.
+
+Drawn core
+----------
+
+The core was drawn as three blocks, each a Magic script from the kit's generators, and placed by layout/refbuf_ota.tcl with a metal3 channel between the bias block and the stages. Run E gives zero DRC errors, an LVS match of 33 devices and 10 ports, 24,119 um2 and 1,308 fF of wiring capacitance. The floorplan leaves the area above the second stage and beside the bias block empty, about half of the bounding box.
+
+These failures were met while drawing.
+
+- Tap-ring corners (licon.2 and mcon.2 in Magic's rules, ct.2 in KLayout's): the contact rows of two sides met diagonally at each corner. The rows now stop 0.25 to 0.3 um short of the corners.
+- Metal3 landing for cz (capm.11 and capm.2b_a): it was 0.7 um from the capacitor. It moved to 1.6 um from the capacitor's edge and 1.4 um from the bottom plate.
+- Via1 on the generators' 0.23 um source and drain stripes (via.4a and via.5a): a 0.26 um via1 overhung its metal1. The metal1 under each via column is now 0.32 um wide.
+- li.5 on the substrate tap strip under the bias block's VSS rail: the local interconnect ended with the contact row. It now runs 0.08 um past both ends.
+- met2.5 at the bias block's VDD pin: the last via of the row overhung the pin's metal2. The row now ends inside the pin.
+- The cascode resistor came out of extraction as res_generic_po. The GDS had been written in the same Magic session as a full DRC run, which dropped the resistor marker (86/20). The GDS is now written from a session that runs no DRC.
+- The two bias diodes were first drawn as two fingers of 12.81 um each, while the load repeats a 25.61 um unit 15 times and the tail twice. The kit's models put 0.2 to 0.6 mV of VGS between the two forms (D), a systematic error of 0.2 to 0.6% in both mirror ratios. Each diode is now one 25.61 um unit between dummies, and the bias block grew from 41.6 to 54.4 um.
+- PD rising to READY falling took 14.7 ns at ss_hot on the extracted core (run I), against the 10 ns limit and 7.7 ns on the schematic (run J). The first PD inverter's 0.42/6 um NMOS had to discharge 8 fF of drawn PDB wiring and 1.3 fF of coupling to PD (run I's extracted netlist). Doubling both devices of that inverter at the same lengths gave 9.2 ns (``signoff sim signoff/refbuf.toml pd --corner ss_hot`` on that layout), and the wider NMOS also lowered the trip point by 0.01 VDD (D). The inverter is now 2/0.5 over 0.84/3 um, which trips at 0.38 to 0.49 VDD (D) and gives 5.6 ns at ss_hot (run D).
+- The buffered PD now lags the pin by up to 24 ns at ss_cold, against 14 ns on the schematic (copies of the frame deck that also saved PDI, run once each way and not kept). In the frame's first wake PD falls 30 ns into CLK's high phase, so the clock gate's extra edge is lost and READY comes one period later, at 1171 ns (run D). The wake row allows 2000 ns.
+
+Measurements met on the way
+---------------------------
+
+- The loop measurement raised an error when the phase passed -180 deg above 0 dB, so a loop with its Miller capacitor returned to VSS gave no figure at all, which a fault check counts as a crash. A crossing above 0 dB now gives a negative gain margin, and a test covers it.
+- signoff maps a probe through a listed leaf (v(xota.xstage1.tail)) onto the extracted core, but not one that first passes the macro's own level (xrefbuf.xota.xbias.min), where ngspice stopped with "no such vector". The pd bench names those nets as extracted (xrefbuf.xota.xbias_min), and the schematic twin turns them back.
+
+Extracted against schematic
+---------------------------
+
+Every bench now runs the extracted core, with the kicker and the sequencer's kit output buffers from their netlists. Against the schematic of the same revision (run C), the worst DC gain moved by under 0.01 dB, the phase margin by 0.2 deg, the rising settling by 0.9 ns (to 82.9 ns), and the falling settling shortened by 2.9 ns (to 71.4 ns). The offset over 300 samples on the extracted core is 1.16 to 1.17 mV sigma with a mean of 0.06 to 0.09 mV (run F), against 1.02 to 1.04 mV and 0.06 to 0.08 mV on the schematic before the review (run B). The extracted core draws each matched device as its own units, so its mismatch draws differ from the schematic's.
+
+Crossings of the ranges
+-----------------------
+
+The block benches (loop, settle, noise, pd and frame) ran once through ``make crossings`` at four corners beyond the locked ones, with the extracted core: ss_cold_hv (ss, 1.98 V, -40 C, high R and C), ff_hot_lv (ff, 1.62 V, 85 C, low R and C), ss_passives_low (ss, 1.62 V, -40 C, low R and C) and ff_passives_high (ff, 1.98 V, 85 C, high R and C). Every row held at every crossing (run G). The worst of each:
+
+======================  ======  ==========  =========  ===============  ================
+Row                     Unit    ss_cold_hv  ff_hot_lv  ss_passives_low  ff_passives_high
+======================  ======  ==========  =========  ===============  ================
+dc_gain                 dB      74.04       68.22      73.70            70.19
+phase_margin            deg     79.5        66.9       70.6             75.2
+gain_margin             dB      15.5        15.4       17.1             14.6
+peaking                 dB      < 1e-10     < 1e-10    < 1e-10          < 1e-10
+pair_headroom           mV      462         169        405              225
+tail_headroom           mV      425         362        126              664
+settle_rise             ns      74.2        51.3       51.2             82.5
+settle_fall             ns      66.0        73.1       57.9             73.8
+settle_rise_mismatch    ns      79.1        69.0       56.2             87.0
+settle_fall_mismatch    ns      69.6        75.5       60.6             77.5
+noise                   uVrms   70.3        109.0      75.3             101.2
+pd_current              nA      0.11        135.6      0.08             159.2
+pd_ready_fall           ns      3.5         4.7        5.5              3.4
+pd_refout               mV      < 0.001     0.053      < 0.001          0.047
+pd_ibias                mV      6.6         9.1        8.1              7.7
+wake                    ns      1126        1126       1171             1126
+wake_settle             ns      641         691        679              700
+function                ns      74.2        73.1       57.9             82.5
+frame_ready_fall        ns      2.7         3.4        3.6              2.8
+ready_settled           uV      < 0.1       < 0.1      < 0.1            < 0.1
+======================  ======  ==========  =========  ===============  ================
+
+The lowest gain is at ff_hot_lv, where the pair's VSD margin falls to 169 mV at REFIN 0.3 V. No block stopped working at a crossing, so none became a row.

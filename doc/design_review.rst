@@ -1,7 +1,17 @@
 Design review
 =============
 
-The plan was reviewed before any design work, from the requirements and the plan alone, and it was corrected without easing any requirement. This table keeps every finding with the test or run that now covers it. R1 is ``signoff run signoff/refbuf.toml`` on 2026-12-25 (schematic) and R2 is the 300-sample offset run of the datasheet. Figures marked P or D come from prototype decks or single-device and single-inverter DC runs made by hand outside the project (schematic, not kept), as in the design notes. The failing cases of F1 to F14 and S1 to S3 are stated as the reviews worked them, by hand from the kit's model files, except where a mark names a run.
+The plan was reviewed before any design work, from the requirements and the plan alone, and it was corrected without easing any requirement. A second review then read the whole circuit once it met every binding row on schematic transistors. This page keeps every finding with the test or run that now covers it. Figures marked P or D come from prototype decks or single-device and single-inverter DC runs made by hand outside the project (schematic, not kept), as in the design notes. The failing cases of F1 to F14 and S1 to S3 are stated as the reviews worked them, by hand from the kit's model files, except where a mark names a run.
+
+The runs named below are these, all on 2026-12-25.
+
+- Run A is ``signoff run signoff/refbuf.toml`` on the schematic design at commit 1126170, and run B the 300-sample offset run of that design. Both came before the second review.
+- Run H is ``signoff sim signoff/refbuf.toml loop`` at ff_hot and ss_cold on the circuit of commit 1126170, once with that commit's inductor break and once with the double-injection deck.
+- Run C is ``make signoff-schematic``, the same rows on the schematic of this revision.
+- Run D is ``signoff run signoff/refbuf.toml`` (``make signoff``) on this revision, every bench with the extracted core.
+- Run E is ``signoff run signoff/refbuf_ota.toml``, the drawn core alone.
+
+Runs A, B, C and H are on the schematic, runs D and E on the extracted core. Runs F (300-sample offset on the extracted core) and G (``make crossings``) are described in the design notes.
 
 Findings on the plan
 --------------------
@@ -24,12 +34,12 @@ Findings on the plan
      - At 20 um2 a side an lvt pair alone gives 3.4 mV of offset sigma, above 2.5 mV.
      - serious
      - Pair of 315 um2 a side (W 105 um, L 3 um) and a nfet_01v8 mirror of 78 um2 a side (N2).
-     - offset_sigma row at both REFIN values (0.84 mV in R1); 1.04 mV over 300 samples in R2.
+     - offset_sigma row at both REFIN values (0.84 mV in run A, 1.27 mV in run D); 1.04 mV over 300 samples in run B, 1.17 mV in run F on the extracted core.
    * - F3
      - At REFIN = 0.3 V, ff, 1.98 V, 85 C, a mirror at gm/ID 8 leaves the diode-side pair device in triode.
      - serious
      - Mirror in weak inversion (gm/ID 20). This alone still left the gain at 61 dB, so the pair's n-well also moved to VDD (N1).
-     - dc_gain row at ff_hot, REFIN 0.3 V (70.2 dB in R1); pair_headroom row (at least 225 mV).
+     - dc_gain row at ff_hot, REFIN 0.3 V (70.2 dB in run A and in run D); pair_headroom row (224 mV or more in run D).
    * - F4
      - Tables swept only at VDS = VDD/2 overstate the gain of the common source at REFOUT = 0.3 V.
      - serious
@@ -39,7 +49,7 @@ Findings on the plan
      - p2 without C1 overstated the phase margin, which came out near 53 deg with Rz = 1 kOhm.
      - serious
      - C1 (about 1.2 pF) is budgeted and Rz of about 2.0 kOhm puts the zero near p2, checked kicked and not.
-     - phase_margin row at every corner, kick 0 and 1, both REFIN values (68.6 deg worst in R1).
+     - phase_margin row at every corner, kick 0 and 1, both REFIN values (67.3 deg worst in run D). The phase margin alone did not cover the kicked loop, which sat near 0 dB over a decade (R5). The gain_margin and peaking rows now do.
    * - F6
      - A raw PD pin at a legal 0.3 VDD low half-opens the NMOS clamps at ff, 85 C.
      - serious
@@ -48,8 +58,8 @@ Findings on the plan
    * - F7
      - With VBN and VBC low, each cascode midpoint floats between two off devices.
      - serious
-     - An NMOS clamp on PDI holds each of the five midpoints (input, 1x leg, three kicker legs).
-     - pd_midpoints row (under 0.1 uV in R1).
+     - An NMOS clamp on PDI holds each of the six midpoints (input, the VBP and VBT legs, three kicker legs).
+     - pd_midpoints row (under 0.1 uV in run A and in run D).
    * - F8
      - No bench entered power-down from operation, so a wrong clamp phase, a missing IBIAS diversion or a clock-bound READY could not show.
      - serious
@@ -69,17 +79,17 @@ Findings on the plan
      - A mirror at gm/ID 8 and a common source at 12 differ in VGS by 0.13 V, about 2 mV at the input.
      - minor
      - The mirror (L 2 um) and the common source (L 0.5 um) are sized to the same VGS instead of the same density and length (N4). The tables put the two within 5 mV of each other at every corner.
-     - Offset mean of R2, 0.06 to 0.08 mV.
+     - Offset mean of run B, 0.06 to 0.08 mV.
    * - F12
      - Logic leakage and a free-running clock eat most of the power-down budget.
      - minor
      - A plain AND on the buffered PD stops the clock in the RTL, and logic PMOS are standard Vt (N3). At ff_hot the analog part draws 156 nA.
-     - pd_current row (156 nA in R1, without the sequencer's own leakage until it is routed).
+     - pd_current row (156 nA in run A, 159 nA in run D, without the sequencer's own leakage until it is routed).
    * - F13
      - Release on the second edge puts READY 1.1 to 1.3 us after PD falls, not 1.0 to 1.2 us.
      - minor
-     - Taken into the timing. The plain clock gate adds an edge when PD falls with CLK high, so READY comes 1.05 to 1.15 us after PD falls.
-     - wake row (1126 ns in R1); the sequencer bench checks 10.5 to 11.5 periods.
+     - Taken into the timing. The plain clock gate adds an edge when the buffered PD falls with CLK high, so READY comes 10.5 to 11.5 periods after it. On the extracted core the buffered PD lags the pin by up to 24 ns at ss_cold, which can push the gate's extra edge past the end of the clock's high phase.
+     - wake row (1126 ns in run A, 1171 ns in run D at ss_cold); the sequencer bench checks 10.5 to 11.5 periods.
    * - F14
      - The plan's CI budget mixed CPU and wall time.
      - minor
@@ -106,7 +116,7 @@ Cases from a second reading of the plan
    * - S2
      - A legal PD high of 0.7 VDD leaves VSG = 0.59 V on the first PD inverter's PMOS at ff, 1.98 V, 85 C. With the plan's lvt device of 1/0.35 um the inverter draws 20 uA (D).
      - serious
-     - The first inverter is a standard-Vt pfet_01v8 of 1/0.5 um with an NMOS of 0.42/6 um. It trips at 0.40 to 0.52 VDD and draws 15 nA at 0.7 VDD (D). The pd bench drives PD to 0.7 VDD.
+     - The first inverter is a standard-Vt pfet_01v8 of 2/0.5 um with an NMOS of 0.84/3 um. It trips at 0.38 to 0.49 VDD and draws 31 nA at 0.7 VDD (D). The pd bench drives PD to 0.7 VDD. The first sizes, 1/0.5 over 0.42/6, were too slow once the PDB wire was drawn (design notes).
      - pd_current and pd_ready_fall rows.
    * - S3
      - The frame raised PD during a falling step that it also had to measure, so only one step direction was judged at each REFIN value.
@@ -129,13 +139,13 @@ Findings from the first-cut simulations
    * - N1
      - With the pair's n-well at its tail, the pair keeps only 0.22 to 0.26 V of VSD at REFIN 0.3 V, ff_hot, where an lvt PMOS has a gm/gds near 40. The DC gain was 61 to 64 dB with the sizings tried (P).
      - serious
-     - The pair's own n-well is tied to VDD. Body effect adds about 0.22 V to the pair's VSD at that corner and about 0.06 V at REFIN 0.55 V, ss_cold, where the tail needs the room (P, same devices with the well at the tail and at VDD). The gain is now 70.2 dB or more (R1).
+     - The pair's own n-well is tied to VDD. Body effect adds about 0.22 V to the pair's VSD at that corner and about 0.06 V at REFIN 0.55 V, ss_cold, where the tail needs the room (P, same devices with the well at the tail and at VDD). The gain is now 70.2 dB or more (run A).
      - dc_gain and pair_headroom rows.
    * - N2
      - The kit's mismatch for nfet_01v8_lvt is 5.46 mV um a device against 3.36 for nfet_01v8, and the mirror's gm is 1.5 times the pair's. An lvt mirror would need about 130 um2 a side.
      - serious
      - The mirror is nfet_01v8 of 78 um2 a side.
-     - offset_sigma row and R2.
+     - offset_sigma row and run B.
    * - N3
      - A pfet_01v8_lvt of L 0.35 um leaks 0.41 uA/um at ff, 85 C. The kicker's KICK inverter alone drew 407 nA in power-down (pd bench at ff_hot before the fix).
      - serious
@@ -145,14 +155,52 @@ Findings from the first-cut simulations
      - The common source at the mirror's density and length (L 1 um) needs W = 340 um, C1 reaches 1.6 pF, and the phase margin with the kicker on fell to 16 to 32 deg (P).
      - serious
      - The common source is at L 0.5 um (C1 near 1.2 pF), with gm/ID 21.7 so that its VGS equals the mirror's.
-     - phase_margin row at kick 1 (74 deg or more in R1), offset mean of R2.
+     - phase_margin, gain_margin and peaking rows at kick 1 (R5), offset mean of run B. Run A's 74 deg at kick 1 hid a gain margin of 5.2 to 6.9 dB.
    * - N5
      - gm/ID 20 is out of reach for the pfet_01v8_lvt pair: 10 uA needs W of about 2100 um at L 2 um at tt (gm/ID tables).
      - minor
      - The pair runs at gm/ID 13, L 3 um (W 105 um), which also gives the offset its area.
      - ``make sizes``.
    * - N6
-     - REFOUT overshoots to 0.70 to 0.84 V during a wake (R1), because the load PMOS turns on before OUT1 reaches the common source's threshold.
+     - REFOUT overshoots to 0.70 to 0.84 V during a wake (run A), because the load PMOS turns on before OUT1 reaches the common source's threshold.
      - minor
-     - None. Nothing may use the reference before READY, and the datasheet says so.
-     - frame bench waveform (datasheet plot).
+     - None, see R3. Nothing may use the reference before READY, and the datasheet says so.
+     - wake_settle row, frame bench waveform (datasheet plot).
+
+Review of the whole circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The loop bench opened the loop at INN with an inductor, so at AC REFOUT no longer carried the pair's INN gate (about 1 pF), and the phase margin was taken on a lighter output than the closed loop has.
+     - serious
+     - The loop bench now uses Middlebrook's double injection between REFOUT and INN, which keeps the loading on both sides. On the same circuit (run H) the inductor break gave 68.9 and 68.6 deg at ff_hot with the kicker off (REFIN 0.3 and 0.55 V) and 74.9 and 74.3 deg kicked, where double injection gives 67.6, 67.2, 73.1 and 72.4 deg. At ss_cold the two gave 80.8, 80.4, 76.2 and 88.7 deg against 79.8, 79.3, 72.4 and 86.4 deg. The inductor break read up to 3.8 deg high, and double injection is kept.
+     - phase_margin, gain_margin and peaking rows; tests/test_measure.py checks the double-injection formula against a loaded loop whose gain is known.
+   * - R2
+     - Nothing showed the tail source out of triode at REFIN 0.55 V, slow and cold. With the kicker on it was in triode there: VSD 191 mV against a Vdsat of 249 mV as filed, and 57 mV below Vdsat in run H. The cascode mirror's bottom device kept 48 mV above Vdsat at ff_hot (scratch operating-point bench on commit 1126170, not kept), not the 0.1 V that its comment gave.
+     - serious
+     - The tail now mirrors its own diode (VBT), fed by a 1x leg that the kicker does not reach (R5), so its current no longer rises fourfold. The cascode resistor grew from 26 to 32 um, which keeps the bottom device 90 mV (ff_hot) to 185 mV (ss_cold) out of triode, and its comment now gives those figures (scratch operating-point bench, not kept).
+     - tail_headroom row at kick 0 and 1, both REFIN values: 126 mV worst in run D (ss_cold, kick 1, REFIN 0.55 V).
+   * - R3
+     - The wake figure was the counter's 1126 ns at every corner, so no figure showed the analog wake, and REFOUT overshot to 0.70 to 0.84 V before READY rose.
+     - minor
+     - The time from PD falling to REFOUT staying within 1 mV is now its own row, 690 ns at most in run D. The overshoot (0.76 to 0.92 V in run D) was traced in the design notes. No order of the power-down release removes it, because OUT1 starts at VSS in every order and only the pair's current can lift it once REFOUT has passed REFIN, so the order was left as it is.
+     - wake_settle row.
+   * - R4
+     - The tests wrote their inputs inline.
+     - minor
+     - Inputs written by the project are in tests/cases/, read by the tests.
+     - tests/test_gmid.py and tests/test_measure.py.
+   * - R5
+     - With the kicker on, the loop gain stayed near 0 dB from 20 to 63 MHz, the gain margin was 5.2 to 6.9 dB and the smallest abs(1 + T) 0.37 to 0.51, as filed with the inductor break. Double injection on the same circuit (run H) gave gain margins of 4.7 to 6.7 dB at ff_hot and ss_cold, abs(1 + T) of 0.50 to 0.51 at ff_hot, and 4.0 dB of closed-loop peaking at ss_cold. The kicker's fourfold current reached the tail, so the pair's gm rose about 3.5 times and the crossover moved onto the Rz-Cc zero. The phase margin row read the first 0 dB crossing and passed (76 deg at ss_cold). F5 and N4 named the phase margin as the cover of the kicked loop.
+     - serious
+     - The tail is fed from its own unkicked diode (R2), so only the second stage and the bias nodes are kicked, and the kicked crossover stays below the zero. The phase margin is now the worst over every 0 dB crossing, and gain margin and closed-loop peaking are own rows. Run D gives a gain margin of 15.1 dB or more and peaking under 1e-10 dB, kicked and not.
+     - gain_margin and peaking rows at kick 0 and 1; phase_margin now 67.3 deg worst (ff_hot, kick 0), 77.8 deg or more kicked (run D).

@@ -10,12 +10,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.measure import MeasureError, read_columns  # noqa: E402
+from benches.measure import MeasureError, read_columns, read_loop  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff" / "refbuf" / "spec"
 OUT = ROOT / "doc" / "img"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-NOTE = "schematic, signoff run signoff/refbuf.toml; made by make plots"
+NOTE = "extracted core, signoff run signoff/refbuf.toml; made by make plots"
 
 
 def run_folder(bench, name):
@@ -38,18 +38,16 @@ def plot_loop():
     phase = fig.add_subplot(2, 1, 2, sharex=magnitude)
     for corner in CORNERS:
         for kick, style in ((0, "-"), (1, "--")):
-            data = read_columns(run_folder("loop", f"{corner}_kick_{kick}_vref_0.3") / "loop.dat",
-                                ["frequency", "real(loop)", "imag(loop)"])
-            loop = data["real(loop)"] + 1j * data["imag(loop)"]
+            frequency, loop = read_loop(run_folder("loop", f"{corner}_kick_{kick}_vref_0.3"))
             label = f"{corner}, kick {kick}"
-            magnitude.semilogx(data["frequency"], 20 * np.log10(np.abs(loop)), style, label=label, lw=1)
-            phase.semilogx(data["frequency"], np.degrees(np.unwrap(np.angle(loop))), style, lw=1)
+            magnitude.semilogx(frequency, 20 * np.log10(np.abs(loop)), style, label=label, lw=1)
+            phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))), style, lw=1)
     magnitude.axhline(0, color="0.5", lw=0.5)
     phase.axhline(-180 + 55, color="r", lw=0.5)
     magnitude.set_ylabel("loop gain (dB)")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
-    magnitude.set_title("Loop gain broken at INN, REFIN = 0.3 V, 5 pF load", fontsize=9)
+    magnitude.set_title("Loop gain by double injection at INN, REFIN = 0.3 V, 5 pF load", fontsize=9)
     magnitude.legend(fontsize=6, ncol=2)
     magnitude.set_ylim(-40, 90)
     phase.set_ylim(-270, 10)
