@@ -18,6 +18,15 @@ proc via {x y} {
     rect via1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
+# Metal1 strap from the first to the last of the metal2 tracks ys, with a
+# via at each
+proc strap {x ys} {
+    vstub $x [expr {[lindex $ys 0] - 0.25}] [expr {[lindex $ys end] + 0.25}]
+    foreach y $ys {
+        via $x $y
+    }
+}
+
 # Metal1 stub from a device terminal to a metal2 track, with the via
 proc drop {x from y} {
     vstub $x $from $y
@@ -251,25 +260,10 @@ vstub $strap_vbt 0.25 [expr {$top_vbt + 0.25}]
 via $strap_vbt 0.5
 via $strap_vbt $top_vbt
 
-vstub $strap_d1 [expr {$mirror_d1 - 0.25}] [expr {$top_d1 + 0.25}]
-foreach y [list $mirror_d1 $mirror_gate $low_d1 $top_d1] {
-    via $strap_d1 $y
-}
-
-vstub $strap_tail_left [expr {$low_tail - 0.25}] [expr {$tail_rail + 0.25}]
-foreach y [list $low_tail $top_tail $tail_rail] {
-    via $strap_tail_left $y
-}
-
-vstub $strap_tail_right [expr {$mirror_tail - 0.25}] [expr {$tail_rail + 0.25}]
-foreach y [list $mirror_tail $low_tail $top_tail $tail_rail] {
-    via $strap_tail_right $y
-}
-
-vstub $strap_out1 [expr {$mirror_out1 - 0.25}] [expr {$top_out1 + 0.25}]
-foreach y [list $mirror_out1 $low_out1 $top_out1] {
-    via $strap_out1 $y
-}
+strap $strap_d1 [list $mirror_d1 $mirror_gate $low_d1 $top_d1]
+strap $strap_tail_left [list $low_tail $top_tail $tail_rail]
+strap $strap_tail_right [list $mirror_tail $low_tail $top_tail $tail_rail]
+strap $strap_out1 [list $mirror_out1 $low_out1 $top_out1]
 
 # SUPPLY TIES
 rect via1 7.64 6.84 7.96 7.16
