@@ -12,15 +12,16 @@ all: views typical
 
 include mk/gmid.mk
 include mk/seq.mk
+include mk/flow.mk
 include mk/layout.mk
 
 # VIEWS
 
-views: seq-cosim gmid-tables layout
+views: flow seq-cosim gmid-tables layout
 
 # WHOLE CIRCUIT AT TYPICAL
 
-typical: seq-cosim layout
+typical: flow seq-cosim layout
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt
 
 # TESTS

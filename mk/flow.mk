@@ -1,0 +1,31 @@
+# OPENROAD FLOW
+
+FLOW_BUILD := build/flow
+FLOW_RESULTS := $(FLOW_BUILD)/results/sky130hd/refbuf_seq/base
+FLOW_ODB := $(FLOW_RESULTS)/6_final.odb
+FLOW_SPICE := $(FLOW_BUILD)/refbuf_seq.spice
+FLOW_INPUTS := rtl/refbuf_seq.sv flow/config.mk flow/constraint.sdc
+
+.PHONY: flow flow-check flow-home
+
+flow: $(FLOW_SPICE)
+
+flow-home:
+	@test -n "$(FLOW_HOME)" || { echo "flow: FLOW_HOME is not set (the stock OpenROAD flow, /opt/orfs/flow)" >&2; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "flow: no OpenROAD flow Makefile in FLOW_HOME=$(FLOW_HOME)" >&2; exit 1; }
+
+$(FLOW_ODB): $(FLOW_INPUTS) | flow-home
+	bash flow/run.sh
+
+$(FLOW_RESULTS)/6_final.v: $(FLOW_ODB)
+	test -s $@
+
+# ROUTED NETLIST FOR NGSPICE
+
+$(FLOW_SPICE): $(FLOW_ODB) flow/spice_netlist.py | flow-home
+	$(PYTHON) flow/spice_netlist.py --output $@
+
+# TIMING AND DRC
+
+flow-check:
+	bash flow/check.sh
