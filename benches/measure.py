@@ -297,6 +297,52 @@ def bench_frame(folder):
     return figures
 
 
+def bench_powerup(folder):
+    names = ["time", "v(vdd_pin)", "v(pd)", "v(refout)", "v(ready)", "kick", "vbn", "vbp", "idd"]
+    data = read_columns(folder / "powerup.dat", names)
+    time, supply, refout, ready = data["time"], data["v(vdd_pin)"], data["v(refout)"], data["v(ready)"]
+    full = float(supply[-1])
+    if full < 1.5:
+        raise MeasureError(f"the supply ends at {full:g} V, below any corner")
+    ramped = crossings(time, supply, 0.9 * full, +1)
+    wakes = crossings(time, data["v(pd)"], full / 2, -1)
+    if len(ramped) != 1 or len(wakes) != 1 or wakes[0] < ramped[0]:
+        raise MeasureError("power-up expects one supply ramp and then one fall of PD")
+    wake = wakes[0]
+    rises = [t for t in crossings(time, ready, full / 2, +1) if t > wake]
+    if not rises:
+        raise MeasureError("READY never rises after PD falls")
+    ready_rise = rises[0]
+    end = float(time[-1])
+
+    # READY while the supply ramps and PD holds the macro down. Below 0.4 V
+    # nothing on the supply is a logic level yet.
+    held = time < wake
+    live = held & (supply >= 0.4)
+    steady = held & (time >= ramped[0])
+    settled = wake + settle_time(time, refout, wake, end)
+    final = float(refout[-1])
+    after = time >= ready_rise
+    awake = time >= end - 0.2e-6
+
+    def mean(values):
+        return float(np.trapezoid(values[awake], time[awake]) / (time[awake][-1] - time[awake][0]))
+
+    return {
+        "ready_ramp_pct": float(np.max(ready[live] / supply[live])) * 100,
+        "ready_held_mv": float(np.max(ready[steady])) * 1e3,
+        "refout_held_mv": float(np.max(np.abs(refout[steady]))) * 1e3,
+        "refout_ramp_mv": float(np.max(refout[held])) * 1e3,
+        "kick_held_min_v": float(np.min(data["kick"][steady])),
+        "wake_ns": (max(settled, ready_rise) - wake) * 1e9,
+        "ready_after_settle_ns": (ready_rise - settled) * 1e9,
+        "ready_error_uv": float(np.max(np.abs(refout[after] - final))) * 1e6,
+        "vbn_mv": mean(data["vbn"]) * 1e3,
+        "vbp_mv": mean(data["vbp"]) * 1e3,
+        "idd_ua": mean(data["idd"]) * 1e6,
+    }
+
+
 def quiet_resistors(vectors, at_hz=1e3, least=3):
     """Kit resistors with no thermal noise at one frequency, from a .noise run's vectors.
 
@@ -324,7 +370,8 @@ def bench_noise(folder):
     return quiet_resistors(vectors)
 
 
-BENCHES = {"loop": bench_loop, "ota_loop": bench_ota_loop, "settle": bench_settle, "frame": bench_frame, "noise": bench_noise}
+BENCHES = {"loop": bench_loop, "ota_loop": bench_ota_loop, "settle": bench_settle, "frame": bench_frame,
+           "noise": bench_noise, "powerup": bench_powerup}
 
 
 def main(argv=None):

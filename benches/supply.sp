@@ -1,9 +1,8 @@
 refbuf supply current, awake with the kicker off
 
 .include "$ROOT/ip/refbuf.spice"
-.include "$ROOT/benches/refbuf_seq_cosim.spice"
+.include "$ROOT/build/flow/refbuf_seq.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-.model refbuf_seq_cosim d_cosim simulation="$ROOT/build/seq/refbuf_seq_cosim.so"
 
 * SUPPLIES AND BIAS
 vbench vdd 0 {vdd}

@@ -1,0 +1,19 @@
+refbuf frame with the routed sequencer on the kit's transistors
+
+.param vref=0.3
+.include "$ROOT/ip/refbuf.spice"
+.include "$ROOT/build/flow/refbuf_seq.spice"
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+.include "$ROOT/benches/frame_stimulus.spice"
+
+.control
+set num_threads=1
+save v(vdd_pin) v(pd) v(refin_src) v(refout) v(ready) v(xrefbuf.kick)
+tran 0.1n 10.5u 0 0.5n
+let kick = v(xrefbuf.kick)
+set wr_singlescale
+set wr_vecnames
+wrdata frame.dat v(vdd_pin) v(pd) v(refin_src) v(refout) v(ready) kick
+.endc
+.end
