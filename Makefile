@@ -53,7 +53,7 @@ crossings: views
 
 pending:
 	@echo "signoff/pending:"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(empty: every row, cell and fault is built and met)"; fi
 
 # DATASHEET PLOTS
 
@@ -67,7 +67,7 @@ clean:
 # SCHEMATIC TWIN
 
 # The same rows on the OTA's schematic, for the README's schematic column.
-# Run by hand; its model and flow rows fail as they stand in signoff/pending.
+# Run by hand.
 signoff-schematic: views
 	$(PYTHON) signoff/schematic_twin.py
 	$(SIGNOFF) run build/schematic/refbuf_schematic.toml

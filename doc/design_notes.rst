@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met so far, with its cause and its fix. Runs A to E are those of the design review. Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core and run G is ``make crossings``, both on this revision. Run I is ``signoff run signoff/refbuf.toml`` on the first drawn core (commit b4cdf26), and run J the same on the schematic just before the core was drawn (commit 02d5f10). Runs A, B, C, H and J are on the schematic, and runs D to G and I on the extracted core. Figures marked P come from prototype decks run by hand in ngspice at the locked corners, outside the project, and were not kept. Those marked D come from single-device or single-inverter DC runs of the same kind. The pd figure before the lvt fix is from ``signoff sim signoff/refbuf.toml pd --corner ff_hot`` on the design of that time.
+Each design failure met so far, with its cause and its fix. Runs A to E and K are those of the design review. Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core and run G is ``make crossings``, both on this revision. Run I is ``signoff run signoff/refbuf.toml`` on the first drawn core (commit b4cdf26), and run J the same on the schematic just before the core was drawn (commit 02d5f10). Runs A, B, C, H and J are on the schematic, and runs D to G and I on the extracted core. Figures marked P come from prototype decks run by hand in ngspice at the locked corners, outside the project, and were not kept. Those marked D come from single-device or single-inverter DC runs of the same kind. The pd figure before the lvt fix is from ``signoff sim signoff/refbuf.toml pd --corner ff_hot`` on the design of that time.
 
 Loop polarity of the first prototype
 ------------------------------------
@@ -119,3 +119,49 @@ ready_settled           uV      < 0.1       < 0.1      < 0.1            < 0.1
 ======================  ======  ==========  =========  ===============  ================
 
 The lowest gain is at ff_hot_lv, where the pair's VSD margin falls to 169 mV at REFIN 0.3 V. No block stopped working at a crossing, so none became a row.
+
+Model against the extracted core
+--------------------------------
+
+The model bench first took its replicas' capacitances and gm from the operating point and solved a linear nodal model with a tanh pair. It put the falling step at 61.4 ns against the extracted 51.9 ns at tt, 18 % long, and the rising step 2 % out (``signoff sim signoff/refbuf.toml model --corner tt`` during development, not kept). Two effects were missing.
+
+- The load's and the tail's gate-drain capacitances kick VBP and VBT by up to 1.8 mV during a step. VBP recovers through its diode over about 50 ns, and the load current follows, which leaves a 0.2 mV tail on REFOUT (a copy of the settle deck that also saved VBP and VBT, once at tt, not kept). VBP and VBT are now nodes of the model, with their diodes and couplings measured like the rest.
+- As the pair steers its current away from the mirror diode, the diode's gm falls with its current, so the mirror output keeps sinking current from OUT1 for several nanoseconds after the diode side has turned off (6.9 uA from the mirror output 4 ns into the falling step, with 0.4 uA left in the diode side, in a schematic copy of the settle bench that saved the device currents, not kept). A linear mirror cannot show it. Each device law is now a DC sweep of the replica about its operating point, interpolated monotonically.
+
+The model is now within 9.4 % at tt, 3.2 % at ss_cold, 6.3 % at ss_hot and 3.8 % at ff_hot (run K). The worst case is the falling step at tt, where the model undershoots by 0.7 mV against the extracted 0.25 mV and enters the 1 mV band 4.9 ns early.
+
+The first solver (Radau) took 459 s for one slew-limited test core, because the clipped device laws of the test cores had sharp knees and the nodes' time constants were in picoseconds. The step response now uses LSODA at a relative tolerance of 1e-5 and an absolute one of 0.1 uV, and the test cores' knees are rounded over 2 % of their current. The tests take 5 s, and the model's figures at the four corners moved by under 0.1 ns.
+
+Sequencer through the stock flow
+--------------------------------
+
+- pdngen stopped with PDN-0185 at CORE_UTILIZATION 30, because the core snapped to 10 rows (27.2 um), below the roughly 29 um that the platform's met5 straps need. CORE_MARGIN 2 gives an eleventh row.
+- The flow's make rules do not follow config.mk, so a changed setting reused an old floorplan. flow/run.sh now clears the design's logs, objects, reports and results before every run.
+- The router's last DRC report is empty when the design is clean, and fill cells are placed after it is written. The flow bench counts violations by checking the final database again with the detailed router's checker, and fails unless that count agrees with the report it writes.
+- The netlist writer first left the taps' supplies open, because the DEF names supply pins with a wildcard. It now reads the wildcard.
+
+The routed block has 21 synthesised cells, 3 clock buffers, a dummy clock load, 3 port buffers, 13 taps and 88 fill cells. Its worst setup slack is 77.33 ns and hold slack 0.21 ns, both at the fast (ff, -40 C, 1.95 V) or slow (ss, -40 C, 1.60 V) Liberty with a 5 % derate, and it has no routed violation (run K). At 1.60 V the cells are slower at -40 C than at 100 C (77.36 against 77.66 ns of setup slack), and at 1.95 V faster, so both timing corners are cold.
+
+Routed sequencer in co-simulation
+---------------------------------
+
+The frame co-simulates the routed netlist (6_final.v) through Verilator, with cell models that Yosys writes from the kit's typical Liberty. The kit's own Verilog models could not serve.
+
+- With ``--timing``, vlnggen's link failed on a missing verilated_timing.o, and ngspice still exited 0. Without it, Verilator 5.046 builds the models but turns the kit's flop primitives into blocking assignments. In a netlist without delays, sync[1] then took sync[0]'s new value on the same edge and every wake came one clock early (four failures in the co-simulation smoke test, and 1,329 in the sequencer bench run in Verilator). Verilator drops delays on primitive instances, so UNIT_DELAY did not help.
+- Verilator stops on PINMISSING, because the routed netlist leaves unused cell outputs open (the tie cell's LO), so that warning is switched off.
+
+``make seq-smoke`` runs the smoke test on the routed netlist and on the RTL and requires the same figures from both.
+
+Routed sequencer on transistors
+-------------------------------
+
+The supply, pd and power-up benches and the frame at typical (frame_cells) run the routed netlist on the kit's sky130_fd_sc_hd transistors, with each net's routed capacitance from the SPEF. At typical the frame on transistors gives READY 1125.4 ns after PD falls against 1126.2 ns co-simulated, the same 66.33 ns settling, and READY falling 2.46 ns after PD rises against 3.04 ns (run K). The buffered PD (PDI) resets the logic, so its input is always full swing.
+
+The power-down current at ff_hot rose from 159 to 254 nA with the logic on transistors (run K). With CLK running and PD high, the routed block alone draws 97.5 nA at ff, 1.98 V, 85 C, against 6.6 nA with CLK stopped (run M). The clock gate is a nor2b_1 whose inverted input takes CLK, and that input's own inverter switches at 10 MHz in power-down. The row's limit is 1000 nA.
+
+Power-up
+--------
+
+The power-up bench ramps VDD from 0 to its corner value in 2 us, with PD, CLK and the bench current following the supply, and releases PD 2 us later. Once the supply has ramped the macro is held down as in power-down (REFOUT within 0.33 mV of VSS), and after PD falls READY rises 436 to 482 ns after REFOUT has settled to 1 mV (run K).
+
+While VDD is below about 1 V the hold is not complete. The PD buffer and every power-down switch are standard Vt, and below about 0.9 V they conduct less than the lvt pair, load and tail. The bench current then runs the bias mirror (VBN near 0.6 V), VBP lags the supply on its load gates (about 4 pF) behind the 1/0.35 um pull-up, and the load PMOS lifts REFOUT to 0.68 to 0.83 V for about 0.5 us. READY reaches 37 to 38 % of the supply at that time, below half, and returns to VSS once the supply passes about 0.8 V (run K, powerup.refout_ramp_mv and ready_ramp_pct). We have not changed the circuit for this. An lvt PD buffer would leak in the awake state, as the kicker's inverter did, and a wider VBP pull-up would not help below its own threshold. The datasheet states it.

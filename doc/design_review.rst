@@ -10,8 +10,11 @@ The runs named below are these, all on 2026-12-25.
 - Run C is ``make signoff-schematic``, the same rows on the schematic of this revision.
 - Run D is ``signoff run signoff/refbuf.toml`` (``make signoff``) on this revision, every bench with the extracted core.
 - Run E is ``signoff run signoff/refbuf_ota.toml``, the drawn core alone.
+- Run K is ``signoff run signoff/refbuf.toml`` at commit 31e645a, with the model bench, the routed sequencer on transistors in the supply, pd, power-up and typical frame benches, and the co-simulated routed netlist in the frame at every corner. It ended SIGNOFF PASS.
+- Run L is ``bash .ci/run`` on a fresh clone of commit 31e645a with an empty HOME, which gave the same rows as run K and ended SIGNOFF PASS for both configurations.
+- Run M is a set of decks run by hand on the routed sequencer alone at ff, 1.98 V, 85 C (not kept).
 
-Runs A, B, C and H are on the schematic, runs D and E on the extracted core. Runs F (300-sample offset on the extracted core) and G (``make crossings``) are described in the design notes.
+Runs A, B, C and H are on the schematic, runs D, E and K on the extracted core. Runs F (300-sample offset on the extracted core) and G (``make crossings``) are described in the design notes.
 
 Findings on the plan
 --------------------
@@ -204,3 +207,8 @@ Review of the whole circuit
      - serious
      - The tail is fed from its own unkicked diode (R2), so only the second stage and the bias nodes are kicked, and the kicked crossover stays below the zero. The phase margin is now the worst over every 0 dB crossing, and gain margin and closed-loop peaking are own rows. Run D gives a gain margin of 15.1 dB or more and peaking under 1e-10 dB, kicked and not.
      - gain_margin and peaking rows at kick 0 and 1; phase_margin now 67.3 deg worst (ff_hot, kick 0), 77.8 deg or more kicked (run D).
+   * - R6
+     - With PD held high while VDD ramps from 0 in 2 us, the standard-Vt PD buffer and switches conduct less than the lvt signal devices below about 0.9 V. The bias runs from the bench current, VBP lags the supply, and the load lifts REFOUT to 0.68 to 0.83 V for about 0.5 us. READY reaches 38 % of the supply (run K).
+     - minor
+     - None in this revision. Once the supply has ramped the macro is held down, READY never reaches half the supply, and READY rises only after REFOUT has settled. An lvt PD path would leak while awake (see the lvt leakage note), and a wider VBP pull-up would not act below its own threshold. The datasheet states the excursion.
+     - powerup_ready_order, powerup_wake, powerup_ready_ramp and powerup_refout_held rows; powerup.refout_ramp_mv is printed at every corner.

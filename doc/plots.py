@@ -31,6 +31,15 @@ def figure(height=3.2):
     return fig
 
 
+def logic_lanes(axes, time, data, window=slice(None)):
+    """PD, KICK and READY stacked on one axis, time in us."""
+    for name, label, offset in (("v(pd)", "PD", 4.0), ("kick", "KICK", 2.0), ("v(ready)", "READY", 0.0)):
+        axes.plot(time, data[name][window] + offset, lw=1)
+        axes.text(time[-1], offset + 0.9, label, fontsize=7, ha="right")
+    axes.set_yticks([])
+    axes.set_xlabel("time (us)")
+
+
 # LOOP GAIN
 def plot_loop():
     fig = figure(4.0)
@@ -56,20 +65,106 @@ def plot_loop():
 
 
 # SETTLING
-def plot_settle():
+def plot_settle(corner="ss_hot"):
+    data = read_columns(run_folder("settle", corner) / "settle.dat", ["time", "v(refin_src)", "v(refout)"])
+    time = data["time"]
+    fig = figure()
+    for index, (start, name) in enumerate(((2e-6, "rising"), (4e-6, "falling"))):
+        axes = fig.add_subplot(1, 2, index + 1)
+        window = (time > start - 0.02e-6) & (time < start + 0.25e-6)
+        final = float(np.interp(start + 1.9e-6, time, data["v(refout)"]))
+        axes.plot((time[window] - start) * 1e9, data["v(refin_src)"][window], lw=1, label="REFIN source")
+        axes.plot((time[window] - start) * 1e9, data["v(refout)"][window], lw=1, label="REFOUT")
+        for band in (-1e-3, 1e-3):
+            axes.axhline(final + band, color="r", lw=0.4)
+        axes.set_xlabel("time after the step (ns)")
+        axes.set_title(f"{name} 0.25 V step at {corner}", fontsize=9)
+        if index == 0:
+            axes.set_ylabel("V")
+            axes.legend(fontsize=7)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(OUT / "refbuf_settle.png")
+
+
+# MODEL AGAINST THE EXTRACTED CORE
+def plot_model():
+    fig = figure(4.0)
+    for row, (start, column, name) in enumerate(((2e-6, "rise", "rising"), (4e-6, "fall", "falling"))):
+        axes = fig.add_subplot(2, 1, row + 1)
+        for color, corner in zip(("C0", "C1", "C2", "C3"), CORNERS):
+            folder = run_folder("model", corner)
+            data = read_columns(folder / "settle.dat", ["time", "v(refout)"])
+            model = read_columns(folder / "model_steps.dat", ["time", column])
+            time = data["time"]
+            window = (time > start) & (time < start + 0.2e-6)
+            axes.plot((time[window] - start) * 1e9, data["v(refout)"][window], color=color, lw=1, label=corner)
+            keep = model["time"] < 0.2e-6
+            axes.plot(model["time"][keep] * 1e9, model[column][keep], color=color, lw=1, ls="--")
+        axes.set_ylabel(f"REFOUT, {name} (V)")
+        if row == 0:
+            axes.set_title("Extracted core (solid) and model (dashed), each corner", fontsize=9)
+            axes.legend(fontsize=6, ncol=4)
+    axes.set_xlabel("time after the step (ns)")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(OUT / "refbuf_model.png")
+
+
+# NOISE
+def plot_noise():
+    from gmid.sweep import SweepError, read_raw
+
     fig = figure()
     axes = fig.add_subplot(1, 1, 1)
     for corner in CORNERS:
-        data = read_columns(run_folder("settle", corner) / "settle.dat", ["time", "v(refin_src)", "v(refout)"])
-        time = data["time"]
-        window = (time > 1.95e-6) & (time < 2.3e-6)
-        axes.plot((time[window] - 2e-6) * 1e9, data["v(refout)"][window], lw=1, label=corner)
-    axes.set_xlabel("time after the REFIN step (ns)")
-    axes.set_ylabel("REFOUT (V)")
-    axes.set_title("Rising 0.25 V step, kicker off", fontsize=9)
+        try:
+            vectors = read_raw(run_folder("noise", corner) / "noise_parts.raw")
+        except SweepError as error:
+            raise MeasureError(str(error)) from error
+        frequency = np.real(vectors["frequency"])
+        axes.loglog(frequency, np.real(vectors["onoise_spectrum"]) * 1e9, lw=1, label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("REFOUT noise (nV/sqrt(Hz))")
+    axes.set_title("Output noise density from .noise, awake, kicker off", fontsize=9)
     axes.legend(fontsize=7)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(OUT / "refbuf_settle.png")
+    fig.savefig(OUT / "refbuf_noise.png")
+
+
+# WAKE
+def plot_wake(corner="ss_cold"):
+    names = ["time", "v(vdd_pin)", "v(pd)", "v(refin_src)", "v(refout)", "v(ready)", "kick"]
+    data = read_columns(run_folder("frame", f"{corner}_vref_0.55") / "frame.dat", names)
+    window = data["time"] < 2.0e-6
+    time = data["time"][window] * 1e6
+    fig = figure(4.0)
+    analog = fig.add_subplot(2, 1, 1)
+    logic = fig.add_subplot(2, 1, 2, sharex=analog)
+    analog.plot(time, data["v(refin_src)"][window], lw=1, label="REFIN source")
+    analog.plot(time, data["v(refout)"][window], lw=1, label="REFOUT")
+    analog.set_ylabel("V")
+    analog.legend(fontsize=7)
+    analog.set_title(f"Wake at {corner}, REFIN 0.55 V", fontsize=9)
+    logic_lanes(logic, time, data, window)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(OUT / "refbuf_wake.png")
+
+
+# POWER-UP
+def plot_powerup(corner="tt"):
+    names = ["time", "v(vdd_pin)", "v(pd)", "v(refout)", "v(ready)", "kick", "vbn", "vbp"]
+    data = read_columns(run_folder("powerup", corner) / "powerup.dat", names)
+    time = data["time"] * 1e6
+    fig = figure(4.0)
+    analog = fig.add_subplot(2, 1, 1)
+    logic = fig.add_subplot(2, 1, 2, sharex=analog)
+    for name, label in (("v(vdd_pin)", "VDD"), ("vbp", "VBP"), ("vbn", "VBN"), ("v(refout)", "REFOUT")):
+        analog.plot(time, data[name], lw=1, label=label)
+    analog.set_ylabel("V")
+    analog.legend(fontsize=7, ncol=4)
+    analog.set_title(f"Power-up at {corner} with PD held, then a wake", fontsize=9)
+    logic_lanes(logic, time, data)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(OUT / "refbuf_powerup.png")
 
 
 # FRAME
@@ -85,11 +180,7 @@ def plot_frame():
     analog.set_ylabel("V")
     analog.legend(fontsize=7)
     analog.set_title("Frame at tt, vref = 0.3 V", fontsize=9)
-    for name, label, offset in (("v(pd)", "PD", 4.0), ("kick", "KICK", 2.0), ("v(ready)", "READY", 0.0)):
-        logic.plot(time, data[name] + offset, lw=1)
-        logic.text(time[-1], offset + 0.9, label, fontsize=7, ha="right")
-    logic.set_yticks([])
-    logic.set_xlabel("time (us)")
+    logic_lanes(logic, time, data)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(OUT / "refbuf_frame.png")
 
@@ -99,6 +190,10 @@ def main():
     try:
         plot_loop()
         plot_settle()
+        plot_model()
+        plot_noise()
+        plot_wake()
+        plot_powerup()
         plot_frame()
     except MeasureError as error:
         raise SystemExit(f"doc/plots.py: {error}")
