@@ -47,7 +47,7 @@ When PD falls, the sequencer leaves reset with KICK high, so three more legs run
 
 When PD rises, READY falls within 10 ns without a clock edge (2.7 to 5.4 ns in run K), the bench current is diverted to VSS, REFOUT and every internal node are clamped, and the clock is stopped by a plain gate ahead of the flip-flops.
 
-Before READY rises, REFOUT overshoots during the wake-up. It peaks 85 to 128 ns after PD falls, at 0.76 to 0.92 V (run D), and stays within 1 mV of REFIN from 690 ns at the latest (run K, frame bench, all corners). The comparators must not use the reference before READY.
+Before READY rises, REFOUT overshoots during the wake-up. It peaks 85 to 128 ns after PD falls, at 0.76 to 0.92 V (run D of the design review, the same circuit with the RTL co-simulated), and stays within 1 mV of REFIN from 690 ns at the latest (run K, frame bench, all corners). The comparators must not use the reference before READY.
 
 Performance
 -----------
