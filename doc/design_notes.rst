@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met so far, with its cause and its fix. Runs A to E and K are those of the design review. Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core and run G is ``make crossings``, both on this revision. Run I is ``signoff run signoff/refbuf.toml`` on the first drawn core (commit b4cdf26), and run J the same on the schematic just before the core was drawn (commit 02d5f10). Runs A, B, C, H and J are on the schematic, and runs D to G and I on the extracted core. Figures marked P come from prototype decks run by hand in ngspice at the locked corners, outside the project, and were not kept. Those marked D come from single-device or single-inverter DC runs of the same kind. The pd figure before the lvt fix is from ``signoff sim signoff/refbuf.toml pd --corner ff_hot`` on the design of that time.
+Each design failure met so far, with its cause and its fix. Runs A to E, K, L and M are those of the design review, and run N is ``signoff sim signoff/refbuf.toml model --corner tt`` on a copy with the second circuit fault applied (not kept). Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core and run G is ``make crossings``, both on this revision. Run I is ``signoff run signoff/refbuf.toml`` on the first drawn core (commit b4cdf26), and run J the same on the schematic just before the core was drawn (commit 02d5f10). Runs A, B, C, H and J are on the schematic, and runs D to G and I on the extracted core. Figures marked P come from prototype decks run by hand in ngspice at the locked corners, outside the project, and were not kept. Those marked D come from single-device or single-inverter DC runs of the same kind. The pd figure before the lvt fix is from ``signoff sim signoff/refbuf.toml pd --corner ff_hot`` on the design of that time.
 
 Loop polarity of the first prototype
 ------------------------------------
@@ -131,6 +131,8 @@ The model bench first took its replicas' capacitances and gm from the operating 
 The model is now within 9.4 % at tt, 3.2 % at ss_cold, 6.3 % at ss_hot and 3.8 % at ff_hot (run K). The worst case is the falling step at tt, where the model undershoots by 0.7 mV against the extracted 0.25 mV and enters the 1 mV band 4.9 ns early.
 
 The first solver (Radau) took 459 s for one slew-limited test core, because the clipped device laws of the test cores had sharp knees and the nodes' time constants were in picoseconds. The step response now uses LSODA at a relative tolerance of 1e-5 and an absolute one of 0.1 uV, and the test cores' knees are rounded over 2 % of their current. The tests take 5 s, and the model's figures at the four corners moved by under 0.1 ns.
+
+The second circuit fault (tests/faults/ota_load_five_units.patch) draws the output stage's load with 5 units of the VBP diode instead of 15. On a patched copy at tt (run N), the model bench read 52.0 uA of load current against 155.9 uA, a common-source gm of 1.19 mS against 3.37 mS and a second pole of 21.2 MHz against 63.8 MHz, and the extracted settling grew to 159.8 ns rising and 111.4 ns falling, which the model followed within 2.4 %. signoff's fault check catches it on the phase margin row (run K), which fell to 47 deg at ff_hot in a loop run on the same patched copy (not kept).
 
 Sequencer through the stock flow
 --------------------------------

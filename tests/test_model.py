@@ -103,6 +103,17 @@ def test_static_error_and_offset():
     assert model.offset_at_output(1e-3, 60) == pytest.approx(3e-3 * 1000 / 1001)
 
 
+def test_wake_is_the_later_of_the_analog_path_and_the_count():
+    core, _ = case_core("slew_limited")
+    # 1 pC at 4 x 20 uA is 12.5 ns, 0.5 V at 2 V/us is 250 ns
+    wake = model.wake_time(core, 0.5, 100e-9, 1e-12)
+    assert wake["analog"] == pytest.approx(12.5e-9 + 250e-9 + 100e-9, rel=1e-6)
+    assert wake["ready"] == pytest.approx(1.2e-6)
+    assert wake["wake"] == wake["ready"]
+    slow = model.wake_time(core, 0.5, 100e-9, 1e-12, clock_period=20e-9)
+    assert slow["wake"] == slow["analog"]
+
+
 def test_output_noise_of_a_flat_density_through_one_pole():
     frequency = np.logspace(0, 9, 20001)
     corner = 1e6
