@@ -36,7 +36,7 @@ CLK                         10                   MHz
 Load on REFOUT              5 pF behind 50 ohm
 ==========================  ===================  =====
 
-PD must be held high from the moment VDD starts to rise until VDD, IBIAS and CLK are valid. The buffered PD is the sequencer's only reset, so a power-up with PD low leaves KICK and READY undefined (both are X in RTL simulation), and READY could then report a settled reference while the bias is still rising. With PD held, the macro is held down once VDD has ramped. Below about 1 V the standard-Vt power-down switches are weaker than the lvt signal devices, so during a 2 us ramp REFOUT rises to 0.68 to 0.83 V for about 0.5 us and READY to 38 % of the supply (run K, power-up bench).
+PD must be held high from the moment VDD starts to rise until VDD, IBIAS and CLK are valid. The buffered PD is the sequencer's only reset, so a power-up with PD low leaves KICK and READY undefined (both are X in RTL simulation), and READY could then report a settled reference while the bias is still rising. With PD held, the macro is held down once VDD has ramped. Below about 1 V the standard-Vt power-down switches are weaker than the lvt signal devices, so during a 2 us ramp REFOUT rises to 0.68 to 0.83 V for about 0.5 us and READY to 38 % of the supply (run K, power-up bench, extracted core with the sequencer on cells).
 
 Operation
 ---------

@@ -125,14 +125,30 @@ Model against the extracted core
 
 The model bench first took its replicas' capacitances and gm from the operating point and solved a linear nodal model with a tanh pair. It put the falling step at 61.4 ns against the extracted 51.9 ns at tt, 18 % long, and the rising step 2 % out (``signoff sim signoff/refbuf.toml model --corner tt`` during development, not kept). Two effects were missing.
 
-- The load's and the tail's gate-drain capacitances kick VBP and VBT by up to 1.8 mV during a step. VBP recovers through its diode over about 50 ns, and the load current follows, which leaves a 0.2 mV tail on REFOUT (a copy of the settle deck that also saved VBP and VBT, once at tt, not kept). VBP and VBT are now nodes of the model, with their diodes and couplings measured like the rest.
+- The load's and the tail's gate-drain capacitances kick VBP and VBT by up to 1.8 mV during a step. VBP recovers through its diode over about 50 ns, and the load current follows, which leaves a 0.2 mV tail on REFOUT (a copy of the settle deck on the extracted core that also saved VBP and VBT, once at tt, not kept). VBP and VBT are now nodes of the model, with their diodes and couplings measured like the rest.
 - As the pair steers its current away from the mirror diode, the diode's gm falls with its current, so the mirror output keeps sinking current from OUT1 for several nanoseconds after the diode side has turned off (6.9 uA from the mirror output 4 ns into the falling step, with 0.4 uA left in the diode side, in a schematic copy of the settle bench that saved the device currents, not kept). A linear mirror cannot show it. Each device law is now a DC sweep of the replica about its operating point, interpolated monotonically.
 
 The model is now within 9.4 % at tt, 3.2 % at ss_cold, 6.3 % at ss_hot and 3.8 % at ff_hot (run K). The worst case is the falling step at tt, where the model undershoots by 0.7 mV against the extracted 0.25 mV and enters the 1 mV band 4.9 ns early.
 
-The first solver (Radau) took 459 s for one slew-limited test core, because the clipped device laws of the test cores had sharp knees and the nodes' time constants were in picoseconds. The step response now uses LSODA at a relative tolerance of 1e-5 and an absolute one of 0.1 uV, and the test cores' knees are rounded over 2 % of their current. The tests take 5 s, and the model's figures at the four corners moved by under 0.1 ns.
+The first solver (Radau) took 459 s for one slew-limited test core (a pytest run during development), because the clipped device laws of the test cores had sharp knees and the nodes' time constants were in picoseconds. The step response now uses LSODA at a relative tolerance of 1e-5 and an absolute one of 0.1 uV, and the test cores' knees are rounded over 2 % of their current. The tests take 5 s, and the model's figures at the four corners moved by under 0.1 ns.
 
 The second circuit fault (tests/faults/ota_load_five_units.patch) draws the output stage's load with 5 units of the VBP diode instead of 15. On a patched copy at tt (run N), the model bench read 52.0 uA of load current against 155.9 uA, a common-source gm of 1.19 mS against 3.37 mS and a second pole of 21.2 MHz against 63.8 MHz, and the extracted settling grew to 159.8 ns rising and 111.4 ns falling, which the model followed within 2.4 %. signoff's fault check catches it on the phase margin row (run K), which fell to 47 deg at ff_hot in a loop run on the same patched copy (not kept).
+
+Model bench measurements
+------------------------
+
+- The deck for REFIN 0.55 V first set the level with a .param ahead of the deck's own, which ngspice overrides, so both operating points were at 0.3 V. The bench now rewrites the deck's own line.
+- After ``reset``, ngspice had dropped the device currents from the saved vectors, and a DC sweep then returned its last point at every step. The currents are saved again after the last reset.
+- ``wrdata core_y$k.dat`` stopped the run with "k.dat: no such variable", because ngspice reads the dot as part of the name. The files have no extension.
+
+Second circuit fault
+--------------------
+
+Three slips were tried before the load's unit count (run by hand on copies, not kept).
+
+- Cc drawn at 30 by 60 um: the kit's generator caps a MIM side at 30 um and drew 30 by 30, so LVS failed on the area, not a row.
+- Cc at 30 by 15 um: the strap to the bottom plate then missed the plate, and the loop's operating point failed with the plate open.
+- One tail unit instead of two: the rising step at ss_hot on the schematic took 129 ns, inside the 150 ns row, so no locked row caught it.
 
 Sequencer through the stock flow
 --------------------------------
@@ -142,14 +158,14 @@ Sequencer through the stock flow
 - The router's last DRC report is empty when the design is clean, and fill cells are placed after it is written. The flow bench counts violations by checking the final database again with the detailed router's checker, and fails unless that count agrees with the report it writes.
 - The netlist writer first left the taps' supplies open, because the DEF names supply pins with a wildcard. It now reads the wildcard.
 
-The routed block has 21 synthesised cells, 3 clock buffers, a dummy clock load, 3 port buffers, 13 taps and 88 fill cells. Its worst setup slack is 77.33 ns and hold slack 0.21 ns, both at the fast (ff, -40 C, 1.95 V) or slow (ss, -40 C, 1.60 V) Liberty with a 5 % derate, and it has no routed violation (run K). At 1.60 V the cells are slower at -40 C than at 100 C (77.36 against 77.66 ns of setup slack), and at 1.95 V faster, so both timing corners are cold.
+The routed block has 21 synthesised cells, 3 clock buffers, a dummy clock load, 3 port buffers, 13 taps and 88 fill cells (the flow's own reports of the run that run K checked). Its worst setup slack is 77.33 ns and hold slack 0.21 ns, both at the fast (ff, -40 C, 1.95 V) or slow (ss, -40 C, 1.60 V) Liberty with a 5 % derate, and it has no routed violation (run K). At 1.60 V the cells are slower at -40 C than at 100 C (77.36 against 77.66 ns of setup slack), and at 1.95 V faster, so both timing corners are cold.
 
 Routed sequencer in co-simulation
 ---------------------------------
 
 The frame co-simulates the routed netlist (6_final.v) through Verilator, with cell models that Yosys writes from the kit's typical Liberty. The kit's own Verilog models could not serve.
 
-- With ``--timing``, vlnggen's link failed on a missing verilated_timing.o, and ngspice still exited 0. Without it, Verilator 5.046 builds the models but turns the kit's flop primitives into blocking assignments. In a netlist without delays, sync[1] then took sync[0]'s new value on the same edge and every wake came one clock early (four failures in the co-simulation smoke test, and 1,329 in the sequencer bench run in Verilator). Verilator drops delays on primitive instances, so UNIT_DELAY did not help.
+- With ``--timing``, vlnggen's link failed on a missing verilated_timing.o, and ngspice still exited 0. Without it, Verilator 5.046 builds the models but turns the kit's flop primitives into blocking assignments. In a netlist without delays, sync[1] then took sync[0]'s new value on the same edge and every wake came one clock early (four failures in the co-simulation smoke test, and 1,329 in the sequencer bench run in Verilator, both on the routed netlist during development and not kept). Verilator drops delays on primitive instances, so UNIT_DELAY did not help.
 - Verilator stops on PINMISSING, because the routed netlist leaves unused cell outputs open (the tie cell's LO), so that warning is switched off.
 
 ``make seq-smoke`` runs the smoke test on the routed netlist and on the RTL and requires the same figures from both.

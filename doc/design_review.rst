@@ -76,8 +76,8 @@ Findings on the plan
    * - F10
      - The wake row was to stay on the co-simulated RTL.
      - serious
-     - Not fixed yet. The sequencer has not been through the flow, so the wake and pd_current rows still run the RTL in Verilator.
-     - Listed as routed_sequencer in signoff/pending.
+     - The sequencer now goes through the stock OpenROAD flow. Its routed netlist runs on the kit's cell transistors in the supply, pd and power-up benches and in a frame at typical, which gives READY 1125.4 ns after PD falls against 1126.2 ns co-simulated (run K). The frame at every corner co-simulates the same routed netlist through Verilator, with cell models from the kit's Liberty, because the kit's Verilog models advance the synchroniser a clock early in Verilator (design notes).
+     - wake_cells, function_cells and ready_settled_cells rows at tt; supply_current, pd_current and the power-up rows on cells; wake at every corner on the co-simulated routed netlist (run K).
    * - F11
      - A mirror at gm/ID 8 and a common source at 12 differ in VGS by 0.13 V, about 2 mV at the input.
      - minor
@@ -87,7 +87,7 @@ Findings on the plan
      - Logic leakage and a free-running clock eat most of the power-down budget.
      - minor
      - A plain AND on the buffered PD stops the clock in the RTL, and logic PMOS are standard Vt (N3). At ff_hot the analog part draws 156 nA.
-     - pd_current row (156 nA in run A, 159 nA in run D, without the sequencer's own leakage until it is routed).
+     - pd_current row (156 nA in run A, 159 nA in run D without the sequencer, 254 nA in run K with the routed sequencer on transistors, of which about 91 nA is the clock gate's inverted input switching with CLK, run M).
    * - F13
      - Release on the second edge puts READY 1.1 to 1.3 us after PD falls, not 1.0 to 1.2 us.
      - minor
@@ -97,7 +97,7 @@ Findings on the plan
      - The plan's CI budget mixed CPU and wall time.
      - minor
      - The CI log prints its own wall time.
-     - .ci/run.
+     - .ci/run; 13 min 48 s on 8 cores at commit 9c2a1f1, a fresh clone with an empty HOME.
 
 Cases from a second reading of the plan
 ---------------------------------------
@@ -115,7 +115,7 @@ Cases from a second reading of the plan
      - Power-up with PD low leaves every flip-flop unreset, so READY can start high while the bias is still rising. In Icarus both outputs stay X for 20 clocks (a scratch bench around rtl/refbuf_seq.sv, not kept).
      - serious
      - The pin table and the datasheet require PD high from VDD rising until VDD, IBIAS and CLK are valid.
-     - The sequencer's reset test. A power-up bench on the routed sequencer is listed as powerup_bench in signoff/pending.
+     - The sequencer's reset test, and the power-up bench on the routed sequencer: READY rises 436 ns or more after REFOUT has settled and never reaches half the supply while PD is held (powerup_ready_order and powerup_ready_ramp rows, run K). See also R6.
    * - S2
      - A legal PD high of 0.7 VDD leaves VSG = 0.59 V on the first PD inverter's PMOS at ff, 1.98 V, 85 C. With the plan's lvt device of 1/0.35 um the inverter draws 20 uA (D).
      - serious

@@ -49,7 +49,7 @@ Every row of the specification, every own row, both circuit faults, the layout f
 
 Unless marked, the figures are from run K, `signoff run signoff/refbuf.toml` at commit 31e645a on 2026-12-25. Run E is `signoff run signoff/refbuf_ota.toml`: zero DRC errors, an LVS match, and the DC gain met at every corner. doc/datasheet.rst gives every row with its corner, source and run, and the design review defines the runs.
 
-During a 2 us supply ramp with PD held, REFOUT rises to 0.68 to 0.83 V for about 0.5 us while VDD is below about 1 V, because the standard-Vt power-down switches are weaker there than the lvt signal devices (run K). It is no row of the specification. The design notes give the cause, and the design review (R6) the reason that it was left.
+During a 2 us supply ramp with PD held, REFOUT rises to 0.68 to 0.83 V for about 0.5 us while VDD is below about 1 V, because the standard-Vt power-down switches are weaker there than the lvt signal devices (run K, extracted core with the sequencer on cells). It is no row of the specification. The design notes give the cause, and the design review (R6) the reason that it was left.
 
 The drawn core is 24,119 um2 with 1,308 fF of extracted wiring capacitance (run E, from the extracted layout).
 
