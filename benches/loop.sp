@@ -16,8 +16,8 @@ vkick kick_src 0 {kick*vdd}
 rkick kick_src kick 100
 
 * CIRCUIT
-xota refin inn refout ibias pd pdi vbn vbp vdd_pin 0 refbuf_ota
-xkicker kick pdi vbn ibias vbp vdd_pin 0 refbuf_kicker
+xota refin inn refout ibias pd pdi vbn vbp vbt vdd_pin 0 refbuf_ota
+xkicker kick pdi vbn ibias vbp vbt vdd_pin 0 refbuf_kicker
 
 * LOAD
 xrload refout load sky130_fd_pr__res_generic_po w=2 l=2.02
@@ -38,7 +38,7 @@ erg_inp rg_inp 0 refin 0 1
 ers_pair rs_pair 0 xota.xstage1.tail 0 1
 erd_inn rd_inn 0 xota.xstage1.d1 0 1
 erd_inp rd_inp 0 xota.out1 0 1
-erg_tail rg_tail 0 xota.vbt 0 1
+erg_tail rg_tail 0 vbt 0 1
 erb rb 0 vdd_pin 0 1
 xrinn rd_inn rg_inn rs_pair rb sky130_fd_pr__pfet_01v8_lvt w=26.27 l=3 nf=1
 xrinp rd_inp rg_inp rs_pair rb sky130_fd_pr__pfet_01v8_lvt w=26.27 l=3 nf=1

@@ -16,8 +16,8 @@ vkick kick_src 0 0
 rkick kick_src kick 100
 
 * CIRCUIT
-xota refin refout refout ibias pd pdi vbn vbp vdd_pin 0 refbuf_ota
-xkicker kick pdi vbn ibias vbp vdd_pin 0 refbuf_kicker
+xota refin refout refout ibias pd pdi vbn vbp vbt vdd_pin 0 refbuf_ota
+xkicker kick pdi vbn ibias vbp vbt vdd_pin 0 refbuf_kicker
 
 * LOAD
 xrload refout load sky130_fd_pr__res_generic_po w=2 l=2.02

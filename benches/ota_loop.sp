@@ -15,7 +15,7 @@ rpd pd_src pd 100
 
 * CORE
 * VBN and VBP are the kicker's pins and stay open here.
-xota refin inn refout ibias pd pdi vbn vbp vdd_pin 0 refbuf_ota
+xota refin inn refout ibias pd pdi vbn vbp vbt vdd_pin 0 refbuf_ota
 
 * LOAD
 xrload refout load sky130_fd_pr__res_generic_po w=2 l=2.02

@@ -30,7 +30,8 @@ xcload load 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 set num_threads=1
 save i(vpin) v(vdd_pin) v(pd) v(ready) v(refout) v(ibias)
 + v(xrefbuf.xota.xbias_min) v(xrefbuf.xota.xbias_mleg) v(xrefbuf.xota.xbias_mleg2)
-+ v(xrefbuf.xkicker.mid1) v(xrefbuf.xkicker.mid2) v(xrefbuf.xkicker.mid3)
++ v(xrefbuf.xkicker.midp1) v(xrefbuf.xkicker.midp2) v(xrefbuf.xkicker.midp3)
++ v(xrefbuf.xkicker.midt1) v(xrefbuf.xkicker.midt2) v(xrefbuf.xkicker.midt3)
 tran 0.5n 4u 0 2n
 let half = v(vdd_pin)[0] / 2
 
@@ -45,7 +46,7 @@ let ibias_mv = abs(ibias_v) * 1000
 echo "refout_pd_mv = $&refout_mv"
 echo "ibias_pd_mv = $&ibias_mv"
 let mid = 0
-foreach node xrefbuf.xota.xbias_min xrefbuf.xota.xbias_mleg xrefbuf.xota.xbias_mleg2 xrefbuf.xkicker.mid1 xrefbuf.xkicker.mid2 xrefbuf.xkicker.mid3
+foreach node xrefbuf.xota.xbias_min xrefbuf.xota.xbias_mleg xrefbuf.xota.xbias_mleg2 xrefbuf.xkicker.midp1 xrefbuf.xkicker.midp2 xrefbuf.xkicker.midp3 xrefbuf.xkicker.midt1 xrefbuf.xkicker.midt2 xrefbuf.xkicker.midt3
   meas tran mid_v find v($node) at=3.02u
   if abs(mid_v) > mid
     let mid = abs(mid_v)

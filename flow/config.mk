@@ -20,7 +20,7 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN AND ROUTING
 
-export CORE_UTILIZATION = 30
+export CORE_UTILIZATION = 20
 
 # The stock grid's met5 straps need about 29 um of core height. With the
 # default 1 um margin the core snaps down to 10 rows (27.2 um) and pdngen

@@ -19,22 +19,29 @@ xmleg2 mleg2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.46 l=2 nf=1 ad=1.87 as=1.87
 xtdiode VBT VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=25.61 l=2 nf=1 ad=7.43 as=7.43 pd=51.8 ps=51.8 ; density of the tail
 
 * PD INPUT BUFFER
-* Both PMOS are standard Vt. In the first, a 0.7 VDD high then leaves it off at ff, 85 C,
-* and its long NMOS moves the trip point up to 0.38 to 0.49 VDD, clear of a 0.3 VDD low.
-* A short pfet_01v8_lvt leaks 0.4 uA/um at ff, 85 C, so logic keeps to standard Vt.
+* The first PMOS is standard Vt, because an lvt device keeps 0.59 V of VSG under a
+* 0.7 VDD high at ff, 85 C. Its long NMOS moves the trip point up to 0.38 to 0.49 VDD,
+* clear of a 0.3 VDD low.
+* The second PMOS and every pull-up and clamp that must act while the supply ramps are
+* lvt, because standard-Vt devices do nothing below about 0.9 V at slow and cold while
+* the lvt load and pair already conduct. Those off while awake are 1 um long, where an
+* lvt device leaks about 6 nA/um at ff, 85 C against 0.4 uA/um at 0.35 um.
 xbufp1 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbufn1 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xbufp2 PDI PDB VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbufp2 PDI PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.00 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbufn2 PDI PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* PDI follows a fast supply ramp through the MIM before any PMOS conducts. Without it,
+* PDI lagged a 200 ns ramp at slow and cold by up to half the supply.
+xcpdi PDI VDD sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; about 130 fF
+
 * POWER-DOWN SWITCHES
-* xsvbp is standard Vt so that it does not leak into the VBP diode while awake.
-xsib IBIAS PDI VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sinks the bench current
-xsvbn VBN PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsib IBIAS PDI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.00 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sinks the bench current
+xsvbn VBN PDI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsmin min PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsmleg mleg PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsmleg2 mleg2 PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsvbp VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsvbt VBT PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsvbp VBP PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.00 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsvbt VBT PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.00 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends refbuf_bias

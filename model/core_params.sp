@@ -14,8 +14,8 @@ vpd pd_src 0 {0.3*vdd}
 rpd pd_src pd 100
 vkick kick_src 0 0
 rkick kick_src kick 100
-xota refin refout refout ibias pd pdi vbn vbp vdd_pin 0 refbuf_ota
-xkicker kick pdi vbn ibias vbp vdd_pin 0 refbuf_kicker
+xota refin refout refout ibias pd pdi vbn vbp vbt vdd_pin 0 refbuf_ota
+xkicker kick pdi vbn ibias vbp vbt vdd_pin 0 refbuf_kicker
 xrload refout load sky130_fd_pr__res_generic_po w=2 l=2.02
 xcload load 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
@@ -31,7 +31,7 @@ ecz r_cz_dc 0 xota.xstage2.cz 0 1
 eout r_out_dc 0 refout 0 1
 einp r_inp_dc 0 refin 0 1
 evbp r_vbp_dc 0 vbp 0 1
-evbt r_vbt_dc 0 xota.vbt 0 1
+evbt r_vbt_dc 0 vbt 0 1
 evbc r_vbc 0 ibias 0 1
 emleg r_mleg 0 xota.xbias.mleg 0 1
 emleg2 r_mleg2 0 xota.xbias.mleg2 0 1

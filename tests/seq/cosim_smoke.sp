@@ -39,67 +39,77 @@ let kick_reset = -1
 let ready_reset = -1
 meas tran kick_reset FIND v(kick) AT=0.5u
 meas tran ready_reset FIND v(ready) AT=0.5u
-if kick_reset < high | ready_reset < 0 | ready_reset > low
+if kick_reset < 0 | kick_reset > low | ready_reset < 0 | ready_reset > low
   echo "FAIL reset state: kick $&kick_reset V, ready $&ready_reset V"
   let failures = failures + 1
 end
 
 * WAKE WITH THE CLOCK LOW
-* Release at the second rising edge after PD falls, kick low at the sixth
-* edge and ready high at the twelfth.
+* Kick rises with PD falling. Release at the second rising edge after PD
+* falls, kick low at the fourth edge and ready high at the sixth.
+let kick_rise_low = -1
 let kick_fall_low = -1
 let ready_rise_low = -1
+meas tran kick_rise_low TRIG v(pd) VAL=$&half FALL=1 TARG v(kick) VAL=$&half RISE=1
 meas tran kick_fall_low TRIG v(pd) VAL=$&half FALL=1 TARG v(kick) VAL=$&half FALL=1
 meas tran ready_rise_low TRIG v(pd) VAL=$&half FALL=1 TARG v(ready) VAL=$&half RISE=1
-if kick_fall_low < 530.5e-9 | kick_fall_low > 530.5e-9 + margin
+if kick_rise_low < 0 | kick_rise_low > margin
+  echo "FAIL kick rise, clock low: $&kick_rise_low s"
+  let failures = failures + 1
+end
+if kick_fall_low < 330.5e-9 | kick_fall_low > 330.5e-9 + margin
   echo "FAIL kick fall, clock low: $&kick_fall_low s"
   let failures = failures + 1
 end
-if ready_rise_low < 1130.5e-9 | ready_rise_low > 1130.5e-9 + margin
+if ready_rise_low < 530.5e-9 | ready_rise_low > 530.5e-9 + margin
   echo "FAIL ready rise, clock low: $&ready_rise_low s"
   let failures = failures + 1
 end
 
 * WAKE WITH THE CLOCK HIGH
 * The gated clock rises as PD falls, so every step comes one edge earlier.
+let kick_rise_high = -1
 let kick_fall_high = -1
 let ready_rise_high = -1
+meas tran kick_rise_high TRIG v(pd) VAL=$&half FALL=2 TARG v(kick) VAL=$&half RISE=2
 meas tran kick_fall_high TRIG v(pd) VAL=$&half FALL=2 TARG v(kick) VAL=$&half FALL=2
 meas tran ready_rise_high TRIG v(pd) VAL=$&half FALL=2 TARG v(ready) VAL=$&half RISE=2
-if kick_fall_high < 480.5e-9 | kick_fall_high > 480.5e-9 + margin
+if kick_rise_high < 0 | kick_rise_high > margin
+  echo "FAIL kick rise, clock high: $&kick_rise_high s"
+  let failures = failures + 1
+end
+if kick_fall_high < 280.5e-9 | kick_fall_high > 280.5e-9 + margin
   echo "FAIL kick fall, clock high: $&kick_fall_high s"
   let failures = failures + 1
 end
-if ready_rise_high < 1080.5e-9 | ready_rise_high > 1080.5e-9 + margin
+if ready_rise_high < 480.5e-9 | ready_rise_high > 480.5e-9 + margin
   echo "FAIL ready rise, clock high: $&ready_rise_high s"
   let failures = failures + 1
 end
 
 * POWER-DOWN
-* The d_cosim outputs start low and the model first runs on the PD input
-* event, so kick has its first rise about 1 ns after time 0.
 let ready_fall_low = -1
 let ready_fall_high = -1
-let kick_rise_low = -1
-let kick_rise_high = -1
 meas tran ready_fall_low TRIG v(pd) VAL=$&half RISE=1 TARG v(ready) VAL=$&half FALL=1
 meas tran ready_fall_high TRIG v(pd) VAL=$&half RISE=2 TARG v(ready) VAL=$&half FALL=2
-meas tran kick_rise_low TRIG v(pd) VAL=$&half RISE=1 TARG v(kick) VAL=$&half RISE=2
-meas tran kick_rise_high TRIG v(pd) VAL=$&half RISE=2 TARG v(kick) VAL=$&half RISE=3
 if ready_fall_low < 0 | ready_fall_low > margin | ready_fall_high < 0 | ready_fall_high > margin
   echo "FAIL ready fall after PD rise: $&ready_fall_low s, $&ready_fall_high s"
   let failures = failures + 1
 end
-if kick_rise_low < 0 | kick_rise_low > margin | kick_rise_high < 0 | kick_rise_high > margin
-  echo "FAIL kick rise after PD rise: $&kick_rise_low s, $&kick_rise_high s"
-  let failures = failures + 1
-end
 
-* KICK LOW WHILE READY IS HIGH
+* KICK LOW IN POWER-DOWN AND WHILE READY IS HIGH
+let kick_peak_reset = -1
+let kick_peak_asleep = -1
 let kick_peak_low = -1
 let kick_peak_high = -1
-meas tran kick_peak_low MAX v(kick) FROM=2.21u TO=3.065u
-meas tran kick_peak_high MAX v(kick) FROM=5.11u TO=6.015u
+meas tran kick_peak_reset MAX v(kick) FROM=0.1u TO=1.065u
+meas tran kick_peak_asleep MAX v(kick) FROM=3.075u TO=4.015u
+meas tran kick_peak_low MAX v(kick) FROM=1.61u TO=3.065u
+meas tran kick_peak_high MAX v(kick) FROM=4.51u TO=6.015u
+if kick_peak_reset < 0 | kick_peak_reset > low | kick_peak_asleep < 0 | kick_peak_asleep > low
+  echo "FAIL kick high in power-down: $&kick_peak_reset V, $&kick_peak_asleep V"
+  let failures = failures + 1
+end
 if kick_peak_low < 0 | kick_peak_low > low | kick_peak_high < 0 | kick_peak_high > low
   echo "FAIL kick high while ready is high: $&kick_peak_low V, $&kick_peak_high V"
   let failures = failures + 1

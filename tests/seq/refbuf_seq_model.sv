@@ -1,7 +1,7 @@
 // Edge-count reference model of the power-up sequencer.
 module refbuf_seq_model #(
-    parameter int N_KICK = 4,
-    parameter int N_WAIT = 6
+    parameter int N_KICK = 2,
+    parameter int N_WAIT = 2
 ) (
     input  logic clk,
     input  logic pd,
@@ -24,7 +24,7 @@ module refbuf_seq_model #(
         end
     end
 
-    assign kick  = pd || edges < RELEASE_EDGE + N_KICK;
+    assign kick  = !pd && edges < RELEASE_EDGE + N_KICK;
     assign ready = !pd && edges >= RELEASE_EDGE + N_KICK + N_WAIT;
 
 endmodule

@@ -8,13 +8,13 @@ module refbuf_seq_tb;
     localparam int EPISODES = 400;
     localparam int REPORT_LIMIT = 20;
 
-    // Ready rises 10.5 to 11.5 periods after PD falls, depending on the clock
-    // phase, and kick falls 6 periods earlier. With the clock high at PD fall
+    // Ready rises 4.5 to 5.5 periods after PD falls, depending on the clock
+    // phase, and kick falls 2 periods earlier. With the clock high at PD fall
     // the gated clock rises at once, which gives the earlier half.
-    localparam realtime READY_MIN = 10.5 * PERIOD;
-    localparam realtime READY_MAX = 11.5 * PERIOD;
-    localparam realtime KICK_MIN = READY_MIN - 6.0 * PERIOD;
-    localparam realtime KICK_MAX = READY_MAX - 6.0 * PERIOD;
+    localparam realtime READY_MIN = 4.5 * PERIOD;
+    localparam realtime READY_MAX = 5.5 * PERIOD;
+    localparam realtime KICK_MIN = READY_MIN - 2.0 * PERIOD;
+    localparam realtime KICK_MAX = READY_MAX - 2.0 * PERIOD;
 
     logic clk = 1'b0;
     logic pd;
