@@ -6,17 +6,17 @@ ibias vdd ibias 10u
 * STIMULUS
 * CLK rises at k x 100 ns and is high for the first 50 ns of each period.
 *   0.53 us  PD falls with CLK high (first wake)
-*   3 us     REFIN steps 0.25 V away from vref, and back at 4 us
-*   5 us     REFIN goes to 0.55 V, a third judged step when vref is 0.3 V
-*   6 us     REFIN falls to 0.3 V, and PD rises 20 ns later with CLK high
-*   7 us     REFIN returns to vref while powered down
-*   7.375 us PD falls with CLK high, then a 500 ns PD pulse from 7.575 us with CLK low
-*   8.075 us second wake, held to the end
-vrefin refin_src 0 pwl(0 {vref} 3u {vref} 3.001u {0.85-vref} 4u {0.85-vref} 4.001u {vref}
-+ 5u {vref} 5.001u 0.55 6u 0.55 6.001u 0.3 7u 0.3 7.001u {vref})
+*   1.5 us   REFIN steps 0.25 V away from vref, and back at 2 us
+*   2.5 us   REFIN goes to 0.55 V, a third judged step when vref is 0.3 V
+*   3 us     REFIN falls to 0.3 V, and PD rises 20 ns later with CLK high
+*   3.5 us   REFIN returns to vref while powered down
+*   3.875 us PD falls with CLK low, and rises again 200 ns later for a 500 ns pulse
+*   4.575 us PD falls with CLK low (second wake), held to the end
+vrefin refin_src 0 pwl(0 {vref} 1.5u {vref} 1.501u {0.85-vref} 2u {0.85-vref} 2.001u {vref}
++ 2.5u {vref} 2.501u 0.55 3u 0.55 3.001u 0.3 3.5u 0.3 3.501u {vref})
 rrefin refin_src refin 1k
-vpd pd_src 0 pwl(0 {vdd} 0.53u {vdd} 0.531u {0.3*vdd} 6.02u {0.3*vdd} 6.021u {vdd}
-+ 7.375u {vdd} 7.376u {0.3*vdd} 7.575u {0.3*vdd} 7.576u {vdd} 8.075u {vdd} 8.076u {0.3*vdd})
+vpd pd_src 0 pwl(0 {vdd} 0.53u {vdd} 0.531u {0.3*vdd} 3.02u {0.3*vdd} 3.021u {vdd}
++ 3.875u {vdd} 3.876u {0.3*vdd} 4.075u {0.3*vdd} 4.076u {vdd} 4.575u {vdd} 4.576u {0.3*vdd})
 rpd pd_src pd 100
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclk clk_src clk 100

@@ -9,6 +9,7 @@ from gmid.sweep import SweepError, read_raw
 
 SETTLE_BAND = 1e-3  # V
 QUIET_SHARE = 0.25  # of a settling window
+READY_FROM = 0.6  # V of supply, from which READY is judged during a ramp
 
 
 class MeasureError(RuntimeError):
@@ -315,10 +316,10 @@ def bench_powerup(folder):
     ready_rise = rises[0]
     end = float(time[-1])
 
-    # READY while the supply ramps and PD holds the macro down. Below 0.4 V
+    # READY while the supply ramps and PD holds the macro down. Below 0.6 V
     # nothing on the supply is a logic level yet.
     held = time < wake
-    live = held & (supply >= 0.4)
+    live = held & (supply >= READY_FROM)
     steady = held & (time >= ramped[0])
     settled = wake + settle_time(time, refout, wake, end)
     final = float(refout[-1])
@@ -341,6 +342,43 @@ def bench_powerup(folder):
         "vbp_mv": mean(data["vbp"]) * 1e3,
         "idd_ua": mean(data["idd"]) * 1e6,
     }
+
+
+def bench_wake(folder):
+    """The analog wake with the sequencer's KICK and with KICK held low, at both clock phases."""
+    names = ["time", "v(vdd_pin)", "v(pd)", "v(clk)", "v(refout)", "v(refout_held)", "kick"]
+    data = read_columns(folder / "wake.dat", names)
+    time = data["time"]
+    half = float(np.median(data["v(vdd_pin)"])) / 2
+    pd_falls = crossings(time, data["v(pd)"], half, -1)
+    pd_rises = crossings(time, data["v(pd)"], half, +1)
+    end = float(time[-1])
+
+    wakes = {}
+    for wake in pd_falls:
+        stop = min([t for t in pd_rises if t > wake], default=end)
+        clock = "high" if float(np.interp(wake, time, data["v(clk)"])) > half else "low"
+        if clock in wakes:
+            raise MeasureError(f"wake expects one wake at each clock phase, found two with CLK {clock}")
+        kicked = settle_time(time, data["v(refout)"], wake, stop)
+        held = settle_time(time, data["v(refout_held)"], wake, stop)
+        kick_falls = [t for t in crossings(time, data["kick"], half, -1) if wake < t < stop]
+        kick = (kick_falls[0] - wake) if kick_falls else math.nan
+        wakes[clock] = (kicked, held, kick)
+    if set(wakes) != {"high", "low"}:
+        raise MeasureError(f"wake expects a wake with CLK high and one with CLK low, found {sorted(wakes)}")
+
+    figures = {
+        "kicked_wake_ns": worst((kicked * 1e9 for kicked, _, _ in wakes.values()), "max"),
+        "held_wake_ns": worst((held * 1e9 for _, held, _ in wakes.values()), "max"),
+        "kick_speedup": worst((held / kicked for kicked, held, _ in wakes.values()), "min"),
+    }
+    for clock, (kicked, held, kick) in sorted(wakes.items()):
+        if not math.isfinite(kick):
+            raise MeasureError(f"KICK never falls in the wake with CLK {clock}")
+        figures[f"speedup_clock_{clock}"] = held / kicked
+        figures[f"kick_ns_clock_{clock}"] = kick * 1e9
+    return figures
 
 
 def quiet_resistors(vectors, at_hz=1e3, least=3):
@@ -371,7 +409,7 @@ def bench_noise(folder):
 
 
 BENCHES = {"loop": bench_loop, "ota_loop": bench_ota_loop, "settle": bench_settle, "frame": bench_frame,
-           "noise": bench_noise, "powerup": bench_powerup}
+           "noise": bench_noise, "powerup": bench_powerup, "wake": bench_wake}
 
 
 def main(argv=None):

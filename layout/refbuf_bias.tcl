@@ -125,14 +125,14 @@ box 0 0 0 0
 # FLOORPLAN
 
 set width 38.6
-set height 54.4
+set height 57.4
 
 set pitch 4.0
 set xg 16.0
 set y_mirror 5.8
 set y_cascode 13.135
 set y_diode 35.6
-set y_logic 50.7
+set y_logic 52.0
 set y_axis 19.15
 set y_vbn [expr {$y_mirror - 3.55}]
 set diode_width 25.61
@@ -195,9 +195,6 @@ for {set c 0} {$c < 5} {incr c} {
 
 ring 13.24 1.0 34.515 17.8 psubdiff psubdiffcont
 
-# VBN bus on the mirror gates, out to the switch and the right-hand lane
-hwire metal2 $y_vbn 11.42 [expr {$x_vbn + 0.16}]
-
 # IBIAS on the cascode gates, out past the left dummy
 set x_ibias_tap [expr {$xg + $pitch - 1.3}]
 lassign [gate_strip xcleg] - gy1 gx2 gy2
@@ -208,9 +205,16 @@ set y_ibias [expr {$gy1 + 0.16}]
 
 # POWER-DOWN SWITCHES
 
-set switches [list xsvbn 0.42 $y_vbn xsmleg2 0.42 5.6 xsmin 0.42 7.6 xsmleg 0.42 9.6 xsib 1.00 $y_ibias]
-foreach {name w y} $switches {
-    device $name sky130_fd_pr__nfet_01v8 $x_switch $y $w 0.15 top
+set nfet sky130_fd_pr__nfet_01v8
+set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
+set switches [list \
+    xsvbn $nfet_lvt 0.42 1 $y_vbn \
+    xsmleg2 $nfet 0.42 0.15 5.6 \
+    xsmin $nfet 0.42 0.15 7.6 \
+    xsmleg $nfet 0.42 0.15 9.6 \
+    xsib $nfet_lvt 2.00 1 $y_ibias]
+foreach {name type w l y} $switches {
+    device $name $type $x_switch $y $w $l top
     strip_via $name left [strip_center $name left]
     lassign [strip $name right] sx1 sy1 sx2 sy2
     rect metal1 $sx1 $sy1 13.74 $sy2
@@ -221,6 +225,9 @@ foreach {name w y} $switches {
     }
 }
 
+# VBN bus on the mirror gates, out to the switch and the right-hand lane
+hwire metal2 $y_vbn [expr {[strip_center xsvbn left] - 0.16}] [expr {$x_vbn + 0.16}]
+
 # switch drains fan out from the tracks
 set x_drain [strip_center xsmleg2 left]
 hwire metal2 5.6 $x_drain [expr {$x_jog + 0.16}]
@@ -230,7 +237,7 @@ hwire metal2 7.6 $x_drain [expr {$xg + 2 * $pitch + 1.145}]
 hwire metal2 9.6 $x_drain [expr {$x_jog + 0.16}]
 vwire metal2 $x_jog 8.2 9.6
 hwire metal2 8.2 [expr {$x_jog - 0.16}] [expr {$xg + 3 * $pitch + 1.145}]
-hwire metal2 $y_ibias $x_drain $x_ibias_tap
+hwire metal2 $y_ibias [expr {[strip_center xsib left] - 0.16}] $x_ibias_tap
 
 # CASCODE RESISTOR
 
@@ -315,24 +322,61 @@ strip_via xbufn2 right $x_pdi
 set gy [gate_via xbufn2]
 hwire metal2 $gy $x_pdb 9.46
 
-set y_top_row [expr {$y_logic + 0.5}]
-device xbufp1 sky130_fd_pr__pfet_01v8 6.35 [expr {$y_logic + 1.0}] 2.00 0.5 bottom
-device xbufp2 sky130_fd_pr__pfet_01v8 9.945 [expr {$y_logic + 1.0}] 2.00 0.35 bottom
-device xsvbt sky130_fd_pr__pfet_01v8 11.645 $y_top_row 1.00 0.35 bottom
-device xsvbp sky130_fd_pr__pfet_01v8 31.345 $y_top_row 1.00 0.35 bottom
+# lower diffusion edges level for the PDB gate bus
+set pfet sky130_fd_pr__pfet_01v8
+set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
+device xbufp1 $pfet 6.35 [expr {$y_logic + 1.0}] 2.00 0.5 bottom
+device xbufp2 $pfet_lvt 9.6 [expr {$y_logic + 2.0}] 4.00 1 bottom
+device xsvbt $pfet_lvt 13.0 [expr {$y_logic + 0.5}] 1.00 1 bottom
+device xsvbp $pfet_lvt 31.345 [expr {$y_logic + 0.5}] 1.00 1 bottom
 
-foreach {name lane} [list xbufp1 $x_pdb xbufp2 $x_pdi xsvbt $x_vbt xsvbp $x_vbp] {
+foreach {name lane} [list xbufp1 $x_pdb xbufp2 $x_pdi xsvbp $x_vbp] {
     strip_extend $name left [expr {$height - 1.0}]
     strip_via $name right $lane
 }
 gate_via xbufp1 $x_pd
+
+# xsvbt sits right of its lane, drain on the left
+strip_extend xsvbt right [expr {$height - 1.0}]
+strip_via xsvbt left $x_vbt
 
 # PDB bus on the gates of the second inverter and both PMOS switches
 lassign [gate_strip xsvbp] - gy1 gx2 gy2
 rect metal1 [expr {$x_pdb - 0.16}] $gy1 $gx2 $gy2
 via $x_pdb [expr {($gy1 + $gy2) / 2.0}]
 
-rect nwell 4.6 50.0 36.7 54.3
+# LOGIC WELL
+# A well of its own with a tap under the rail, 1.4 um above the diode well
+# (nwell.2a asks 1.27 um).
+rect nwell 4.6 [expr {$y_logic - 0.5}] 32.6 [expr {$height - 0.1}]
+rect nsubdiff 4.9 [expr {$height - 0.8}] 32.3 [expr {$height - 0.35}]
+rect nsubdiffcont 5.1 [expr {$height - 0.66}] 32.1 [expr {$height - 0.49}]
+rect locali 5.02 [expr {$height - 0.66}] 32.18 [expr {$height - 0.49}]
+rect mcon 5.1 [expr {$height - 0.66}] 32.1 [expr {$height - 0.49}]
+
+# PDI CAPACITOR
+
+set x_cap 20.0
+set y_cap 43.0
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcpdi w 8 l 8
+set def [instance list celldef xcpdi]
+select cell xcpdi
+delete
+getcell $def child 0 0 parent [format %.3fum $x_cap] [format %.3fum $y_cap]
+identify xcpdi
+select clear
+
+# bottom plate up to the VDD pin
+rect metal3 20.0 [expr {$y_cap + 4.0}] 24.0 [expr {$height - 0.1}]
+rect via2 20.2 [expr {$height - 1.05}] 23.8 [expr {$height - 0.15}]
+
+# top plate out to the PDI lane
+rect metal4 11.0 [expr {$y_cap - 0.7}] 15.6 [expr {$y_cap + 0.7}]
+rect via3 11.4 [expr {$y_cap - 0.16}] 11.72 [expr {$y_cap + 0.16}]
+rect metal3 10.3 [expr {$y_cap - 0.7}] 12.0 [expr {$y_cap + 0.7}]
+rect metal2 10.3 [expr {$y_cap - 0.3}] 10.9 [expr {$y_cap + 0.3}]
+rect via2 10.46 [expr {$y_cap - 0.14}] 10.74 [expr {$y_cap + 0.14}]
 
 # LANES AND PINS
 

@@ -1,5 +1,5 @@
 set ::refbuf_top 1
-set bias_height 54.4
+set bias_height 57.4
 set here [file dirname [file normalize [info script]]]
 if {![info exists ::layout_dir]} {
     set ::layout_dir .
@@ -66,7 +66,7 @@ track [up 9.4] [up 10.4] 25.6 118.0
 stub 25.6 26.6 $bias_height [up 10.4] [up 9.4] [up 10.4]
 stub 29.3 30.3 [up 9.4] [up 20.4] [up 9.4] [up 10.4]
 stub 64.2 65.4 [up 9.4] [up 20.4] [up 9.4] [up 10.4]
-track [up 11.4] [up 12.4] 0.5 28.3
+track [up 11.4] [up 12.4] 0.5 118.0
 stub 27.3 28.3 $bias_height [up 12.4] [up 11.4] [up 12.4]
 stub 0.5 1.5 [up 11.4] [up 20.4] [up 11.4] [up 12.4]
 
@@ -106,6 +106,7 @@ pin PD metal3 116.0 [up 3.4] 118.0 [up 4.4]
 pin PDI metal3 116.0 [up 9.4] 118.0 [up 10.4]
 pin VBN metal3 116.0 [up 5.4] 118.0 [up 6.4]
 pin VBP metal3 116.0 [up 7.4] 118.0 [up 8.4]
+pin VBT metal3 116.0 [up 11.4] 118.0 [up 12.4]
 pin VDD metal3 20.0 [up 148] 30.0 [up 150]
 pin VSS metal3 20.0 0.0 30.0 2.0
 

@@ -61,8 +61,8 @@ if {[file exists refbuf_stage1.mag]} {
 load refbuf_stage1 -force
 
 # FLOORPLAN
-# Bottom to top: switches, mirror in its p-tap ring, then the pair and the
-# tail diode in one n-well ring under the VDD rail. Straps run outside the
+# Bottom to top: switches, mirror in its p-tap ring, then the pair and its
+# tail source in one n-well ring under the VDD rail. Straps run outside the
 # rings: VBT, d1 and tail on the left; tail and OUT1 on the right.
 set width 37.6
 set height 129.6

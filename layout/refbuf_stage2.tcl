@@ -32,15 +32,15 @@ snap internal
 load refbuf_stage2 -force
 
 # PLACEMENT
-# device centers: xcs 11.065 19.775, xload 22.2 52.425, xrz 27.5 9.7, xsout 23.0 8.3
+# device centers: xcs 11.065 19.775, xload 22.2 52.425, xrz 27.5 9.7, xsout 23.0 12.3
 device 4.600 4.800 sky130::sky130_fd_pr__nfet_01v8 xcs \
     w 29.38 l 0.5 nf 16 guard 0 topc 0 botc 1
 device 4.700 39.300 sky130::sky130_fd_pr__pfet_01v8_lvt xload \
     w 25.61 l 2 nf 15 guard 0 topc 0 botc 1
 device 26.795 3.895 sky130::sky130_fd_pr__res_high_po_1p41 xrz \
     l 7.45 guard 0
-device 22.635 7.015 sky130::sky130_fd_pr__nfet_01v8 xsout \
-    w 2 l 0.15 nf 1 guard 0 topc 0 botc 1
+device 22.635 7.015 sky130::sky130_fd_pr__nfet_01v8_lvt xsout \
+    w 10 l 0.15 nf 1 guard 0 topc 0 botc 1
 device 44.000 4.200 sky130::sky130_fd_pr__cap_mim_m3_1 xcc w 30 l 30
 
 # GUARD RINGS
@@ -92,9 +92,13 @@ rect metal3 42.5 23.8 44.1 27.2
 rect via2 42.7 24.1 43.8 26.9
 
 # XSOUT
-rect metal1 18.5 8.0 22.895 9.0
-rect metal1 23.06 7.54 23.38 9.36
-rect via 23.09 7.6 23.35 9.3
+# Source bars rather than one plate. A plate over 3 um wide would need 0.28 um
+# to the drain strip (met1.3b).
+for {set y 8.0} {$y < 17.0} {set y [expr {$y + 2.0}]} {
+    rect metal1 18.5 $y 22.895 [expr {$y + 1.0}]
+}
+rect metal1 23.06 7.54 23.38 17.36
+rect via 23.09 7.6 23.35 17.3
 rect metal2 23.09 7.55 23.6 21.5
 rect metal1 22.76 5.55 23.24 7.295
 rect via 22.85 5.65 23.15 5.95

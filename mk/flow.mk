@@ -4,11 +4,12 @@ FLOW_BUILD := build/flow
 FLOW_RESULTS := $(FLOW_BUILD)/results/sky130hd/refbuf_seq/base
 FLOW_ODB := $(FLOW_RESULTS)/6_final.odb
 FLOW_SPICE := $(FLOW_BUILD)/refbuf_seq.spice
+FLOW_START := $(FLOW_BUILD)/refbuf_seq_start.spice
 FLOW_INPUTS := rtl/refbuf_seq.sv flow/config.mk flow/constraint.sdc
 
 .PHONY: flow flow-check flow-home
 
-flow: $(FLOW_SPICE)
+flow: $(FLOW_SPICE) $(FLOW_START)
 
 flow-home:
 	@test -n "$(FLOW_HOME)" || { echo "flow: FLOW_HOME is not set (the stock OpenROAD flow, /opt/orfs/flow)" >&2; exit 1; }
@@ -24,6 +25,11 @@ $(FLOW_RESULTS)/6_final.v: $(FLOW_ODB)
 
 $(FLOW_SPICE): $(FLOW_ODB) flow/spice_netlist.py | flow-home
 	$(PYTHON) flow/spice_netlist.py --output $@
+
+# FLOP START STATES FOR THE POWER-UP BENCH
+
+$(FLOW_START): $(FLOW_SPICE) flow/start_state.py
+	$(PYTHON) flow/start_state.py --netlist $< --output $@
 
 # TIMING AND DRC
 

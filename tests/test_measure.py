@@ -379,3 +379,95 @@ def test_frame_missing_column(tmp_path):
     shutil.copy(CASES / "frame_no_columns.dat", tmp_path / "frame.dat")
     with pytest.raises(measure.MeasureError, match="no column"):
         measure.bench_frame(tmp_path)
+
+
+# WAKE
+
+
+def first_order(time, start, level, tau):
+    return np.where(time < start, 0.0, level * (1 - np.exp(-(time - start) / tau)))
+
+
+def synthetic_wake(tmp_path, first_clock_high=True, kicked_tau=(10e-9, 20e-9), held_tau=40e-9):
+    """Two wakes from power-down, one at each clock phase, with known settling times.
+
+    kicked_tau holds the kicked time constants of the first and the second wake.
+    CLK is high over the first 50 ns of each 100 ns period.
+    """
+    time = np.arange(0, 3e-6, 0.5e-9)
+    vdd = np.full_like(time, 1.8)
+    clk = np.where((time % 100e-9) < 50e-9, 1.8, 0.0)
+    first, rise, second = (0.52e-6, 1.52e-6, 2.075e-6) if first_clock_high else (0.575e-6, 1.52e-6, 2.02e-6)
+    pd = np.where((time < first) | ((time >= rise) & (time < second)), 1.8, 0.54)
+
+    level = 0.3
+    late = time >= rise + 10e-9
+    refout = np.where(late, first_order(time, second, level, kicked_tau[1]), first_order(time, first, level, kicked_tau[0]))
+    held = np.where(late, first_order(time, second, level, held_tau), first_order(time, first, level, held_tau))
+    kick = np.zeros_like(time)
+    kick[(time >= first) & (time < first + 300e-9)] = 1.8
+    kick[(time >= second) & (time < second + 250e-9)] = 1.8
+
+    lines = [" time v(vdd_pin) v(pd) v(clk) v(refout) v(refout_held) kick"]
+    for row in zip(time, vdd, pd, clk, refout, held, kick):
+        lines.append(" " + " ".join(f"{value:.12e}" for value in row))
+    (tmp_path / "wake.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_wake_known_answer(tmp_path):
+    synthetic_wake(tmp_path)
+    figures = measure.bench_wake(tmp_path)
+    settle = math.log(300)  # 0.3 V to within 1 mV
+    assert figures["kicked_wake_ns"] == pytest.approx(20 * settle, rel=0.02)
+    assert figures["held_wake_ns"] == pytest.approx(40 * settle, rel=0.02)
+    assert figures["speedup_clock_high"] == pytest.approx(4.0, rel=0.02)
+    assert figures["speedup_clock_low"] == pytest.approx(2.0, rel=0.02)
+    assert figures["kick_speedup"] == pytest.approx(2.0, rel=0.02)
+    assert figures["kick_ns_clock_high"] == pytest.approx(300, abs=1)
+    assert figures["kick_ns_clock_low"] == pytest.approx(250, abs=1)
+
+
+def test_wake_kick_length_follows_the_phase(tmp_path):
+    synthetic_wake(tmp_path, first_clock_high=False)
+    figures = measure.bench_wake(tmp_path)
+    assert figures["kick_ns_clock_low"] == pytest.approx(300, abs=1)
+    assert figures["kick_ns_clock_high"] == pytest.approx(250, abs=1)
+
+
+def test_wake_worst_phase_in_either_order(tmp_path):
+    synthetic_wake(tmp_path, kicked_tau=(20e-9, 10e-9))
+    figures = measure.bench_wake(tmp_path)
+    assert figures["speedup_clock_high"] == pytest.approx(2.0, rel=0.02)
+    assert figures["speedup_clock_low"] == pytest.approx(4.0, rel=0.02)
+    assert figures["kick_speedup"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_wake_first_phase_low(tmp_path):
+    synthetic_wake(tmp_path, first_clock_high=False)
+    figures = measure.bench_wake(tmp_path)
+    # the 10 ns wake now falls with CLK low
+    assert figures["speedup_clock_low"] == pytest.approx(4.0, rel=0.02)
+    assert figures["speedup_clock_high"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_wake_slower_kick_is_below_one(tmp_path):
+    synthetic_wake(tmp_path, kicked_tau=(80e-9, 20e-9))
+    assert measure.bench_wake(tmp_path)["kick_speedup"] == pytest.approx(0.5, rel=0.02)
+
+
+def test_wake_needs_both_phases(tmp_path):
+    synthetic_wake(tmp_path)
+    path = tmp_path / "wake.dat"
+    lines = path.read_text().splitlines()
+    header, rows = lines[0], lines[1:]
+    # hold CLK high throughout, so both wakes fall with CLK high
+    rows = [" ".join(words[:3] + ["1.8"] + words[4:]) for words in (row.split() for row in rows)]
+    path.write_text("\n".join([header] + [" " + row for row in rows]) + "\n")
+    with pytest.raises(measure.MeasureError, match="one wake at each clock phase"):
+        measure.bench_wake(tmp_path)
+
+
+def test_wake_missing_column(tmp_path):
+    shutil.copy(CASES / "frame_no_columns.dat", tmp_path / "wake.dat")
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.bench_wake(tmp_path)
