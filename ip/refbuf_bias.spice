@@ -20,14 +20,14 @@ xtdiode VBT VBT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=25.61 l=2 nf=1 ad=7.43 as=
 
 * PD INPUT BUFFER
 * The first PMOS is standard Vt, because an lvt device keeps 0.59 V of VSG under a
-* 0.7 VDD high at ff, 85 C. Its long NMOS moves the trip point up to 0.38 to 0.49 VDD,
+* 0.7 VDD high at ff, 85 C. Its long NMOS moves the trip point up to 0.38 to 0.48 VDD,
 * clear of a 0.3 VDD low.
 * The second PMOS and every pull-up and clamp that must act while the supply ramps are
 * lvt, because standard-Vt devices do nothing below about 0.9 V at slow and cold while
 * the lvt load and pair already conduct. Those off while awake are 1 um long, where an
 * lvt device leaks about 6 nA/um at ff, 85 C against 0.4 uA/um at 0.35 um.
-xbufp1 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=2.00 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbufn1 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=3 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbufp1 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=4.00 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbufn1 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=3 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xbufp2 PDI PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.00 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbufn2 PDI PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -311,7 +311,7 @@ rect metal1 33.5 49.6 35.5 [expr {$height - 1.0}]
 
 # PD BUFFER
 
-device xbufn1 sky130_fd_pr__nfet_01v8 3.6 2.2 0.84 3 top
+device xbufn1 sky130_fd_pr__nfet_01v8 3.6 2.2 1.68 3 top
 strip_extend xbufn1 left 1.0
 strip_via xbufn1 right $x_pdb
 gate_via xbufn1 $x_pd
@@ -325,7 +325,7 @@ hwire metal2 $gy $x_pdb 9.46
 # lower diffusion edges level for the PDB gate bus
 set pfet sky130_fd_pr__pfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
-device xbufp1 $pfet 6.35 [expr {$y_logic + 1.0}] 2.00 0.5 bottom
+device xbufp1 $pfet 6.35 [expr {$y_logic + 2.0}] 4.00 0.5 bottom
 device xbufp2 $pfet_lvt 9.6 [expr {$y_logic + 2.0}] 4.00 1 bottom
 device xsvbt $pfet_lvt 13.0 [expr {$y_logic + 0.5}] 1.00 1 bottom
 device xsvbp $pfet_lvt 31.345 [expr {$y_logic + 0.5}] 1.00 1 bottom
