@@ -10,7 +10,7 @@ vpin vdd vdd_pin 0
 ibias vdd ibias 10u
 
 * INPUTS
-* The macro wakes at 0.53 us and is ready by 1.3 us. PD rises at 2.02 us with CLK
+* The macro wakes at 0.53 us and is ready by 1.2 us. PD rises at 2.02 us with CLK
 * high, to 0.7 VDD, the lowest legal high.
 vrefin refin_src 0 0.55
 rrefin refin_src refin 1k

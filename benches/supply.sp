@@ -10,7 +10,7 @@ vpin vdd vdd_pin 0
 ibias vdd ibias 10u
 
 * INPUTS
-* PD falls at 0.53 us. KICK falls by 0.7 us and READY rises by 1.3 us.
+* PD falls at 0.53 us. KICK falls by 1 us and READY rises by 1.2 us.
 vrefin refin_src 0 0.3
 rrefin refin_src refin 1k
 vpd pd_src 0 pwl(0 {vdd} 0.53u {vdd} 0.531u {0.3*vdd})

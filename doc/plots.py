@@ -132,27 +132,27 @@ def plot_noise():
 
 # WAKE
 def plot_wake(corner="ss_cold"):
-    names = ["time", "v(vdd_pin)", "v(pd)", "v(refin_src)", "v(refout)", "v(ready)", "kick"]
-    data = read_columns(run_folder("frame", f"{corner}_vref_0.55") / "frame.dat", names)
-    window = data["time"] < 2.0e-6
+    names = ["time", "v(pd)", "v(refout)", "v(refout_held)", "v(ready)", "kick"]
+    data = read_columns(run_folder("wake", f"{corner}_vref_0.55") / "wake.dat", names)
+    window = (data["time"] > 0.4e-6) & (data["time"] < 1.45e-6)
     time = data["time"][window] * 1e6
     fig = figure(4.0)
     analog = fig.add_subplot(2, 1, 1)
     logic = fig.add_subplot(2, 1, 2, sharex=analog)
-    analog.plot(time, data["v(refin_src)"][window], lw=1, label="REFIN source")
-    analog.plot(time, data["v(refout)"][window], lw=1, label="REFOUT")
+    analog.plot(time, data["v(refout)"][window], lw=1, label="REFOUT, sequencer's KICK")
+    analog.plot(time, data["v(refout_held)"][window], lw=1, label="REFOUT, KICK held low")
     analog.set_ylabel("V")
     analog.legend(fontsize=7)
-    analog.set_title(f"Wake at {corner}, REFIN 0.55 V", fontsize=9)
+    analog.set_title(f"Wake at {corner}, REFIN 0.55 V, PD falling with CLK high", fontsize=9)
     logic_lanes(logic, time, data, window)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(OUT / "refbuf_wake.png")
 
 
 # POWER-UP
-def plot_powerup(corner="tt"):
+def plot_powerup(corner="ss_cold", ramp="200n", start=1):
     names = ["time", "v(vdd_pin)", "v(pd)", "v(refout)", "v(ready)", "kick", "vbn", "vbp"]
-    data = read_columns(run_folder("powerup", corner) / "powerup.dat", names)
+    data = read_columns(run_folder("powerup", f"{corner}_ramp_{ramp}_start_{start}") / "powerup.dat", names)
     time = data["time"] * 1e6
     fig = figure(4.0)
     analog = fig.add_subplot(2, 1, 1)
@@ -161,7 +161,8 @@ def plot_powerup(corner="tt"):
         analog.plot(time, data[name], lw=1, label=label)
     analog.set_ylabel("V")
     analog.legend(fontsize=7, ncol=4)
-    analog.set_title(f"Power-up at {corner} with PD held, then a wake", fontsize=9)
+    analog.set_title(f"Power-up at {corner}, {ramp}s ramp with PD held, flops started at {start}, then a wake",
+                     fontsize=9)
     logic_lanes(logic, time, data)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(OUT / "refbuf_powerup.png")

@@ -33,7 +33,7 @@ xbufn2 PDI PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 nf=1 ad=0.29 as=0.2
 
 * PDI follows a fast supply ramp through the MIM before any PMOS conducts. Without it,
 * PDI lagged a 200 ns ramp at slow and cold by up to half the supply.
-xcpdi PDI VDD sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; about 130 fF
+xcpdi PDI VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; about 300 fF
 
 * POWER-DOWN SWITCHES
 xsib IBIAS PDI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.00 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sinks the bench current

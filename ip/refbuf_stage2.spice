@@ -12,6 +12,8 @@ xrz OUT1 cz VSS sky130_fd_pr__res_high_po_1p41 l=7.45 ; 2.0 kOhm
 xcc cz OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, fu near 11 MHz
 
 * POWER-DOWN CLAMP
-xsout OUT PDI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10.00 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* During a fast supply ramp INN couples REFOUT to VDD through the pair's gate and
+* n-well, so the clamp is lvt and wide enough to sink a few uA from about 0.6 V.
+xsout OUT PDI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20.00 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 .ends refbuf_stage2
