@@ -355,11 +355,12 @@ rect locali 5.02 [expr {$height - 0.66}] 32.18 [expr {$height - 0.49}]
 rect mcon 5.1 [expr {$height - 0.66}] 32.1 [expr {$height - 0.49}]
 
 # PDI CAPACITOR
+# The capm edge keeps 1.34 um from the metal3 landing on the PDI lane (capm.11).
 
-set x_cap 20.0
+set x_cap 20.5
 set y_cap 43.0
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcpdi w 8 l 8
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcpdi w 12 l 12
 set def [instance list celldef xcpdi]
 select cell xcpdi
 delete
@@ -368,11 +369,11 @@ identify xcpdi
 select clear
 
 # bottom plate up to the VDD pin
-rect metal3 20.0 [expr {$y_cap + 4.0}] 24.0 [expr {$height - 0.1}]
+rect metal3 20.0 [expr {$y_cap + 6.0}] 24.0 [expr {$height - 0.1}]
 rect via2 20.2 [expr {$height - 1.05}] 23.8 [expr {$height - 0.15}]
 
 # top plate out to the PDI lane
-rect metal4 11.0 [expr {$y_cap - 0.7}] 15.6 [expr {$y_cap + 0.7}]
+rect metal4 11.0 [expr {$y_cap - 0.7}] 14.5 [expr {$y_cap + 0.7}]
 rect via3 11.4 [expr {$y_cap - 0.16}] 11.72 [expr {$y_cap + 0.16}]
 rect metal3 10.3 [expr {$y_cap - 0.7}] 12.0 [expr {$y_cap + 0.7}]
 rect metal2 10.3 [expr {$y_cap - 0.3}] 10.9 [expr {$y_cap + 0.3}]

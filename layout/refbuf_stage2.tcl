@@ -32,7 +32,7 @@ snap internal
 load refbuf_stage2 -force
 
 # PLACEMENT
-# device centers: xcs 11.065 19.775, xload 22.2 52.425, xrz 27.5 9.7, xsout 23.0 12.3
+# device centers: xcs 11.065 19.775, xload 22.2 52.425, xrz 27.5 9.7, xsout 23.26 12.455
 device 4.600 4.800 sky130::sky130_fd_pr__nfet_01v8 xcs \
     w 29.38 l 0.5 nf 16 guard 0 topc 0 botc 1
 device 4.700 39.300 sky130::sky130_fd_pr__pfet_01v8_lvt xload \
@@ -40,7 +40,7 @@ device 4.700 39.300 sky130::sky130_fd_pr__pfet_01v8_lvt xload \
 device 26.795 3.895 sky130::sky130_fd_pr__res_high_po_1p41 xrz \
     l 7.45 guard 0
 device 22.635 7.015 sky130::sky130_fd_pr__nfet_01v8_lvt xsout \
-    w 10 l 0.15 nf 1 guard 0 topc 0 botc 1
+    w 10 l 0.15 nf 2 guard 0 topc 0 botc 1
 device 44.000 4.200 sky130::sky130_fd_pr__cap_mim_m3_1 xcc w 30 l 30
 
 # GUARD RINGS
@@ -92,14 +92,27 @@ rect metal3 42.5 23.8 44.1 27.2
 rect via2 42.7 24.1 43.8 26.9
 
 # XSOUT
-# Source bars rather than one plate. A plate over 3 um wide would need 0.28 um
-# to the drain strip (met1.3b).
+# Fingers source, drain, source from the left. The sources leave in 1 um bars
+# rather than one plate, because a plate over 3 um wide would need 0.28 um to
+# the drain strip (met1.3b). The right source returns to the ring below the device.
 for {set y 8.0} {$y < 17.0} {set y [expr {$y + 2.0}]} {
     rect metal1 18.5 $y 22.895 [expr {$y + 1.0}]
+    rect metal1 23.625 $y 25.6 [expr {$y + 1.0}]
 }
-rect metal1 23.06 7.54 23.38 17.36
-rect via 23.09 7.6 23.35 17.3
-rect metal2 23.09 7.55 23.6 21.5
+rect metal1 24.6 4.0 25.6 17.0
+rect metal1 18.5 4.0 25.6 4.9
+
+# drain up to OUT
+rect metal1 23.1 7.54 23.42 17.36
+rect via 23.13 7.6 23.39 17.3
+rect metal2 23.005 7.55 23.515 21.5
+
+# gate down to PDI
+# At l 0.15 the kit alternates the gate contacts, so the right finger's poly
+# is joined to the left one's bottom contact. The unused top contact keeps a
+# metal1 pad of the minimum area (met1.6).
+rect poly 22.855 7.015 23.665 7.325
+rect metal1 23.355 17.615 23.645 18.0
 rect metal1 22.76 5.55 23.24 7.295
 rect via 22.85 5.65 23.15 5.95
 rect metal2 22.6 0.0 23.8 6.1
