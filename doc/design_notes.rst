@@ -91,34 +91,40 @@ Every bench now runs the extracted core, with the kicker and the sequencer's kit
 Crossings of the ranges
 -----------------------
 
-The block benches (loop, settle, noise, pd and frame) ran once through ``make crossings`` at four corners beyond the locked ones, with the extracted core: ss_cold_hv (ss, 1.98 V, -40 C, high R and C), ff_hot_lv (ff, 1.62 V, 85 C, low R and C), ss_passives_low (ss, 1.62 V, -40 C, low R and C) and ff_passives_high (ff, 1.98 V, 85 C, high R and C). Every row held at every crossing (run G). The worst of each:
+The block benches (loop, settle, noise, pd, frame, wake and power-up) ran once through ``make crossings`` at four corners beyond the locked ones, with the extracted core: ss_cold_hv (ss, 1.98 V, -40 C, high R and C), ff_hot_lv (ff, 1.62 V, 85 C, low R and C), ss_passives_low (ss, 1.62 V, -40 C, low R and C) and ff_passives_high (ff, 1.98 V, 85 C, high R and C). Run T is that run on this revision. Every row held except one (below). The worst of each:
 
 ======================  ======  ==========  =========  ===============  ================
 Row                     Unit    ss_cold_hv  ff_hot_lv  ss_passives_low  ff_passives_high
 ======================  ======  ==========  =========  ===============  ================
 dc_gain                 dB      74.04       68.22      73.70            70.19
-phase_margin            deg     79.5        66.9       70.6             75.2
-gain_margin             dB      15.5        15.4       17.1             14.6
+phase_margin            deg     79.4        66.7       70.4             75.1
+gain_margin             dB      17.1        15.4       17.1             16.4
 peaking                 dB      < 1e-10     < 1e-10    < 1e-10          < 1e-10
 pair_headroom           mV      462         169        405              225
-tail_headroom           mV      425         362        126              664
-settle_rise             ns      74.2        51.3       51.2             82.5
-settle_fall             ns      66.0        73.1       57.9             73.8
-settle_rise_mismatch    ns      79.1        69.0       56.2             87.0
-settle_fall_mismatch    ns      69.6        75.5       60.6             77.5
-noise                   uVrms   70.3        109.0      75.3             101.2
-pd_current              nA      0.11        135.6      0.08             159.2
-pd_ready_fall           ns      3.5         4.7        5.5              3.4
-pd_refout               mV      < 0.001     0.053      < 0.001          0.047
-pd_ibias                mV      6.6         9.1        8.1              7.7
-wake                    ns      1126        1126       1171             1126
-wake_settle             ns      641         691        679              700
-function                ns      74.2        73.1       57.9             82.5
-frame_ready_fall        ns      2.7         3.4        3.6              2.8
-ready_settled           uV      < 0.1       < 0.1      < 0.1            < 0.1
+tail_headroom           mV      425         362        127              664
+settle_rise             ns      74.1        51.2       51.1             82.5
+settle_fall             ns      66.0        73.2       57.9             73.8
+settle_rise_mismatch    ns      79.7        69.0       56.3             87.1
+settle_fall_mismatch    ns      70.0        76.5       61.9             77.0
+noise                   uVrms   70.2        109.0      75.3             101.2
+pd_current              nA      1.8         140.2      1.2              171.0
+pd_ready_fall           ns      3.8         5.5        5.4              4.1
+pd_refout               mV      < 0.001     0.005      < 0.001          0.005
+pd_ibias                mV      12.9        22.4       14.6             19.3
+wake                    ns      525         525        571              525
+wake_settle             ns      247         208        308              208
+kick_speedup                    1.39        1.34       1.26             1.41
+function                ns      74.2        73.2       58.0             82.5
+frame_ready_fall        ns      3.1         3.9        3.8              3.2
+ready_settled           uV      49.7        108.6      43.3             122.2
+powerup_refout_ramp     mV      44.8        27.2       53.0 (missed)    25.9
+powerup_ready_ramp      %       0.20        3.24       0.22             1.74
+powerup_wake            ns      471         471        572              471
 ======================  ======  ==========  =========  ===============  ================
 
-The lowest gain is at ff_hot_lv, where the pair's VSD margin falls to 169 mV at REFIN 0.3 V. No block stopped working at a crossing, so none became a row.
+The kicked DC gain at ff_hot_lv, REFIN 0.3 V, is 68.22 dB, the same as unkicked, against 62.5 dB with the first kicker (run T).
+
+powerup_refout_ramp misses at ss_passives_low: REFOUT reaches 53.0 mV during the 200 ns ramp, against 50 mV, and 29.8 mV during the 20 us ramp. This is the case of the ramp notes above at the low-capacitance end of the passives, where the 5 pF load is smaller against the pair's coupling to its n-well. A 16 by 16 um PDI capacitor with a 40 um clamp took the schematic figure there from 44.6 to 40.9 mV, and 20 by 20 um from 44.6 to 39.5 mV (P), an extracted figure near 48 mV at best for about three times the capacitor's area, so it was not built. The case is listed here and in the datasheet, and it is not a row of the locked corners.
 
 Model against the extracted core
 --------------------------------
@@ -177,9 +183,59 @@ The supply, pd and power-up benches and the frame at typical (frame_cells) run t
 
 The power-down current at ff_hot rose from 159 to 254 nA with the logic on transistors (run K). With CLK running and PD high, the routed block alone draws 97.5 nA at ff, 1.98 V, 85 C, against 6.6 nA with CLK stopped (run M). The clock gate is a nor2b_1 whose inverted input takes CLK, and that input's own inverter switches at 10 MHz in power-down. The row's limit is 1000 nA.
 
-Power-up
---------
+Kicker
+------
 
-The power-up bench ramps VDD from 0 to its corner value in 2 us, with PD, CLK and the bench current following the supply, and releases PD 2 us later. Once the supply has ramped the macro is held down as in power-down (REFOUT within 0.33 mV of VSS), and after PD falls READY rises 436 to 482 ns after REFOUT has settled to 1 mV (run K).
+The first kicker added three legs to the VBP diode and nothing else. With the sequencer's KICK the analog wake took 669 to 713 ns, and with KICK held low 255 to 361 ns (review finding R7). The kicked loop sat 0.8 to 1.5 mV off its final value, because the load ran at four times the tail's ratio, and when KICK fell OUT1 had to move the common source's VGS back through Cc on the tail current, which dipped REFOUT by 14 to 19 mV for about 250 ns.
 
-While VDD is below about 1 V the hold is not complete. The PD buffer and every power-down switch are standard Vt, and below about 0.9 V they conduct less than the lvt pair, load and tail. The bench current then runs the bias mirror (VBN near 0.6 V), VBP lags the supply on its load gates (about 4 pF) behind the 1/0.35 um pull-up, and the load PMOS lifts REFOUT to 0.68 to 0.83 V for about 0.5 us. READY reaches 37 to 38 % of the supply at that time, below half, and returns to VSS once the supply passes about 0.8 V (run K, powerup.refout_ramp_mv and ready_ramp_pct). We have not changed the circuit for this. An lvt PD buffer would leak in the awake state, as the kicker's inverter did, and a wider VBP pull-up would not help below its own threshold. The datasheet states it.
+These options were run on the extracted core of commit 2241134 with kicker netlists of each kind, KICK held for a set time from PD falling, REFIN 0.3 and 0.55 V, at tt, ss_cold and ff_hot (P). Times are PD falling to REFOUT staying within 1 mV.
+
+============================================  ==========  ==========  ===============  ==========================================
+Kicker                                        KICK low    Best kick   Long kick        Notes
+============================================  ==========  ==========  ===============  ==========================================
+VBP legs only (the first kicker)              255-361 ns  183-273 ns  667-713 ns       release dips REFOUT 14 to 19 mV
+Tail and load legs, four times each           268-373 ns  217-263 ns  741-762 ns       tail headroom below zero at ss_cold (P3)
+Speed-up diodes, gates always on VBP and VBT  312-403 ns  193-261 ns  kick + 20 ns     extra gate area slows the unkicked wake
+Switched speed-up diodes, first cut           267-372 ns  202-303 ns  kick + 16-31 ns  release moves REFOUT 2 to 5 mV
+Switched speed-up diodes, slow release        267-372 ns  200-295 ns  200-295 ns       built, release moves REFOUT under 0.7 mV
+============================================  ==========  ==========  ===============  ==========================================
+
+Best kick is the shortest wake over kicks of 50 to 300 ns, and long kick the wake with a 550 or 600 ns kick. For the built kicker both are its wake with any kick of 200 ns or more.
+
+A kick of the stage currents moves the common source's VGS, and the loop can only move OUT1 back through Cc on the tail current, so every release of such a kick disturbs REFOUT by about Cc ΔV_OUT1 / (τ gm1), 10 to 20 mV here, whatever its timing. The wake's slow part is not the stages but VBP, several pF of load gates that one 10 uA leg pulls down from VDD. The built kicker therefore kicks the bias nodes only. Three more legs feed three more units of each bias diode, which are switched onto VBP and VBT, so a kicked bias node carries four times the current and gm at exactly its 1x voltage, and the stages keep their currents. The kicked loop is the unkicked loop, so no compensation needs to change. Diodes whose gates stay on the bias nodes worked as well, but their gate area slowed the wake with KICK held low by 5 to 10 %, so the diodes are switched in with their drains and gates together.
+
+Release of the kick
+-------------------
+
+With the diodes switched out and the legs turned off together, REFOUT still left the 1 mV band for about 20 ns at the release (P).
+
+- The legs' mirror devices go from saturation to triode as their cascodes turn off, and their gates take charge from VBN. VBN dipped 15 to 18 mV and every 1x leg with it, so VBT rose 16 to 25 mV and REFOUT moved 1.9 to 3.5 mV. The legs now fade out over about 100 ns on 0.3 uA drawn from VBN, after the switches have opened, and VBN moves by under 2.5 mV.
+- The switches' PMOS halves dropped their channel charge onto VBT, up to 25 mV at ff_hot, where VBT is near 1.5 V. Each PMOS is now half as wide, with a dummy of half its width on the bias side driven the other way.
+- An NMOS-only switch gave no speed-up at all, because the bias nodes start at VDD, where it is off.
+
+The release now moves REFOUT by 0.2 to 0.65 mV (P), so the kick may end at any time after the bias nodes have settled. The sequencer ends it after four gated clock edges, 250 to 350 ns after the buffered PD falls (one period later if the gate's first edge is lost), later than the 200 ns that ss_cold needs (P).
+
+Holding the macro down from a low supply
+----------------------------------------
+
+The power-up bench ramps VDD from 0.3 V to its corner value in 200 ns and in 20 us, with PD, CLK and the bench current following the supply, and starts every flop at 0 and at 1 through .ic lines on the slave latches (flow/start_state.py writes them from the routed netlist). It starts at 0.3 V, where the latches already hold their state, and CLK stays low through the 20 us ramp. Below about 0.9 V at slow and cold the standard-Vt devices do nothing while the lvt load and pair already conduct, so every device on the PD path after the first inverter and every clamp and pull-up that must act during a ramp is now lvt, 1 um long where it is off while awake. These failures were met on the way (schematic, P unless a run is named).
+
+- With the lvt pull-ups and sinks alone, REFOUT sat at 0.25 to 0.42 V during the 200 ns ramp. At a 0.3 V supply the standard-Vt REFOUT clamp (2/0.15 um) and the load's leakage were both near 66 nA at ff_hot. The clamp is now lvt, 20/0.15 um.
+- The bench's ideal bias current first pushed the IBIAS pin above the supply at 0.3 V. The bench source now runs out of headroom at the supply, as a mirror on the same supply would.
+- During the 200 ns ramp PDI lagged the supply by up to half at ss_cold, because the second PMOS's gate capacitance coupled PDB up with VDD before any device conducted. A keeper on PDB (lvt NMOS on PDI) was tried first. It held the buffer in power-down with PD at 0.3 VDD at ff_hot, where the loop bench then read a loop gain of -325 dB, so it was removed. A MIM from PDI to VDD now makes PDI follow the ramp at 0.9 of the supply or better. READY then stays under 1 % of the supply at ss_cold instead of 15 %.
+- That capacitor and the lvt second PMOS slowed PD rising to READY falling to 8.5 to 13 ns at ss_hot, against the 10 ns limit. The first inverter was doubled again at the same lengths (4/0.5 over 1.68/3 um), which moves the trip point by under 0.01 VDD (0.38 to 0.48 VDD, D) and gives 7.2 ns on the extracted core at ss_hot (``signoff sim signoff/refbuf.toml pd --corner ss_hot``).
+- The READY clamp was tried at 1/0.5, 1/0.15, 2/0.15 and 2/0.5 um. The narrow one let READY reach 6.4 % of the supply at ff_hot with the flops at 1, and the short ones coupled PDI's rise into READY, up to 12 % at ss_cold. It is 2/0.5 um.
+- On the extracted core REFOUT reached 51.2 mV in the 200 ns ramp at ss_cold with the flops at 0, against the 50 mV row. About 34 of the 41 mV seen on the schematic come from INN, whose gate couples REFOUT to the pair's n-well and so to VDD (P, the same run with the pair's well on its tail read 7 mV). The lvt clamp conducts microamps only from about 0.6 V of supply at -40 C, so a wider clamp alone bought little. The clamp doubled to 20 um and the PDI capacitor grew from 8 by 8 to 12 by 12 um, which gives 43.7 mV extracted (``signoff sim signoff/refbuf.toml powerup --corner ss_cold``).
+- In the 20 us ramp at ss_cold the bench current still reaches the mirror while the supply is near 0.5 V, because the lvt sink barely conducts there, and VBN follows the supply. VBP then sits 42 mV under the supply and REFOUT reaches 25 mV (same command).
+
+The 20 us ramp costs about 25 s of CPU time a run with CLK held low, so it runs in CI at every corner beside the 200 ns ramp.
+
+Sequencer counts and clock gate
+-------------------------------
+
+The counts are now N_KICK 2 and N_WAIT 2. KICK rises with PD falling, because its flop leaves reset high and the output is gated by PD, and it stays low in power-down. READY rises 4.5 to 5.5 periods after the buffered PD falls, one period later where the gate's first edge is lost.
+
+- A keep attribute on an inverted PD did not stop the mapper from building the clock gate as a nor2b_1 again, whose own inverter on CLK switched in power-down. The gate is now an and2b_1 placed by hand under SYNTHESIS (A_N on PD, B on CLK), in which nothing toggles while PD is high. The power-down current at ff_hot fell from 254 nA (run K) to 171 nA (``signoff sim signoff/refbuf.toml pd --corner ff_hot``).
+- With fewer cells, pdngen stopped with PDN-0185 again at CORE_UTILIZATION 30. It is now 20.
+- The co-simulation smoke test now checks that KICK stays low in power-down and rises with PD falling.
+

@@ -13,27 +13,48 @@ NODES = ("tail", "d1", "out1", "cz", "out", "inp", "vbp", "vbt")
 TAIL, D1, OUT1, CZ, OUT, INP, VBP, VBT = range(len(NODES))
 LOAD = len(NODES)  # the load capacitor's own node follows
 
+# Nodes that only the wake adds: the kicker's speed-up diodes and the mirror's input
+WAKE_NODES = ("dp", "dt", "ibias", "vbn")
+DP, DT, IBIAS, VBN = range(LOAD + 1, LOAD + 1 + len(WAKE_NODES))
+
 
 class ModelError(ValueError):
     pass
 
 
-class Law:
+class Curve:
+    """One quantity against one voltage, tabulated from a DC sweep.
+
+    Interpolated monotonically. Outside the sweep the end values hold.
+    """
+
+    def __init__(self, voltage, value):
+        voltage = np.asarray(voltage, dtype=float)
+        value = np.asarray(value, dtype=float)
+        if voltage.size < 4 or voltage.size != value.size:
+            raise ModelError("a sweep needs four or more matching points")
+        if np.any(np.diff(voltage) <= 0):
+            raise ModelError("a sweep must run upwards")
+        if not np.all(np.isfinite(value)):
+            raise ModelError("a sweep holds a value that is not finite")
+        self.low, self.high = voltage[0], voltage[-1]
+        self.curve = PchipInterpolator(voltage, value)
+
+    def __call__(self, voltage):
+        return self.curve(np.clip(voltage, self.low, self.high))
+
+
+class Law(Curve):
     """Drain current change of one device against the change of one terminal voltage.
 
-    Tabulated from a DC sweep about the operating point and interpolated
-    monotonically. Outside the sweep the end values hold.
+    Tabulated from a DC sweep about the operating point. rest is the current
+    at the operating point.
     """
 
     def __init__(self, change, current):
-        change = np.asarray(change, dtype=float)
-        current = np.asarray(current, dtype=float)
-        if change.size < 4 or change.size != current.size:
-            raise ModelError("a device law needs four or more matching points")
-        if not (change[0] < 0 < change[-1]) or np.any(np.diff(change) <= 0):
+        super().__init__(change, current)
+        if not self.low < 0 < self.high:
             raise ModelError("a device law must sweep upwards through its operating point")
-        self.low, self.high = change[0], change[-1]
-        self.curve = PchipInterpolator(change, current)
         self.rest = float(self.curve(0.0))
         self.slope = float(self.curve.derivative()(0.0))
 
@@ -44,8 +65,35 @@ class Law:
         overdrive = 2 * current / gm
         return cls(change, current * np.maximum(1 + change / overdrive, 0) ** 2)
 
+    @classmethod
+    def linear(cls, slope, current=0.0, span=0.4):
+        change = np.array([-span, -span / 2, span / 2, span])
+        return cls(change, current + slope * change)
+
     def __call__(self, change):
-        return self.curve(np.clip(change, self.low, self.high)) - self.rest
+        return super().__call__(change) - self.rest
+
+
+class Switch:
+    """A closed pass gate from its small-signal conductance against its channel voltage.
+
+    The current from a to b is F(a) - F(b), where F is the conductance
+    integrated from the sweep's start, as for a long channel whose gate and
+    well are held. The two devices of a pass gate simply add.
+    """
+
+    def __init__(self, voltage, conductance):
+        voltage = np.asarray(voltage, dtype=float)
+        conductance = np.asarray(conductance, dtype=float)
+        if voltage.size != conductance.size:
+            raise ModelError("a switch needs one conductance for each voltage")
+        if np.any(conductance < 0):
+            raise ModelError("a switch's conductance is negative somewhere in its sweep")
+        steps = np.diff(voltage) * (conductance[1:] + conductance[:-1]) / 2
+        self.integral = Curve(voltage, np.concatenate([[0.0], np.cumsum(steps)]))
+
+    def current(self, a, b):
+        return self.integral(a) - self.integral(b)
 
 
 @dataclass(frozen=True)
@@ -65,15 +113,18 @@ class Core:
     stage2: Law              # common-source device against OUT1
     g_out1: float            # first-stage output conductance
     g_out: float             # second-stage output conductance
-    gm_load: float           # PMOS load, from VBP
-    g_vbp: float             # VBP diode and what else loads VBP
-    gm_tail: float           # tail, from VBT
-    g_vbt: float             # VBT diode and what else loads VBT
+    load: Law                # PMOS load against VBP
+    vbp_diode: Law           # VBP diode against VBP
+    tail: Law                # tail against VBT
+    vbt_diode: Law           # VBT diode against VBT
     r_zero: float            # nulling resistor Rz
     capacitance: np.ndarray  # nodal capacitance matrix over NODES, wiring included
     r_load: float            # series resistor of the load
     c_load: float            # load capacitor
     r_source: float = 1e3    # REFIN source
+    levels: dict = None      # operating-point voltage of each node, for the wake
+    swings: dict = None      # own capacitance of a node against its voltage, for the wake
+    pair_gate: Curve = None  # input device's gate-source capacitance against the pair's change, for the wake
 
     @property
     def gm_stage2(self):
@@ -101,6 +152,8 @@ class Core:
         Every other node gets the small capacitance, the mirror is fast and
         linear, and the load sits on REFOUT with no series resistor to speak of.
         pair and stage2 default to square laws through the operating point.
+        The bias gates are held by 1 mS, and the load and tail currents do not
+        follow them.
         """
         capacitance = np.diag([small] * len(NODES))
         capacitance[OUT1, OUT1] = c_out1
@@ -113,7 +166,8 @@ class Core:
             pair=pair or Law.square(i_tail / 2, gm_pair), gm_pair=gm_pair,
             mirror=mirror, mirror_out=mirror,
             stage2=stage2 or Law.square(i_stage2, gm_stage2),
-            g_out1=g_out1, g_out=g_out, gm_load=0.0, g_vbp=1e-3, gm_tail=0.0, g_vbt=1e-3,
+            g_out1=g_out1, g_out=g_out, load=Law.linear(0.0, i_stage2), vbp_diode=Law.linear(-1e-3),
+            tail=Law.linear(0.0, i_tail), vbt_diode=Law.linear(-1e-3),
             r_zero=r_zero, capacitance=capacitance, r_load=1.0, c_load=small,
         )
 
@@ -131,13 +185,16 @@ class Core:
 
 
 # PARAMETERS FROM THE CORE'S RUNS
-def core_from_runs(operating_point, admittance, frequency, load_admittance, laws):
+def core_from_runs(operating_point, admittance, frequency, load_admittance, laws, levels=None, swings=None,
+                   pair_gate=None):
     """The core from its operating point, nodal admittance matrix and device sweeps.
 
     admittance[i, j] is the current driven into node i per volt at node j, at
     the frequency given. Real parts are conductances and transconductances,
     imaginary parts over omega are capacitances. laws holds the pair, mirror,
-    mirror_out and stage2 sweeps as Law objects.
+    mirror_out, stage2, load, vbp_diode, tail and vbt_diode sweeps as Law
+    objects of the drain current's magnitude. levels, swings and pair_gate
+    are only needed for the wake.
     """
     admittance = np.asarray(admittance, dtype=complex)
     if admittance.shape != (len(NODES), len(NODES)):
@@ -162,9 +219,14 @@ def core_from_runs(operating_point, admittance, frequency, load_admittance, laws
         raise ModelError("a node has no capacitance")
 
     # the sweeps and the admittance runs must describe the same devices
-    for name, measured in (("stage2", conductance[OUT, OUT1]), ("mirror_out", conductance[OUT1, D1])):
-        if abs(laws[name].slope / measured - 1) > 0.05:
-            raise ModelError(f"the {name} sweep's slope {laws[name].slope:g} S differs from its gm {measured:g} S")
+    measured = {
+        "stage2": conductance[OUT, OUT1], "mirror_out": conductance[OUT1, D1],
+        "load": -gm_load, "tail": -gm_tail,
+        "vbp_diode": -conductance[VBP, VBP], "vbt_diode": -conductance[VBT, VBT],
+    }
+    for name, gm in measured.items():
+        if abs(laws[name].slope / gm - 1) > 0.05:
+            raise ModelError(f"the {name} sweep's slope {laws[name].slope:g} S differs from its gm {gm:g} S")
 
     c_load = load_admittance.imag / omega
     if min(operating_point["i_tail"], operating_point["i_cs"]) <= 0 or c_load <= 0 or operating_point["r_load"] <= 0:
@@ -179,40 +241,54 @@ def core_from_runs(operating_point, admittance, frequency, load_admittance, laws
         stage2=laws["stage2"],
         g_out1=conductance[OUT1, OUT1] - g_zero,
         g_out=conductance[OUT, OUT],
-        gm_load=gm_load,
-        g_vbp=conductance[VBP, VBP],
-        gm_tail=gm_tail,
-        g_vbt=conductance[VBT, VBT],
+        load=laws["load"],
+        vbp_diode=laws["vbp_diode"],
+        tail=laws["tail"],
+        vbt_diode=laws["vbt_diode"],
         r_zero=1 / g_zero,
         capacitance=capacitance,
         r_load=operating_point["r_load"],
         c_load=c_load,
+        levels=levels,
+        swings=swings,
+        pair_gate=pair_gate,
     )
 
 
 # NODAL EQUATIONS
-def node_currents(core, v, v_source, v_inn=None):
+def node_currents(core, v, v_source, v_inn=None, legs=(0.0, 0.0)):
     """Currents into each node from the devices, for node voltage changes v.
 
     The pair's law is taken against its source with the well on VDD, so a gate
     change counts as gm_pair / slope of a source change. INN is REFOUT unless
-    v_inn breaks the loop there.
+    v_inn breaks the loop there. legs are the changes of the mirror legs'
+    currents out of VBP and VBT, which only the wake moves.
     """
     v_inn = v[OUT] if v_inn is None else v_inn
     well = core.pair.slope / core.gm_pair
     i_p = core.pair(v[TAIL] - v[INP] / well)
     i_n = core.pair(v[TAIL] - v_inn / well)
+    i_mirror = core.mirror_out(v[D1])
+    i_stage2 = core.stage2(v[OUT1])
+    i_source = core.load(v[VBP])
     i_rz = (v[OUT1] - v[CZ]) / core.r_zero
     i_load = (v[OUT] - v[LOAD]) / core.r_load
+
+    # Output conductance scales with the devices' current, so that it vanishes
+    # with them as the wake starts and keeps its value at the operating point.
+    first = core.pair.rest + core.mirror_out.rest
+    second = core.stage2.rest + core.load.rest
+    g_out1 = core.g_out1 * (first + i_p + i_mirror) / first
+    g_out = core.g_out * (second + i_stage2 + i_source) / second
     return np.array([
-        -core.gm_tail * v[VBT] - i_p - i_n,
+        core.tail(v[VBT]) - i_p - i_n,
         i_n - core.mirror(v[D1]),
-        i_p - core.mirror_out(v[D1]) - core.g_out1 * v[OUT1] - i_rz,
+        i_p - i_mirror - g_out1 * v[OUT1] - i_rz,
         i_rz,
-        -core.gm_load * v[VBP] - core.stage2(v[OUT1]) - core.g_out * v[OUT] - i_load,
+        i_source - i_stage2 - g_out * v[OUT] - i_load,
         (v_source - v[INP]) / core.r_source,
-        -core.g_vbp * v[VBP],
-        -core.g_vbt * v[VBT],
+        core.vbp_diode(v[VBP]) - legs[0],
+        core.vbt_diode(v[VBT]) - legs[1],
         i_load,
     ])
 
@@ -322,6 +398,21 @@ def follower_error(dc_gain_db, level):
     return level / (1 + 10 ** (dc_gain_db / 20))
 
 
+def offset_sigma(pair_area, mirror_area, pair_coefficient, mirror_coefficient, gm_ratio):
+    """Input offset sigma of the first stage from threshold mismatch, V.
+
+    A coefficient (V um) over the root of a device's area (um2) is that
+    device's own threshold sigma, so the two sides of the pair differ by root 2
+    times it. The mirror's difference reaches the input scaled by
+    gm_mirror / gm_pair.
+    """
+    if min(pair_area, mirror_area, pair_coefficient, mirror_coefficient, gm_ratio) <= 0:
+        raise ModelError("an area, a mismatch coefficient or the gm ratio is not positive")
+    pair = pair_coefficient ** 2 / pair_area
+    mirror = (mirror_coefficient * gm_ratio) ** 2 / mirror_area
+    return math.sqrt(2 * (pair + mirror))
+
+
 def offset_at_output(sigma_input, dc_gain_db, spread=3):
     """Output offset bound: spread times the input offset sigma, scaled by A / (1 + A)."""
     gain = 10 ** (dc_gain_db / 20)
@@ -338,22 +429,233 @@ def output_noise(frequency, input_density, closed_loop):
     return math.sqrt(float(np.trapezoid(power, frequency)))
 
 
+def closed_loop(core, frequency):
+    """REFIN to REFOUT of the follower, from the model's loop gain."""
+    loop = loop_gain(core, frequency)
+    return loop / (1 + loop)
+
+
 def thermal_density(gm, temperature_c, gamma=2 / 3):
     """Input-referred thermal density of one device, V/sqrt(Hz)."""
     return math.sqrt(4 * BOLTZMANN * (temperature_c + 273.15) * gamma / gm)
 
 
 # WAKE
-def wake_time(core, level, settle_linear, bias_charge, kick=4, clock_period=100e-9,
-              synchroniser=2, count_kick=4, count_wait=6):
-    """PD falling to READY high with the output settled, in s.
+def capacitance_at(capacitance, voltage):
+    """A capacitance given as a constant or as a Curve against the node's voltage."""
+    return capacitance(voltage) if callable(capacitance) else capacitance
 
-    The bias gates start from VSS and are charged by the kicked current
-    (bias_charge in C), then REFOUT slews from VSS to the level and settles.
-    READY rises on the clock count after the synchroniser, whatever the analog
-    path does, so the later of the two is the wake time.
+
+@dataclass(frozen=True)
+class PdBuffer:
+    """The two inverters from PD to PDI, with PD stepped to its low level.
+
+    first is the current into PDB against PDB with PD low, and second the
+    current out of PDI against PDI with PDB high. Capacitances are constants
+    or Curves against the node's voltage.
     """
-    bias = bias_charge / (kick * core.i_tail)
-    analog = bias + level / slew_rates(core)["rise"] + settle_linear
-    ready = (synchroniser + count_kick + count_wait) * clock_period
-    return {"analog": analog, "ready": ready, "wake": max(analog, ready)}
+
+    vdd: float
+    c_pdb: object        # PDB, PD included
+    c_pd_pdb: float      # PD to PDB, the first stage's gate overlap, with PDB at VSS
+    c_pdi: object        # PDI with its MIM and every power-down gate
+    first: Curve
+    second: Curve
+    trip: float          # PDB at which the unloaded second stage passes half the supply
+    pd_low: float = 0.3  # PD's low level over VDD
+
+
+def charge_time(capacitance, current, start, stop, points=2001):
+    """Seconds for a current into a node to carry it from start to stop: the integral of C dV / I."""
+    voltage = np.linspace(start, stop, points)
+    drive = current(voltage) * np.sign(stop - start)
+    if np.any(drive <= 0):
+        raise ModelError(f"the current stops before the node gets from {start:.3g} V to {stop:.3g} V")
+    return float(abs(np.trapezoid(capacitance_at(capacitance, voltage) / drive, voltage)))
+
+
+def pd_lag(buffer):
+    """PD falling to PDI at half the supply, s.
+
+    PD's edge pulls PDB below VSS through the first stage's overlap. The first
+    stage then charges PDB to the second stage's trip point, and the second
+    discharges PDI to half the supply with PDB taken as high.
+    """
+    dip = -buffer.c_pd_pdb * (1 - buffer.pd_low) * buffer.vdd / capacitance_at(buffer.c_pdb, 0.0)
+    rise = charge_time(buffer.c_pdb, buffer.first, dip, buffer.trip)
+    fall = charge_time(buffer.c_pdi, lambda voltage: -buffer.second(voltage), buffer.vdd, buffer.vdd / 2)
+    return rise + fall
+
+
+@dataclass(frozen=True)
+class Wake:
+    """What acts only while the buffer wakes: the PD buffer, the mirror's input and the kicker.
+
+    Once PDI is down, IBIAS charges its node and, through the cascode
+    resistor, VBN, until the mirror's input unit takes the whole bias current.
+    Every leg copies that unit. While kicked, each PMOS bias gate has units
+    more diodes and legs on a node of its own (dp, dt), joined to it by a pass
+    gate. Currents in A, voltages in V, and capacitances in F, as constants or
+    as Curves against the node's voltage.
+    """
+
+    buffer: PdBuffer
+    i_bias: float       # bench current into IBIAS
+    r_cascode: float    # IBIAS to VBN
+    c_ibias: object     # IBIAS with the kicker's cascode gates
+    c_vbn: object
+    unit: Law           # mirror input unit against VBN, its cascode gate riding the resistor's drop
+    v_ibias: float      # operating point of IBIAS
+    v_vbn: float        # operating point of VBN
+    c_dp: object
+    c_dt: object
+    vbp_switch: Switch
+    vbt_switch: Switch
+    units: int = 3      # speed-up diodes and legs on each bias gate
+
+
+def wake_levels(core, wake):
+    """Operating-point voltage of every node of the wake, in node order."""
+    if not core.levels:
+        raise ModelError("the core has no operating-point levels to wake to")
+    return np.array([core.levels[node] for node in NODES] + [core.levels["out"]]
+                    + [core.levels["vbp"], core.levels["vbt"], wake.v_ibias, wake.v_vbn])
+
+
+def wake_start(core, wake):
+    """Node changes from the operating point in a steady power-down.
+
+    The signal nodes and the mirror's input sit at VSS, the PMOS bias gates
+    and the speed-up diodes at VDD, and REFIN where it is.
+    """
+    levels = wake_levels(core, wake)
+    start = -levels
+    start[INP] = 0.0
+    start[[VBP, VBT, DP, DT]] += wake.buffer.vdd
+    return start
+
+
+def scale_coupling(matrix, a, b, factor):
+    """Scale the capacitance that node a sees towards node b, keeping a's capacitance to ground."""
+    matrix[a, a] -= (factor - 1) * matrix[a, b]
+    matrix[a, b] *= factor
+
+
+def wake_capacitance(core, wake, v, levels):
+    """The nodal capacitance matrix of the waking buffer, for node changes v.
+
+    The tail's couplings run through device channels, so they follow each
+    device's state: those of an input device with its gate-source capacitance,
+    those of the tail device with its current. Every other swinging node's own
+    capacitance follows its voltage, and its couplings scale with the root of
+    its own and the other node's change, which keeps the matrix definite.
+    """
+    size = LOAD + 1 + len(WAKE_NODES)
+    matrix = np.zeros((size, size))
+    matrix[:LOAD + 1, :LOAD + 1] = capacitance_matrix(core)
+    if core.pair_gate is not None:
+        well = core.pair.slope / core.gm_pair
+        for gate, drain in ((INP, OUT1), (OUT, D1)):
+            factor = core.pair_gate(v[TAIL] - v[gate] / well) / core.pair_gate(0.0)
+            for node in (gate, drain):
+                scale_coupling(matrix, TAIL, node, factor)
+                scale_coupling(matrix, node, TAIL, factor)
+    factor = 1 + core.tail(v[VBT]) / core.tail.rest
+    scale_coupling(matrix, TAIL, VBT, factor)
+    scale_coupling(matrix, VBT, TAIL, factor)
+
+    scale = np.ones(size)
+    for node, curve in (core.swings or {}).items():
+        k = NODES.index(node)
+        scale[k] = math.sqrt(curve(levels[k] + v[k]) / curve(levels[k]))
+    for node, capacitance in ((DP, wake.c_dp), (DT, wake.c_dt), (IBIAS, wake.c_ibias), (VBN, wake.c_vbn)):
+        matrix[node, node] = capacitance_at(capacitance, levels[node] + v[node])
+    return matrix * np.outer(scale, scale)
+
+
+def wake_currents(core, wake, v, kicked, levels):
+    """Currents into each node of the waking buffer, for node changes v from the operating point.
+
+    Every leg carries its own operating-point current times the mirror input
+    unit's share of the bias current.
+    """
+    currents = np.zeros(v.size)
+
+    # mirror input
+    i_resistor = (wake.v_ibias + v[IBIAS] - wake.v_vbn - v[VBN]) / wake.r_cascode
+    i_unit = wake.unit.rest + wake.unit(v[VBN])
+    currents[IBIAS] = wake.i_bias - i_resistor
+    currents[VBN] = i_resistor - i_unit
+
+    # core and its bias gates
+    share = i_unit / wake.i_bias - 1
+    legs = (core.vbp_diode.rest * share, core.vbt_diode.rest * share)
+    currents[:LOAD + 1] = node_currents(core, v[:LOAD + 1], 0.0, legs=legs)
+
+    # speed-up diodes and their switches
+    if kicked:
+        for node, gate, diode, leg, switch in ((DP, VBP, core.vbp_diode, legs[0], wake.vbp_switch),
+                                               (DT, VBT, core.vbt_diode, legs[1], wake.vbt_switch)):
+            i_switch = switch.current(levels[node] + v[node], levels[gate] + v[gate])
+            currents[node] = wake.units * (diode(v[node]) - leg) - i_switch
+            currents[gate] += i_switch
+    return currents
+
+
+def wake_response(core, wake, kick, duration=1.5e-6, points=15001, nodes=False, most_steps=200000):
+    """REFOUT against time from PD falling, s and V, with KICK falling kick seconds after PD.
+
+    The nodes are released as PDI falls, the kicker's switches close then and
+    open when KICK falls. With nodes, every node's voltage comes back as well.
+    """
+    lag = pd_lag(wake.buffer)
+    levels = wake_levels(core, wake)
+    steps = [0]
+
+    def slope(kicked):
+        def rate(t, v):
+            # A wake that runs away makes the solver crawl, so it is stopped here.
+            steps[0] += 1
+            if steps[0] > most_steps:
+                raise ModelError(f"wake: no solution after {most_steps} evaluations, at {(t + lag) * 1e9:.1f} ns")
+            return np.linalg.solve(wake_capacitance(core, wake, v, levels), wake_currents(core, wake, v, kicked, levels))
+        return rate
+
+    span = duration - lag
+    release = min(max(kick - lag, 0.0), span)
+    grid = np.linspace(0, span, points)
+    state = wake_start(core, wake)
+    times, values = [], []
+    for begin, end, kicked in ((0.0, release, True), (release, span, False)):
+        if end <= begin:
+            continue
+        inside = grid[(grid > begin) & (grid < end)]
+        solution = solve_ivp(slope(kicked), (begin, end), state, method="LSODA",
+                             t_eval=np.concatenate([[begin], inside, [end]]), rtol=1e-5, atol=1e-7, max_step=2e-9)
+        if not solution.success:
+            raise ModelError(f"wake: {solution.message}")
+        state = solution.y[:, -1]
+        times.append(solution.t[:-1])
+        values.append(solution.y[:, :-1])
+    times.append([span])
+    values.append(state[:, None])
+    time = np.concatenate(times) + lag
+    voltages = np.concatenate(values, axis=1) + levels[:, None]
+    return (time, voltages) if nodes else (time, voltages[OUT])
+
+
+def ready_window(lag, n_kick, n_wait, period, high_share=0.5, synchroniser=2):
+    """KICK falling and READY rising after PD falls, s, over every phase of CLK against PDI.
+
+    The gated clock's first edge comes as PDI falls if CLK is high then, and
+    otherwise with CLK's next rise. KICK falls on edge synchroniser + n_kick and
+    READY rises n_wait edges later. ready_lost_edge is READY's latest if the
+    edge that comes as PDI falls is lost to the flops' reset recovery.
+    """
+    kick_edge = synchroniser + n_kick
+    ready_edge = kick_edge + n_wait
+    return {
+        "kick_end": (lag + (kick_edge - 1 - high_share) * period, lag + (kick_edge - high_share) * period),
+        "ready": (lag + (ready_edge - 1 - high_share) * period, lag + (ready_edge - high_share) * period),
+        "ready_lost_edge": lag + ready_edge * period,
+    }

@@ -1,5 +1,6 @@
 import math
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -103,15 +104,20 @@ def test_static_error_and_offset():
     assert model.offset_at_output(1e-3, 60) == pytest.approx(3e-3 * 1000 / 1001)
 
 
-def test_wake_is_the_later_of_the_analog_path_and_the_count():
-    core, _ = case_core("slew_limited")
-    # 1 pC at 4 x 20 uA is 12.5 ns, 0.5 V at 2 V/us is 250 ns
-    wake = model.wake_time(core, 0.5, 100e-9, 1e-12)
-    assert wake["analog"] == pytest.approx(12.5e-9 + 250e-9 + 100e-9, rel=1e-6)
-    assert wake["ready"] == pytest.approx(1.2e-6)
-    assert wake["wake"] == wake["ready"]
-    slow = model.wake_time(core, 0.5, 100e-9, 1e-12, clock_period=20e-9)
-    assert slow["wake"] == slow["analog"]
+def test_offset_sigma_of_pair_and_mirror():
+    # pair 10 mV um over 10 um, mirror 4 mV um over 5 um times 1.5: root of 2 (1 + 1.44) mV2
+    sigma = model.offset_sigma(100, 25, 10e-3, 4e-3, 1.5)
+    assert sigma == pytest.approx(math.sqrt(4.88) * 1e-3, rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.offset_sigma(100, 0, 10e-3, 4e-3, 1.5)
+
+
+def test_closed_loop_of_the_single_pole_follower():
+    core, _ = case_core("single_pole")
+    # 1 / (1 + j f / fu) with fu = gm / (2 pi Cc) = 1.59 MHz
+    closed = model.closed_loop(core, [1e3, 10e6])
+    assert abs(closed[0]) == pytest.approx(1, abs=1e-3)
+    assert abs(closed[1]) == pytest.approx(1 / math.hypot(1, 10e6 / 1.5915e6), rel=0.02)
 
 
 def test_output_noise_of_a_flat_density_through_one_pole():
@@ -139,6 +145,10 @@ def admittance_case():
         "mirror": model.Law.square(10e-6, 200e-6),
         "mirror_out": model.Law.square(10e-6, 200e-6),
         "stage2": model.Law.square(150e-6, 3e-3),
+        "load": model.Law.linear(-1.5e-3, 150e-6),
+        "vbp_diode": model.Law.linear(-100e-6, 10e-6),
+        "tail": model.Law.linear(-100e-6, 20e-6),
+        "vbt_diode": model.Law.linear(-100e-6, 10e-6),
     }
     return case, matrix, load, laws
 
@@ -164,6 +174,93 @@ def test_a_sweep_that_disagrees_with_the_admittance_is_refused():
     laws["stage2"] = model.Law.square(150e-6, 1.5e-3)
     with pytest.raises(model.ModelError, match="stage2"):
         model.core_from_runs(case["operating_point"], matrix, case["frequency"], load, laws)
+
+
+# WAKE
+def switch_law(kind, current, span=1.0):
+    """A device law that switches fully within 1 mV of its operating point.
+
+    kind "rising" conducts above the operating point, "falling" below it.
+    """
+    change = np.linspace(-span, span, 2001)
+    sign = 1 if kind == "rising" else -1
+    return model.Law(change, np.maximum(current + sign * 10e-3 * change, 0))
+
+
+def wake_case():
+    case = tomllib.loads((CASES / "wake_bias.toml").read_text())
+    buffer, bias = case["buffer"], case["bias"]
+    voltage = np.linspace(-1, 2, 7)
+    wake = model.Wake(
+        buffer=model.PdBuffer(
+            vdd=case["vdd"], c_pdb=buffer["c_pdb"], c_pd_pdb=buffer["c_pd_pdb"], c_pdi=buffer["c_pdi"],
+            first=model.Curve(voltage, np.full(voltage.size, buffer["first_current"])),
+            second=model.Curve(voltage, buffer["second_conductance"] * voltage),
+            trip=buffer["trip"],
+        ),
+        i_bias=bias["i_bias"], r_cascode=bias["r_cascode"], c_ibias=bias["c_ibias"], c_vbn=bias["c_vbn"],
+        unit=switch_law("rising", bias["i_bias"]), v_ibias=bias["v_ibias"], v_vbn=bias["v_vbn"],
+        c_dp=bias["c_dp"], c_dt=bias["c_dt"],
+        vbp_switch=model.Switch(voltage, np.full(voltage.size, bias["switch_conductance"])),
+        vbt_switch=model.Switch(voltage, np.full(voltage.size, bias["switch_conductance"])),
+    )
+    core, _ = case_core("slew_limited")
+    capacitance = core.capacitance.copy()
+    capacitance[model.VBP, model.VBP] = case["c_vbp"]
+    capacitance[model.VBT, model.VBT] = case["c_vbt"]
+    core = replace(
+        core, capacitance=capacitance, levels=case["levels"],
+        load=switch_law("falling", core.i_stage2), tail=switch_law("falling", core.i_tail),
+        vbp_diode=switch_law("falling", 10e-6), vbt_diode=switch_law("falling", 10e-6),
+    )
+    return core, wake, case
+
+
+def test_switch_current_integrates_its_conductance():
+    # G = 1 mS + 2 mS/V x V from 0.5 V to 1 V: 1 mS x 0.5 V + 2 mS/V x (1 - 0.25) V2 / 2 = 1.25 mA
+    voltage = np.linspace(0, 1.8, 37)
+    switch = model.Switch(voltage, 1e-3 + 2e-3 * voltage)
+    assert switch.current(1.0, 0.5) == pytest.approx(1.25e-3, rel=1e-3)
+    assert switch.current(0.5, 1.0) == pytest.approx(-1.25e-3, rel=1e-3)
+
+
+def test_pd_buffer_lag():
+    _, wake, case = wake_case()
+    assert model.pd_lag(wake.buffer) * 1e9 == pytest.approx(case["expect"]["lag_ns"], rel=0.002)
+
+
+@pytest.mark.parametrize("kick, name", [(300e-9, "kicked"), (0.0, "unkicked")])
+def test_bias_gates_reach_their_level_after_the_lag_and_the_bias_charge(kick, name):
+    core, wake, case = wake_case()
+    time, voltages = model.wake_response(core, wake, kick, duration=0.25e-6, nodes=True)
+    for node in ("vbp", "vbt"):
+        arrival = time[np.flatnonzero(voltages[model.NODES.index(node)] < case["levels"][node] + 5e-3)[0]]
+        assert arrival * 1e9 == pytest.approx(case["expect"][f"{node}_{name}_ns"], rel=0.005), node
+
+
+def test_ready_follows_the_sequencer_counts():
+    # two synchroniser edges, N_KICK and N_WAIT: READY on edge 6, 4.5 to 5.5 periods after PDI
+    window = model.ready_window(30e-9, 2, 2, 100e-9)
+    assert window["ready"] == pytest.approx((480e-9, 580e-9))
+    assert window["kick_end"] == pytest.approx((280e-9, 380e-9))
+    assert window["ready_lost_edge"] == pytest.approx(630e-9)
+    counts = bench.sequencer_counts(CASES / "seq_counts.sv")
+    assert counts == (3, 5)
+    assert model.ready_window(0.0, *counts, 100e-9)["ready"] == pytest.approx((850e-9, 950e-9))
+
+
+def test_wake_deck_kicks_for_the_middle_of_the_sequencer_count(tmp_path):
+    kick_end = model.ready_window(0.0, *bench.sequencer_counts(), 100e-9)["kick_end"]
+    assert bench.kick_length() == pytest.approx(sum(kick_end) / 2)
+    deck = tmp_path / "wake.sp"
+    deck.write_text("a deck\n.param vref=0.55\n.end\n")
+    with pytest.raises(bench.BenchError, match="kick"):
+        bench.kick_length(deck)
+
+
+def test_sequencer_without_a_count_fails():
+    with pytest.raises(bench.BenchError, match="N_WAIT"):
+        bench.sequencer_counts(CASES / "seq_no_wait.sv")
 
 
 # SIMULATOR OUTPUT
@@ -204,3 +301,43 @@ def test_a_failed_simulation_stops_the_bench(tmp_path):
     deck = "broken deck\nr1 a 0\n.end\n"
     with pytest.raises(bench.BenchError, match="ngspice"):
         bench.run_deck(tmp_path, "broken", deck)
+
+
+def test_appended_runs_are_read_past_their_repeated_headers():
+    table = bench.read_appended(CASES / "appended.dat", ["share", "real(y_a)"])
+    assert list(table["share"]) == [0.0, 0.5]
+    assert list(table["real(y_a)"]) == [1.5e-4, 2.5e-4]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("appended_garbled.dat", "could not convert"),
+    ("appended_missing.dat", "missing"),
+])
+def test_bad_appended_runs_fail(name, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.read_appended(CASES / name, ["share"])
+
+
+def test_transistor_wake_from_pd_falling():
+    lag, wake = bench.transistor_wake(CASES / "wake_known.dat")
+    assert lag == pytest.approx(30e-9, rel=1e-6)
+    # REFOUT ramps 0.55 V over 250 ns from 50 ns after PD, and leaves the band 1 mV short of its end
+    assert wake == pytest.approx(299.545e-9, rel=1e-4)
+    with pytest.raises(bench.BenchError, match="PDI"):
+        bench.transistor_wake(CASES / "wake_no_pdi.dat")
+
+
+def test_mismatch_coefficients_come_from_the_kit_file_that_the_header_includes(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {CASES / 'models_global.spice'}\n.temp 27\n")
+    assert bench.mismatch_coefficients(header) == {"pair": 1.089e-2, "mirror": 3.356e-3}
+    header.write_text(".temp 27\n")
+    with pytest.raises(bench.BenchError, match="models_global"):
+        bench.mismatch_coefficients(header)
+
+
+def test_a_noise_run_short_of_the_band_fails(tmp_path):
+    path = tmp_path / "noise_density.dat"
+    path.write_text(" frequency inoise_spectrum\n 10 2e-7\n 1e3 1e-7\n 1e6 3e-8\n")
+    with pytest.raises(bench.BenchError, match="does not cover"):
+        bench.noise_density(path)

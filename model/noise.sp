@@ -1,0 +1,34 @@
+refbuf input-referred noise density in unity gain
+
+.param vref=0.3
+
+* SUPPLIES AND BIAS
+vbench vdd 0 {vdd}
+vpin vdd vdd_pin 0
+ibias vdd ibias 10u
+
+* INPUTS
+vrefin refin_src 0 dc {vref} ac 1
+rrefin refin_src refin 1k
+vpd pd_src 0 {0.3*vdd}
+rpd pd_src pd 100
+vkick kick_src 0 0
+rkick kick_src kick 100
+
+* CIRCUIT
+xota refin refout refout ibias pd pdi vbn vbp vbt vdd_pin 0 refbuf_ota
+xkicker kick pdi vbn ibias vbp vbt vdd_pin 0 refbuf_kicker
+
+* LOAD
+xrload refout load sky130_fd_pr__res_generic_po w=2 l=2.02
+xcload load 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(refout) vrefin dec 20 1 10meg
+setplot noise1
+wrdata noise_density.dat inoise_spectrum
+.endc
+.end
