@@ -8,7 +8,7 @@ xinvp kickb KICK VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.35 nf=1 ad=0.29 as=0
 xinvn kickb KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 nf=1 ad=0.14 as=0.14 pd=1.58 ps=1.58
 xnorp1 norm PDI VDD VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnorp2 en kickb norm VDD sky130_fd_pr__pfet_01v8 w=1.00 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnorn1 en PDI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnorn1 en PDI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.00 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnorn2 en kickb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xenp enb en VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenn enb en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
