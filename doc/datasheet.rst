@@ -3,7 +3,7 @@ gayal-refbuf datasheet
 
 gayal-refbuf buffers a bench reference onto the heavily loaded reference line of a column ADC bank. It settles a 0.25 V step to within 1 mV in under 150 ns, powers down between frames, and flags READY once its output has settled after a wake-up.
 
-Every figure below names its source and its run. The OTA (bias mirror, both stages, Cc and Rz) is drawn in Magic, and signoff simulates its extracted netlist with the SKY130 models at the locked corners. The kicker is simulated from its netlist. The sequencer is routed by the stock OpenROAD flow and runs either on the kit's cell transistors or co-simulated through Verilator, as each row says. The model figures come from model/refbuf_model.py, fed by runs of the extracted core at the same corner.
+Every figure below names its source and its run. The OTA (bias mirror, both stages, Cc and Rz) is drawn in Magic, and signoff simulates its extracted netlist with the SKY130 models at the locked corners. The kicker is simulated from its netlist. The sequencer is routed by the stock OpenROAD flow and runs on the kit's cell transistors, or co-simulated through Verilator in the cosim rows. The model figures come from model/refbuf_model.py, fed by runs of the extracted core at the same corner.
 
 Pins
 ----
@@ -36,95 +36,105 @@ CLK                         10                   MHz
 Load on REFOUT              5 pF behind 50 ohm
 ==========================  ===================  =====
 
-PD must be held high from the moment VDD starts to rise until VDD, IBIAS and CLK are valid. The buffered PD is the sequencer's only reset, so a power-up with PD low leaves KICK and READY undefined (both are X in RTL simulation), and READY could then report a settled reference while the bias is still rising. With PD held, the macro is held down once VDD has ramped. Below about 1 V the standard-Vt power-down switches are weaker than the lvt signal devices, so during a 2 us ramp REFOUT rises to 0.68 to 0.83 V for about 0.5 us and READY to 38 % of the supply (run K, power-up bench, extracted core with the sequencer on cells).
+PD must be held high from the moment VDD starts to rise until VDD, IBIAS and CLK are valid. The buffered PD is the sequencer's only reset, so a power-up with PD low leaves KICK and READY undefined (both are X in RTL simulation). With PD held, the macro is held down from the first few hundred millivolts of supply. The PD path after the first inverter and every clamp and pull-up that acts during a ramp are lvt, and a MIM makes the buffered PD follow a fast ramp. Over 200 ns and 20 us ramps from 0.3 V, with every flop started at 0 or at 1, REFOUT stays under 43.8 mV and READY under 1.8 % of the supply once the supply has passed 0.6 V (run O, power-up bench). The sequencer's own KICK pin is undefined below about 0.9 V, but the kicker's enable is gated by the buffered PD, so no leg conducts.
 
 Operation
 ---------
 
 Awake, the OTA runs in unity gain with the kicker off. The bias mirror copies IBIAS into two 10 uA legs. One sets VBT, from which the tail (20 uA) is mirrored, and the other sets VBP, from which the output stage (150 uA) is mirrored.
 
-When PD falls, the sequencer leaves reset with KICK high, so three more legs run the VBP diode, and so the output stage, at four times its current from the first instant. The tail's leg is not kicked, which keeps the kicked loop's crossover below the zero of Rz and Cc. A two-flop synchroniser releases a saturating counter on the second CLK edge. KICK falls four cycles later and READY rises six cycles after that, 10.5 to 11.5 periods after the buffered PD falls depending on the clock phase (sequencer bench, Icarus). The buffered PD lags the pin by up to 24 ns, so READY comes 1126 to 1171 ns after PD falls (run K). Where PD falls while CLK is high, the first edge of the gated clock comes with the release of the flip-flops' reset. That edge may be lost, which costs one clock period. The counter stops at its terminal count, so KICK never returns while READY is high.
+When PD falls, KICK rises with the buffered PD, and three more legs of the bias mirror feed three more units of each bias diode, switched onto VBP and VBT. The bias nodes then charge from VDD to their operating points with four times the current, and settle with four times the gm, while sitting at their 1x voltages, so the stage currents and the loop are those of the unkicked buffer. A two-flop synchroniser releases a saturating counter on the second CLK edge. KICK falls two cycles later and READY rises two cycles after that, 4.5 to 5.5 periods after the buffered PD falls depending on the clock phase (sequencer bench, Icarus). When KICK falls the switches open first and the legs fade out over about 100 ns, which moves REFOUT by under 1 mV. The buffered PD lags the pin by up to 47 ns at ss_cold, so READY comes 525 to 571 ns after PD falls (run O). Where PD falls while CLK is high, the first edge of the gated clock comes with the release of the flip-flops' reset. That edge may be lost, which costs one clock period. The counter stops at its terminal count, so KICK never returns while READY is high.
 
-When PD rises, READY falls within 10 ns without a clock edge (2.7 to 5.4 ns in run K), the bench current is diverted to VSS, REFOUT and every internal node are clamped, and the clock is stopped by a plain gate ahead of the flip-flops.
+When PD rises, READY falls within 10 ns without a clock edge (3.0 to 7.3 ns in run O), the bench current is diverted to VSS, REFOUT and every internal node are clamped, and the clock is stopped by a plain gate ahead of the flip-flops.
 
-Before READY rises, REFOUT overshoots during the wake-up. It peaks 85 to 128 ns after PD falls, at 0.76 to 0.92 V (run D of the design review, the same circuit with the RTL co-simulated), and stays within 1 mV of REFIN from 690 ns at the latest (run K, frame bench, all corners). The comparators must not use the reference before READY.
+Before READY rises, REFOUT overshoots during the wake-up, because OUT1 starts at VSS and only the tail's current can lift it once REFOUT has passed REFIN. It peaks 121 to 227 ns after PD falls, at 0.64 to 0.98 V, and stays within 1 mV of REFIN from 311 ns at the latest (run O, frame bench, all corners). With KICK held low the same wake takes 271 to 397 ns, so the kicker makes it 1.27 to 1.42 times faster (run O, wake bench). The comparators must not use the reference before READY.
 
 Performance
 -----------
 
-Run K is ``signoff run signoff/refbuf.toml`` at commit 31e645a on 2026-12-25, which ended SIGNOFF PASS. It covers tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with REFIN at 0.3 and 0.55 V where a row asks. Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core, and run E ``signoff run signoff/refbuf_ota.toml``. Worst is the worst figure over every corner and REFIN value that the row runs.
+Run O is ``signoff run signoff/refbuf.toml`` at commit ceff173 on 2026-12-25, which ended SIGNOFF PASS. It covers tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with REFIN at 0.3 and 0.55 V where a row asks. Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core of an earlier revision (commit 31e645a), whose pair and mirror are unchanged, and run Q ``signoff run signoff/refbuf_ota.toml`` at commit ceff173. Worst is the worst figure over every corner and REFIN value that the row runs.
 
-In the source column, extracted means the extracted core with the kicker's netlist and the sequencer co-simulated (RTL-equivalent routed netlist in Verilator), cells means the same with the routed sequencer on the kit's cell transistors, and model means the Python model against the extracted core.
+In the source column, cells means the extracted core with the kicker's netlist and the routed sequencer on the kit's cell transistors, extracted the extracted core with the kicker's netlist in a bench without the sequencer, cosim the same as cells but with the routed sequencer co-simulated in Verilator, and model the Python model against the extracted core.
 
-========================================  ==========  ==========  =====  ==================  ==========  ===
-Row                                       Limit       Worst       Unit   Corner              Source      Run
-========================================  ==========  ==========  =====  ==================  ==========  ===
-Open-loop DC gain                         >= 64       70.19       dB     ff_hot, 0.3 V       extracted   K
-Phase margin, kicker off and on           >= 55       67.29       deg    ff_hot, kick 0      extracted   K
-Gain margin, kicker off and on            >= 10       15.09       dB     ss_hot, kick 1      extracted   K
-Closed-loop peaking, kicker off and on    <= 2        6e-11       dB     ff_hot, kick 0      extracted   K
-Rising 0.25 V step to 1 mV                <= 150      82.87       ns     ss_hot              extracted   K
-Falling 0.25 V step to 1 mV               <= 150      71.38       ns     ss_hot              extracted   K
-Supply current, kicker off                <= 500      201.1       uA     tt                  cells       K
-Power-down current                        <= 1000     254.4       nA     ff_hot              cells       K
-PD falling to settled and READY high      <= 2000     1171.2      ns     ss_cold             extracted   K
-PD falling to REFOUT within 1 mV          <= 2000     690.4       ns     ss_hot, 0.55 V      extracted   K
-Offset sigma, 30 samples                  <= 2.5      1.271       mV     ss_cold, 0.55 V     extracted   K
-Offset sigma, 300 samples                             1.17        mV     ss_cold, 0.55 V     extracted   F
-Whole circuit, step each way, typical     <= 150      66.33       ns     tt                  extracted   K
-Whole circuit, step each way              <= 150      82.88       ns     ss_hot, 0.3 V       extracted   K
-REFOUT error once READY is high           <= 1000     0.016       uV     ff_hot, 0.55 V      extracted   K
-KICK when READY rises                     <= 100      1e-4        mV     ff_hot, 0.3 V       extracted   K
-PD rising to READY falling, 0.7 VDD high  <= 10       5.43        ns     ss_hot              cells       K
-PD rising to READY falling, in a step     <= 10       3.85        ns     ss_hot              extracted   K
-REFOUT 1 us into power-down               <= 10       0.047       mV     ff_hot              cells       K
-IBIAS 1 us into power-down                <= 50       12.2        mV     ss_hot              cells       K
-Highest cascode midpoint, power-down      <= 10       5e-5        mV     ff_hot              cells       K
-Input pair VSD above Vdsat                >= 50       224.5       mV     ff_hot, 0.3 V       extracted   K
-Tail VSD above Vdsat, kicker off and on   >= 50       126.2       mV     ss_cold, kick 1     extracted   K
-Frame on cells: wake                      <= 2000     1125.4      ns     tt                  cells       K
-Frame on cells: step each way             <= 150      66.33       ns     tt                  cells       K
-Frame on cells: REFOUT error at READY     <= 1000     0.001       uV     tt                  cells       K
-Power-up: READY after REFOUT settled      >= 0        435.8       ns     ss_hot              cells       K
-Power-up: wake                            <= 2000     1171.0      ns     ss_cold             cells       K
-Power-up: READY share of supply, held     <= 50       38.3        %      ss_cold             cells       K
-Power-up: REFOUT once ramped, held        <= 10       0.33        mV     ss_hot              cells       K
-Model against extracted settling          <= 15       9.43        %      tt                  model       K
-Sequencer bench failures                  0           0                  Icarus              RTL         K
-Sequencer unknown outputs after reset     0           0                  Icarus              RTL         K
-Routed sequencer DRC violations           0           0                  routed              layout      K
-Setup slack, slow and fast, 5% derate     >= 0        77.33       ns     slow Liberty        layout      K
-Hold slack, slow and fast, 5% derate      >= 0        0.21        ns     fast Liberty        layout      K
-Poly resistors without thermal noise      0           0                  every corner        extracted   K
-Output noise, 1 Hz to 10 MHz (stretch)    <= 150      105.6       uVrms  ff_hot              extracted   K
-Settling, every mismatch sample (stretch) <= 150      83.09       ns     ss_cold, sample 16  extracted   K
-Drawn core alone: DC gain                 >= 64       70.19       dB     ff_hot, 0.3 V       extracted   E
-========================================  ==========  ==========  =====  ==================  ==========  ===
+==========================================  ==========  ==========  =====  ===================  ==========  ===
+Row                                         Limit       Worst       Unit   Corner               Source      Run
+==========================================  ==========  ==========  =====  ===================  ==========  ===
+Open-loop DC gain                           >= 64       70.19       dB     ff_hot, 0.3 V        extracted   O
+Phase margin, kicker off and on             >= 55       67.08       deg    ff_hot, kick 1       extracted   O
+Gain margin, kicker off and on              >= 10       15.82       dB     ff_hot, kick 1       extracted   O
+Closed-loop peaking, kicker off and on      <= 2        7e-11       dB     ff_hot, kick 1       extracted   O
+Rising 0.25 V step to 1 mV                  <= 150      82.83       ns     ss_hot               extracted   O
+Falling 0.25 V step to 1 mV                 <= 150      71.33       ns     ss_hot               extracted   O
+Supply current, kicker off                  <= 500      201.1       uA     tt                   cells       O
+Power-down current                          <= 1000     170.9       nA     ff_hot               cells       O
+PD falling to settled and READY high        <= 2000     570.9       ns     ss_cold              cells       O
+The same, within the wake budget            <= 1000     570.9       ns     ss_cold              cells       O
+PD falling to REFOUT within 1 mV            <= 2000     311.5       ns     ss_cold, 0.55 V      cells       O
+Kicked wake faster than KICK held low       >= 1.1      1.267              ss_cold, 0.3 V       cells       O
+Offset sigma, 30 samples                    <= 2.5      1.309       mV     ss_cold, 0.55 V      extracted   O
+Offset sigma, 300 samples                               1.17        mV     ss_cold, 0.55 V      extracted   F
+Whole circuit, step each way, typical       <= 150      66.29       ns     tt                   cells       O
+Whole circuit, step each way                <= 150      82.87       ns     ss_hot, 0.3 V        cells       O
+REFOUT error once READY is high             <= 1000     104.9       uV     ff_hot, 0.55 V       cells       O
+KICK when READY rises                       <= 100      0.002       mV     ff_hot, 0.3 V        cells       O
+PD rising to READY falling, 0.7 VDD high    <= 10       7.26        ns     ss_hot               cells       O
+PD rising to READY falling, in a step       <= 10       5.34        ns     ss_hot               cells       O
+REFOUT 1 us into power-down                 <= 10       0.005       mV     ff_hot               cells       O
+IBIAS 1 us into power-down                  <= 50       25.3        mV     ss_hot               cells       O
+Highest cascode midpoint, power-down        <= 10       7e-5        mV     ff_hot               cells       O
+Input pair VSD above Vdsat                  >= 50       224.5       mV     ff_hot, 0.3 V        extracted   O
+Tail VSD above Vdsat, kicker off and on     >= 50       126.6       mV     ss_cold, 0.55 V      extracted   O
+Cosim frame: wake                           <= 2000     571.2       ns     ss_cold, 0.3 V       cosim       O
+Cosim frame: step each way                  <= 150      82.87       ns     ss_hot, 0.3 V        cosim       O
+Cosim frame: REFOUT error at READY          <= 1000     104.8       uV     ff_hot, 0.55 V       cosim       O
+Power-up: REFOUT while held, whole ramp     <= 50       43.82       mV     ss_cold, 200 ns      cells       O
+Power-up: READY share of supply, held       <= 10       1.81        %      ff_hot, 200 ns, 1    cells       O
+Power-up: REFOUT once ramped, held          <= 10       0.24        mV     ss_hot, 200 ns, 1    cells       O
+Power-up: READY after REFOUT settled        >= 0        241.8       ns     ss_hot, 200 ns       cells       O
+Power-up: wake                              <= 2000     571.6       ns     ss_cold, 20 us       cells       O
+Model against extracted settling            <= 15       8.82        %      tt                   model       O
+Model against the analog wake               <= 25       10.87       %      ss_hot               model       O
+Sequencer bench failures                    0           0                  Icarus               RTL         O
+Sequencer unknown outputs after reset       0           0                  Icarus               RTL         O
+Routed sequencer DRC violations             0           0                  routed               layout      O
+Setup slack, slow and fast, 5% derate       >= 0        77.15       ns     slow Liberty         layout      O
+Hold slack, slow and fast, 5% derate        >= 0        0.20        ns     fast Liberty         layout      O
+Poly resistors without thermal noise        0           0                  every corner         extracted   O
+Output noise, 1 Hz to 10 MHz (stretch)      <= 150      105.6       uVrms  ff_hot               extracted   O
+Settling, every mismatch sample (stretch)   <= 150      83.66       ns     ss_cold, sample 23   extracted   O
+Drawn core alone: DC gain                   >= 64       70.19       dB     ff_hot, 0.3 V        extracted   Q
+==========================================  ==========  ==========  =====  ===================  ==========  ===
+
+The power-up rows run at every corner with ramps of 200 ns and 20 us and every flop started at 0 and at 1 (ramp and start in the corner column). The kicked DC gain, not a row, is 70.19 dB worst, equal to the unkicked one (run O), and 68.22 dB at ff, 1.62 V, 85 C, REFIN 0.3 V, a crossing of the ranges (run T of the design review).
 
 The noise figure is an estimate from ``.noise`` of the awake circuit, since ngspice has no periodic noise analysis. The offset is untrimmed. The sequencer's slack comes from OpenSTA on the routed netlist with its SPEF, one Liberty corner at a time (ss, -40 C, 1.60 V and ff, -40 C, 1.95 V), and the layout source there is the routed block, not the analog core.
 
-The power-down current includes the routed sequencer on transistors. Its clock gate's inverted input keeps switching with CLK, which costs about 91 nA at ff_hot (run M of the design review).
+The power-down current includes the routed sequencer on transistors. Its clock gate takes CLK on its true input, so nothing inside it switches while PD is high.
+
+At the crossing ss_passives_low (ss, 1.62 V, -40 C, low R and C), outside the locked corners, REFOUT reaches 53.0 mV during the 200 ns ramp with PD held, above the 50 mV of its row (run T). The pair's gate couples REFOUT to its n-well and so to VDD, and below about 0.6 V of supply at -40 C no clamp conducts enough to take the charge away.
 
 Model
 -----
 
-The model (model/refbuf_model.py) solves the nodal equations of the core for a step: the tail, the mirror, OUT1, the Rz-Cc branch, REFOUT, the input and the two bias gates, each with the capacitance matrix and conductances that the model bench measures on replicas of the devices at the extracted core's operating point, with the extracted wiring capacitance added. Each signal device follows a DC sweep of its replica, so the pair and the mirror slew and cut off as the transistors do. The model also holds the textbook figures (GBW, second pole, Rz-Cc zero, slew rates), the follower's static error, the offset at the output, the output noise from an input-referred density, and a wake-up estimate.
+The model (model/refbuf_model.py) solves the nodal equations of the core: the tail, the mirror, OUT1, the Rz-Cc branch, REFOUT, the input and the two bias gates, each with the capacitance matrix and conductances that the model bench measures on replicas of the devices at the extracted core's operating point, with the extracted wiring capacitance added. Each signal device follows a DC sweep of its replica from VSS past its operating point, so the pair and the mirror slew and cut off as the transistors do. The model also holds the textbook figures (GBW, second pole, Rz-Cc zero, slew rates) and the follower's static error.
 
-=========  ========  ========  ========  ========  =====  ========  ========  ========
-Corner     Rise      Model     Fall      Model     Error  GBW       p2        Tail
-=========  ========  ========  ========  ========  =====  ========  ========  ========
-tt         66.33     67.21     51.89     47.00     9.4    11.12     63.8      19.91
-ss_cold    77.80     78.63     68.37     66.16     3.2    11.41     65.5      18.84
-ss_hot     82.87     83.84     71.38     66.85     6.3    9.00      50.8      19.73
-ff_hot     49.92     51.79     70.78     72.41     3.8    11.40     63.1      20.53
-=========  ========  ========  ========  ========  =====  ========  ========  ========
+The wake-up adds the PD buffer's lag (its two stages charging PDB and discharging PDI, with currents from swept replicas and capacitances taken along each node's swing), IBIAS and VBN charging through the cascode resistor, the kicked bias nodes with the speed-up diodes and their pass gates, and the loop's start from VSS on the nodal equations. READY follows the sequencer's counts, read from the RTL. The offset sigma comes from the pair's and mirror's areas, the kit's mismatch coefficients and the gm ratio of the replicas, and the noise from the input-referred density of a .noise run through the model's closed loop. Every parameter comes from runs at the same corner.
 
-Times are in ns, the error in %, GBW and p2 in MHz (textbook formulas on the measured parameters at REFIN 0.55 V), and the tail current in uA. Rise and fall are the extracted core's, from the model bench's own run of the settle deck (run K).
+=========  ======  ======  ======  ======  =====  ======  ======  =====  =======  ======  ======  ======
+Corner     Rise    Model   Fall    Model   Error  Wake    Model   Error  READY    Offset  Noise   GBW
+=========  ======  ======  ======  ======  =====  ======  ======  =====  =======  ======  ======  ======
+tt         66.29   67.00   51.85   47.27   8.8    222.8   231.6   5.2    454-554  1.15    92.2    11.12
+ss_cold    77.76   78.50   68.34   66.31   3.0    312.2   308.1   4.5    490-590  1.15    73.8    11.41
+ss_hot     82.83   83.61   71.33   67.33   5.6    229.9   223.0   10.9   456-556  1.13    104.1   9.00
+ff_hot     49.86   51.34   70.83   72.44   3.0    199.7   204.2   3.0    452-552  1.14    107.2   11.40
+=========  ======  ======  ======  ======  =====  ======  ======  =====  =======  ======  ======  ======
+
+Times are in ns, errors in %, the offset sigma in mV, the output noise from 1 Hz to 10 MHz in uVrms and GBW in MHz (REFIN 0.55 V). Rise, fall and wake are the extracted core's, from the model bench's own runs of the settle deck and of a wake deck with a 300 ns kick and REFIN 0.55 V (run O), and the error is the worse of the two steps, or of the two REFIN levels for the wake (the wake columns show 0.55 V). READY is the model's window after PD falls. The noise bench gives 91.2 uVrms at tt against the model's 92.2, and the 300-sample offset run 1.17 mV (run F) against 1.15 mV.
 
 Layout
 ------
 
-The core is 24,119 um2, with 1,308 fF of extracted wiring capacitance (run E, ``signoff run signoff/refbuf_ota.toml`` on the extracted layout, which passes DRC, LVS and its DC gain row). The bias block sits at the bottom, and a metal3 channel above it carries VBT, VBP, PDI and the supplies to the first stage (left) and the second stage (right). Each side of the input pair is four units of 26.27/3 um in two rows, A B B A over B A A B, with dummies at the row ends, so both sides share one centroid. The mirror load is interdigitated, A B B A between dummies. The bias legs, the tail (two units) and the output load (15 units) repeat one unit each, and the two bias diodes are single units of the load's 25.61/2 um. Guard rings surround the pair, the mirrors and the output devices, and the MIM capacitor sits at the far right, away from the pair.
+The core is 24,473 um2, with 1,349 fF of extracted wiring capacitance (run Q, ``signoff run signoff/refbuf_ota.toml`` on the extracted layout, which passes DRC, LVS and its DC gain row). The bias block sits at the bottom, and a metal3 channel above it carries VBT, VBP, PDI and the supplies to the first stage (left) and the second stage (right). Each side of the input pair is four units of 26.27/3 um in two rows, A B B A over B A A B, with dummies at the row ends, so both sides share one centroid. The mirror load is interdigitated, A B B A between dummies. The bias legs, the tail (two units) and the output load (15 units) repeat one unit each, and the two bias diodes are single units of the load's 25.61/2 um. The PDI capacitor (12 by 12 um) sits over the bias diodes, and the PD buffer and its PMOS switches have an n-well of their own, apart from the diodes' well. Guard rings surround the pair, the mirrors and the output devices, and the MIM capacitor sits at the far right, away from the pair.
 
 .. figure:: img/refbuf_layout.png
 
@@ -135,31 +145,31 @@ Plots
 
 .. figure:: img/refbuf_settle.png
 
-   Both 0.25 V steps at ss_hot, the worst corner, with the 1 mV band (run K, extracted).
+   Both 0.25 V steps at ss_hot, the worst corner, with the 1 mV band (run O, extracted).
 
 .. figure:: img/refbuf_loop.png
 
-   Loop gain by double injection at INN, kicker off (solid) and on (dashed), at the four corners (run K, extracted).
+   Loop gain by double injection at INN, kicker off (solid) and on (dashed), at the four corners (run O, extracted). The two lie on each other, because the kick leaves the stage currents alone.
 
 .. figure:: img/refbuf_noise.png
 
-   Output noise density from ``.noise`` at the four corners (run K, extracted).
+   Output noise density from ``.noise`` at the four corners (run O, extracted).
 
 .. figure:: img/refbuf_wake.png
 
-   Wake at ss_cold, the slowest corner, with REFIN at 0.55 V (run K, extracted, sequencer co-simulated).
+   Wake at ss_cold, the slowest corner, with REFIN at 0.55 V and PD falling with CLK high, with the sequencer's KICK and with KICK held low (run O, wake bench, cells). KICK is the sequencer's pin.
 
 .. figure:: img/refbuf_model.png
 
-   The model against the extracted core, both steps at every corner (run K).
+   The model against the extracted core, both steps at every corner (run O).
 
 .. figure:: img/refbuf_powerup.png
 
-   Power-up at tt: VDD ramps with PD held, then a wake, with the routed sequencer on transistors (run K).
+   Power-up at ss_cold: VDD ramps from 0.3 V in 200 ns with PD held and every flop started at 1, then a wake (run O, cells). The sequencer's KICK pin floats with the supply until its cells work, while the kicker's own enable stays low.
 
 .. figure:: img/refbuf_frame.png
 
-   Frame bench at tt: two wakes, a step each way, power-down during a falling step and a 500 ns PD pulse (run K).
+   Frame bench at tt: two wakes, a step each way, power-down during a falling step and a 500 ns PD pulse (run O, cells).
 
 ``make plots`` draws these from the runs of the last ``make signoff``. ``make gmid-plots`` draws the gm/ID curves (gmid_idw.png, gmid_ft.png, gmid_gain.png) from the project's own sweeps.
 

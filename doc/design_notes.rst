@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met so far, with its cause and its fix. Runs A to E, K, L and M are those of the design review, and run N is ``signoff sim signoff/refbuf.toml model --corner tt`` on a copy with the second circuit fault applied (not kept). Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core and run G is ``make crossings``, both on this revision. Run I is ``signoff run signoff/refbuf.toml`` on the first drawn core (commit b4cdf26), and run J the same on the schematic just before the core was drawn (commit 02d5f10). Runs A, B, C, H and J are on the schematic, and runs D to G and I on the extracted core. Figures marked P come from prototype decks run by hand in ngspice at the locked corners, outside the project, and were not kept. Those marked D come from single-device or single-inverter DC runs of the same kind. The pd figure before the lvt fix is from ``signoff sim signoff/refbuf.toml pd --corner ff_hot`` on the design of that time.
+Each design failure met so far, with its cause and its fix. Runs A to E, K, L and M are those of the design review, and run N is ``signoff sim signoff/refbuf.toml model --corner tt`` on a copy with the second circuit fault applied (not kept). Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core and run G is ``make crossings``, both at commit 31e645a. Runs O, Q and T are those of the design review (the wake and power-up repairs), and run T replaces run G for this revision. Run I is ``signoff run signoff/refbuf.toml`` on the first drawn core (commit b4cdf26), and run J the same on the schematic just before the core was drawn (commit 02d5f10). Runs A, B, C, H and J are on the schematic, and runs D to G, I, O, Q and T on the extracted core. Figures marked P come from prototype decks run by hand in ngspice at the locked corners, outside the project, and were not kept. Those marked D come from single-device or single-inverter DC runs of the same kind. The pd figure before the lvt fix is from ``signoff sim signoff/refbuf.toml pd --corner ff_hot`` on the design of that time.
 
 Loop polarity of the first prototype
 ------------------------------------
@@ -56,7 +56,7 @@ The inductor that opened the loop at INN also removed the pair's gate capacitanc
 Overshoot during a wake
 -----------------------
 
-In power-down OUT1 is clamped to VSS, and the common source needs OUT1 near 0.65 V to sink the load current. When PD falls, REFOUT starts below REFIN, so the pair steers its current into the mirror diode and holds OUT1 at VSS. The kicked load PMOS (600 uA) charges REFOUT through REFIN and on, and stage 1 can lift OUT1 only after REFOUT has passed REFIN. OUT1 then has to climb 0.65 V with the tail's 20 uA, while REFOUT couples it up through Cc. REFOUT peaks 85 to 128 ns after PD falls, at 0.76 to 0.87 V with REFIN at 0.3 V and 0.81 to 0.92 V at 0.55 V, and then slews back at about I_tail / Cc (run D, frame bench). It is within 1 mV after 690 ns at most.
+In power-down OUT1 is clamped to VSS, and the common source needs OUT1 near 0.65 V to sink the load current. When PD falls, REFOUT starts below REFIN, so the pair steers its current into the mirror diode and holds OUT1 at VSS. The load PMOS charges REFOUT through REFIN and on, and stage 1 can lift OUT1 only after REFOUT has passed REFIN. OUT1 then has to climb 0.65 V with the tail's 20 uA, while REFOUT couples it up through Cc. REFOUT peaks 121 to 227 ns after PD falls, at 0.64 to 0.82 V with REFIN at 0.3 V and 0.82 to 0.98 V at 0.55 V, and then slews back at about I_tail / Cc (run O, frame bench). It is within 1 mV after 311 ns at most.
 
 No order of the power-down release removes it. OUT1 starts at VSS in every order, a later release of the load only delays the same start, and clamping OUT1 high in power-down would conduct from OUT1 through the pair into the clamped tail. A precharge of OUT1 to the common source's VGS would need a reference of its own, so it was not built. READY gates the reference, so the overshoot costs no row.
 
@@ -134,7 +134,7 @@ The model bench first took its replicas' capacitances and gm from the operating 
 - The load's and the tail's gate-drain capacitances kick VBP and VBT by up to 1.8 mV during a step. VBP recovers through its diode over about 50 ns, and the load current follows, which leaves a 0.2 mV tail on REFOUT (a copy of the settle deck on the extracted core that also saved VBP and VBT, once at tt, not kept). VBP and VBT are now nodes of the model, with their diodes and couplings measured like the rest.
 - As the pair steers its current away from the mirror diode, the diode's gm falls with its current, so the mirror output keeps sinking current from OUT1 for several nanoseconds after the diode side has turned off (6.9 uA from the mirror output 4 ns into the falling step, with 0.4 uA left in the diode side, in a schematic copy of the settle bench that saved the device currents, not kept). A linear mirror cannot show it. Each device law is now a DC sweep of the replica about its operating point, interpolated monotonically.
 
-The model is now within 9.4 % at tt, 3.2 % at ss_cold, 6.3 % at ss_hot and 3.8 % at ff_hot (run K). The worst case is the falling step at tt, where the model undershoots by 0.7 mV against the extracted 0.25 mV and enters the 1 mV band 4.9 ns early.
+The model was then within 9.4 % at tt, 3.2 % at ss_cold, 6.3 % at ss_hot and 3.8 % at ff_hot (run K), and with the wake-up work below it is within 8.8, 3.0, 5.6 and 3.0 % (run O). The worst case is the falling step at tt, where the model undershoots by 0.7 mV against the extracted 0.25 mV and enters the 1 mV band 4.9 ns early.
 
 The first solver (Radau) took 459 s for one slew-limited test core (a pytest run during development), because the clipped device laws of the test cores had sharp knees and the nodes' time constants were in picoseconds. The step response now uses LSODA at a relative tolerance of 1e-5 and an absolute one of 0.1 uV, and the test cores' knees are rounded over 2 % of their current. The tests take 5 s, and the model's figures at the four corners moved by under 0.1 ns.
 
@@ -164,7 +164,7 @@ Sequencer through the stock flow
 - The router's last DRC report is empty when the design is clean, and fill cells are placed after it is written. The flow bench counts violations by checking the final database again with the detailed router's checker, and fails unless that count agrees with the report it writes.
 - The netlist writer first left the taps' supplies open, because the DEF names supply pins with a wildcard. It now reads the wildcard.
 
-The routed block has 21 synthesised cells, 3 clock buffers, a dummy clock load, 3 port buffers, 13 taps and 88 fill cells (the flow's own reports of the run that run K checked). Its worst setup slack is 77.33 ns and hold slack 0.21 ns, both at the fast (ff, -40 C, 1.95 V) or slow (ss, -40 C, 1.60 V) Liberty with a 5 % derate, and it has no routed violation (run K). At 1.60 V the cells are slower at -40 C than at 100 C (77.36 against 77.66 ns of setup slack), and at 1.95 V faster, so both timing corners are cold.
+With the counts of this revision the routed block has 46 cells besides 138 fill cells, of which the clock gate is the hand-placed and2b_1 (build/flow/refbuf_seq.spice, written by ``make flow``). Its worst setup slack is 77.15 ns and hold slack 0.20 ns, both at the fast (ff, -40 C, 1.95 V) or slow (ss, -40 C, 1.60 V) Liberty with a 5 % derate, and it has no routed violation (run O). At 1.60 V the cells are slower at -40 C than at 100 C (77.36 against 77.66 ns of setup slack in run K), and at 1.95 V faster, so both timing corners are cold.
 
 Routed sequencer in co-simulation
 ---------------------------------
@@ -179,9 +179,9 @@ The frame co-simulates the routed netlist (6_final.v) through Verilator, with ce
 Routed sequencer on transistors
 -------------------------------
 
-The supply, pd and power-up benches and the frame at typical (frame_cells) run the routed netlist on the kit's sky130_fd_sc_hd transistors, with each net's routed capacitance from the SPEF. At typical the frame on transistors gives READY 1125.4 ns after PD falls against 1126.2 ns co-simulated, the same 66.33 ns settling, and READY falling 2.46 ns after PD rises against 3.04 ns (run K). The buffered PD (PDI) resets the logic, so its input is always full swing.
+The supply, pd, frame, wake and power-up benches run the routed netlist on the kit's sky130_fd_sc_hd transistors, with each net's routed capacitance from the SPEF, and the co-simulated frame is the cosim bench. The frame was shortened from 10.5 to 5.6 us for this, since the wake now ends within about 0.6 us, and a frame on cells takes under a minute of CPU time a run. At ss_cold the frame on cells gives READY 570.9 ns after PD falls against 571.2 ns co-simulated, and the same 82.87 ns settling at ss_hot (run O). The buffered PD (PDI) resets the logic, so its input is always full swing.
 
-The power-down current at ff_hot rose from 159 to 254 nA with the logic on transistors (run K). With CLK running and PD high, the routed block alone draws 97.5 nA at ff, 1.98 V, 85 C, against 6.6 nA with CLK stopped (run M). The clock gate is a nor2b_1 whose inverted input takes CLK, and that input's own inverter switches at 10 MHz in power-down. The row's limit is 1000 nA.
+With the logic on transistors the power-down current at ff_hot was 254 nA (run K), of which the clock gate's inverted input switching with CLK took about 91 nA (run M). With the gate rebuilt (below) it is 171 nA (run O). The row's limit is 1000 nA.
 
 Kicker
 ------
@@ -238,4 +238,26 @@ The counts are now N_KICK 2 and N_WAIT 2. KICK rises with PD falling, because it
 - A keep attribute on an inverted PD did not stop the mapper from building the clock gate as a nor2b_1 again, whose own inverter on CLK switched in power-down. The gate is now an and2b_1 placed by hand under SYNTHESIS (A_N on PD, B on CLK), in which nothing toggles while PD is high. The power-down current at ff_hot fell from 254 nA (run K) to 171 nA (``signoff sim signoff/refbuf.toml pd --corner ff_hot``).
 - With fewer cells, pdngen stopped with PDN-0185 again at CORE_UTILIZATION 30. It is now 20.
 - The co-simulation smoke test now checks that KICK stays low in power-down and rises with PD falling.
+
+Redrawn core
+------------
+
+The bias block grew from 54.4 to 57.4 um in height for the lvt second PMOS (4/1 um) and the doubled first inverter, and the core from 24,119 to 24,473 um2 (run Q). The logic devices moved to an n-well of their own, 1.4 um above the diodes' well (nwell.2a asks 1.27 um), with a tap strip under the VDD rail. VBT is now a port of the core. These failures were met while drawing.
+
+- With the bias block at 57.2 um, xbufp2's diffusion top met the VDD rail's bottom edge, and LVS shorted PDI to VDD through the generator's metal1. The block is 57.4 um high.
+- The first REFOUT clamp of 10 um was drawn with its source as one 4.4 by 9 um metal1 plate, which counts as wide metal and sat 0.165 um from the drain strip (m1.3ab in KLayout, met1.3a and met1.3b in Magic). The source now reaches the VSS ring through 1 um bars.
+- The 20 um clamp's two fingers first had their source bars placed from the cell's bounding box, not from the diffusion's left edge where the script places a device, so LVS found an extra net. The generator puts the gate contacts of two 0.15 um fingers at opposite ends, so a short poly bar joins them, and the lone top contact left behind broke metal1's minimum area (m1.6 and met1.6) until it was grown to 0.29 by 0.385 um.
+- At 12 by 12 um the PDI capacitor would have been 1.27 um from the metal3 landing on the PDI lane, against 1.34 um (capm.11), so it moved 0.5 um to the right.
+
+Model wake-up
+-------------
+
+- The replicas of model/core_params.sp still copied the first kicker's cascodes. They now copy the diode switches that hang on VBP and VBT while unkicked.
+- Under signoff's ngspice settings every DC point of the whole follower with the kicker restarted with gmin stepping, about 30 s a REFIN level. The operating point moved to a deck of its own (model/core_op.sp), and the replicas are swept alone at that point. A model bench run now takes 26 to 29 s at a corner against 67 s.
+- The output conductances, taken at the operating point, drove REFOUT and OUT1 up from VSS while every device was off. They now scale with each device's current.
+- Capacitances taken at the operating point overstated the gate charge below threshold about twice, and the bias start came out twice too slow. The nodes' capacitances are now taken along their swing.
+- Scaling a node's own capacitance without its couplings made the capacitance matrix indefinite, and the solver ran away. The couplings now scale with the diagonal, and the solver stops with an error after 200,000 evaluations.
+- With the pair's gate-source coupling held at its operating-point value through the falling slew after the overshoot, the wake at tt was 21.5 % off. The tail's couplings now follow the devices, which gives 5.2 % (run O).
+- The first-stage current read from device currents went negative below -0.2 V at ss_cold. It is read from the sweep source.
+- The model's PD lag is 15 to 20 % short (1 to 7 ns), because it lets PDI fall once PDB passes the trip point while the transistors' PDI waits on PDB's slope. That is at most about 2.5 % of the wake, and it was left.
 

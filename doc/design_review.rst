@@ -13,8 +13,11 @@ The runs named below are these, all on 2026-12-25.
 - Run K is ``signoff run signoff/refbuf.toml`` at commit 31e645a, with the model bench, the routed sequencer on transistors in the supply, pd, power-up and typical frame benches, and the co-simulated routed netlist in the frame at every corner. It ended SIGNOFF PASS.
 - Run L is ``bash .ci/run`` on a fresh clone of commit 31e645a with an empty HOME, which gave the same rows as run K and ended SIGNOFF PASS for both configurations.
 - Run M is a set of decks run by hand on the routed sequencer alone at ff, 1.98 V, 85 C (not kept).
+- Run O is ``signoff run signoff/refbuf.toml`` at commit ceff173, after the wake and power-up repairs below. It ended SIGNOFF PASS.
+- Run Q is ``signoff run signoff/refbuf_ota.toml`` at the same commit, the redrawn core alone.
+- Run T is ``make crossings`` at commit 0ea7152, whose circuit differs from run O's only in the kicker's enable pull-down (0.42 against 2 um wide).
 
-Runs A, B, C and H are on the schematic, runs D, E and K on the extracted core. Runs F (300-sample offset on the extracted core) and G (``make crossings``) are described in the design notes.
+Runs A, B, C and H are on the schematic, runs D, E, K, O, Q and T on the extracted core. Runs F (300-sample offset on the extracted core) and G (``make crossings``) are described in the design notes.
 
 Findings on the plan
 --------------------
@@ -210,5 +213,76 @@ Review of the whole circuit
    * - R6
      - With PD held high while VDD ramps from 0 in 2 us, the standard-Vt PD buffer and switches conduct less than the lvt signal devices below about 0.9 V. The bias runs from the bench current, VBP lags the supply, and the load lifts REFOUT to 0.68 to 0.83 V for about 0.5 us. READY reaches 38 % of the supply (run K).
      - minor
-     - None in this revision. Once the supply has ramped the macro is held down, READY never reaches half the supply, and READY rises only after REFOUT has settled. An lvt PD path would leak while awake (see the lvt leakage note), and a wider VBP pull-up would not act below its own threshold. The datasheet states the excursion.
+     - None at first, for reasons that a later review showed wrong. Reopened and fixed as R6 of the review of the landed design, below.
      - powerup_ready_order, powerup_wake, powerup_ready_ramp and powerup_refout_held rows; powerup.refout_ramp_mv is printed at every corner.
+
+Review of the landed design
+---------------------------
+
+A later review read the landed design of commit 2241134, with its waveforms and emulations of the kicker, and found that its wake path did not do what it is for. Its minor items are fixed as well: the power-up and frame decks' comments on the clock phase, a comment in the stage 1 layout, the merged logic and diode n-wells of the bias block (now two wells 1.4 um apart), and the clock gate's inverted input (below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R6
+     - Reopened. With PD held through a 2 us ramp, REFOUT reached 0.68 to 0.83 V, VBN about 0.7 V and READY 38 % of the supply until VDD passed about 1.05 V at ss_cold, and the sequencer reset to KICK high, so the kicker ran during the ramp. The reason given for leaving it did not hold, because an lvt PMOS at L 1 um leaks only about 6 nA/um at ff, 85 C.
+     - serious
+     - The second PD inverter's PMOS, the VBP and VBT pull-ups, the bench-current sink, the VBN and REFOUT clamps and the kicker's gate on PD are lvt, 1 um long where they are off while awake. A 12 by 12 um MIM from PDI to VDD makes PDI follow a fast ramp before any PMOS conducts. KICK is low in power-down at the sequencer and is gated by PDI inside the kicker, and READY has an lvt clamp on PDI. The first PD inverter stays standard Vt and was doubled for speed (design notes).
+     - powerup_refout_ramp (at most 50 mV) and powerup_ready_ramp (at most 10 % above 0.6 V of supply) at every corner, with 200 ns and 20 us ramps and every flop started at 0 and at 1: 43.7 mV and 1.8 % worst (run O). At the crossing ss_passives_low REFOUT reaches 53.0 mV in the 200 ns ramp (run T, listed in the design notes).
+   * - R7
+     - The kicker made the wake slower. With the sequencer's KICK REFOUT settled to 1 mV 669 to 713 ns after PD fell, against 255 to 361 ns with KICK held low, because the kicked loop sat 0.8 to 1.5 mV off and the release dipped REFOUT 14 to 19 mV.
+     - serious
+     - The kick charges the bias nodes only. Three more legs feed three more units of each bias diode, switched onto VBP and VBT, so a kicked bias node has four times the current and gm at its 1x voltage and the stages keep their currents. The switches open first and the legs fade out over about 100 ns, so the release moves REFOUT by under 1 mV. N_KICK and N_WAIT are 2 and 2. The options tried are in the design notes.
+     - kick_speedup (at least 1.1) at every corner, both REFIN ends and the worse clock phase: 1.27 to 1.42 (run O). wake_fast (at most 1000 ns): 571 ns worst (run O). The loop rows at kick 1, where the DC gain equals the unkicked one.
+   * - R8
+     - The model's wake-up charged the bias at a kicked tail current that does not exist, slewed REFOUT up without the overshoot, put READY at 12 periods, and took no parameter from a run. Offset and noise took none either.
+     - serious
+     - The wake-up follows the circuit: the PD buffer's lag, IBIAS and VBN charging through the cascode resistor, the kicked bias nodes with their switches, and the loop's start from 0 V on the nodal model, with READY from the sequencer's counts. Offset comes from the pair's and mirror's areas with the kit's mismatch coefficients and the replicas' gm ratio, and noise from a .noise run's input-referred density. Every parameter comes from the model bench's runs at the same corner.
+     - model_wake (within 25 % of the transistors at every corner): 10.9 % worst, at ss_hot (run O). model_settle stays met (8.8 %). tests/test_model.py checks the wake on a known case and the READY window against the counts.
+   * - R9
+     - The locked wake row read the frame with the sequencer in Verilator at three of four corners.
+     - serious
+     - The frame bench runs the routed sequencer on kit cells at every corner, and the co-simulated frame is a bench of its own (cosim) with its own rows.
+     - wake, function and ready_settled rows on cells (run O); cosim_wake, cosim_function and cosim_ready_settled.
+   * - R10
+     - With PD high, the clock gate (a nor2b_1 on CLK's inverted input) switched its own inverter at 10 MHz, 91 nA of the 254 nA power-down current at ff_hot.
+     - minor
+     - The gate is an and2b_1 placed by hand in synthesis, with CLK on its true input.
+     - pd_current: 171 nA (run O).
+
+Review of the plan for the wake, power-up, second level and drawn macro
+-----------------------------------------------------------------------
+
+P1 and P2 concern the second reference level, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P3
+     - A four-fold tail kick starves the tail at ss_cold with REFIN 0.55 V (-73 mV of headroom), and the tail reaches only 3.4 times its current.
+     - serious
+     - The tail's current is not kicked at all. Only its bias node is charged faster, through three more units of the tail diode at the same voltage.
+     - tail_headroom at kick 0 and 1: 126.6 mV worst, equal kicked and not (run O).
+   * - P4
+     - A clocked kick of the stage currents reaches 1.25 times at no more than some corners, because its best length differs by corner and the release swings REFOUT by about 15 mV.
+     - serious
+     - With the bias-only kick the release is clean, so any kick longer than about 200 ns gives the full speed-up, and the clocked 250 to 350 ns kick does at both clock phases. KICK is gated by the buffered PD inside the kicker.
+     - kick_speedup at both clock phases: 1.27 worst, the two phases within 0.003 of each other (run O).
+   * - P5
+     - The CI budget did not hold the added runs (frame on cells at every corner about 44 CPU minutes, power-up on cells with the clock running about 125).
+     - serious
+     - The frame was shortened from 10.5 to 5.6 us, and a frame on cells costs under 1 CPU minute. The 20 us ramp runs with CLK held low in about 25 s, so it stays in CI at every corner. The README gives the measured CI time.
+     - The CI log's own timing (README).
+

@@ -1,6 +1,6 @@
 # gayal-refbuf
 
-gayal-refbuf is a power-gated reference buffer hard macro on SKY130 for the column ADC bank of a CMOS image sensor. A two-stage Miller OTA in unity gain copies REFIN (0.3 to 0.55 V behind 1 kOhm) onto REFOUT, which drives the comparator inputs, modelled as 50 ohm of res_generic_po into 5 pF of cap_mim_m3_1. It powers down between frames. On wake-up a kicker runs the bias at four times its current, and a small clocked sequencer raises READY once REFOUT has settled.
+gayal-refbuf is a power-gated reference buffer hard macro on SKY130 for the column ADC bank of a CMOS image sensor. A two-stage Miller OTA in unity gain copies REFIN (0.3 to 0.55 V behind 1 kOhm) onto REFOUT, which drives the comparator inputs, modelled as 50 ohm of res_generic_po into 5 pF of cap_mim_m3_1. It powers down between frames. On wake-up a kicker runs the bias mirror at four times its current into speed-up diodes, so the bias nodes charge four times faster at their own voltages, and a small clocked sequencer raises READY once REFOUT has settled.
 
 Every device is sized by gm/ID from tables that the project sweeps itself in ngspice (gmid/).
 
@@ -17,41 +17,45 @@ Every device is sized by gm/ID from tables that the project sweeps itself in ngs
 
 ## Results
 
-The OTA core (bias mirror, both stages, Cc and Rz) is drawn in Magic and every bench simulates it as extracted. The sequencer goes through the stock OpenROAD flow on sky130hd. Its routed netlist runs on the kit's cell transistors in the supply, power-down and power-up benches and in one frame at typical, and is co-simulated through Verilator in the frame at every corner. The kicker stays a netlist, which is why signoff words most rows "met on the schematic". A Python model of the core, fed by runs of the extracted core at each corner, predicts the settling.
+The OTA core (bias mirror, both stages, Cc and Rz) is drawn in Magic and every bench simulates it as extracted. The sequencer goes through the stock OpenROAD flow on sky130hd. Its routed netlist runs on the kit's cell transistors in the supply, power-down, frame, wake and power-up benches at every corner, and is co-simulated through Verilator in a frame of its own (cosim). The kicker stays a netlist, which is why signoff words most rows "met on the schematic". A Python model of the core, fed by runs of the extracted core at each corner, predicts the settling and the wake.
 
-Every row of the specification, every own row, both circuit faults, the layout fault, the logic fault and the model's two planted faults are built, and every row is met. signoff/pending is empty. Both configurations end SIGNOFF PASS (runs K and E).
+Every row of the specification and every own row is met, with every planted fault caught. signoff/pending is empty. Both configurations end SIGNOFF PASS (runs O and Q).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Open-loop DC gain | at least 64 dB | 70.2 dB | ff_hot, REFIN 0.3 V | extracted |
-| Phase margin, kicker off and on | at least 55 deg | 67.3 deg | ff_hot, kick 0 | extracted |
-| Gain margin, kicker off and on | at least 10 dB | 15.1 dB | ss_hot, kick 1 | extracted |
+| Phase margin, kicker off and on | at least 55 deg | 67.1 deg | ff_hot, kick 1 | extracted |
+| Gain margin, kicker off and on | at least 10 dB | 15.8 dB | ff_hot, kick 1 | extracted |
 | Closed-loop peaking, kicker off and on | at most 2 dB | under 1e-10 dB | every corner | extracted |
-| Rising step settling to 1 mV | at most 150 ns | 82.9 ns | ss_hot | extracted |
-| Falling step settling to 1 mV | at most 150 ns | 71.4 ns | ss_hot | extracted |
+| Rising step settling to 1 mV | at most 150 ns | 82.8 ns | ss_hot | extracted |
+| Falling step settling to 1 mV | at most 150 ns | 71.3 ns | ss_hot | extracted |
 | Supply current, kicker off | at most 500 uA | 201 uA | tt | cells |
-| Power-down current | at most 1000 nA | 254 nA | ff_hot | cells |
-| PD falling to settled and READY high | at most 2000 ns | 1171 ns | ss_cold | extracted |
-| PD falling to REFOUT within 1 mV | at most 2000 ns | 690 ns | ss_hot, REFIN 0.55 V | extracted |
-| Offset sigma, 30 samples | at most 2.5 mV | 1.27 mV | ss_cold, REFIN 0.55 V | extracted |
-| Whole circuit, step each way, typical | at most 150 ns | 66.3 ns | tt | extracted |
-| Whole circuit, step each way | at most 150 ns | 82.9 ns | ss_hot | extracted |
-| REFOUT error once READY is high | at most 1000 uV | 0.02 uV | ff_hot | extracted |
-| Frame on cells: wake, steps, error at READY | 2000 ns, 150 ns, 1000 uV | 1125 ns, 66.3 ns, 0.001 uV | tt | cells |
-| Power-up: READY after REFOUT settled | at least 0 ns | 436 ns | ss_hot | cells |
-| Power-up: READY while held, share of supply | at most 50 % | 38 % | ss_cold | cells |
-| Model against extracted settling | at most 15 % | 9.4 % | tt | model |
+| Power-down current | at most 1000 nA | 171 nA | ff_hot | cells |
+| PD falling to settled and READY high | at most 2000 ns | 571 ns | ss_cold | cells |
+| The same, within the wake budget | at most 1000 ns | 571 ns | ss_cold | cells |
+| PD falling to REFOUT within 1 mV | at most 2000 ns | 311 ns | ss_cold, REFIN 0.55 V | cells |
+| Wake with KICK held low over the kicked wake | at least 1.1 | 1.27 | ss_cold, worse clock phase | cells |
+| Offset sigma, 30 samples | at most 2.5 mV | 1.31 mV | ss_cold, REFIN 0.55 V | extracted |
+| Whole circuit, step each way, typical | at most 150 ns | 66.3 ns | tt | cells |
+| Whole circuit, step each way | at most 150 ns | 82.9 ns | ss_hot | cells |
+| REFOUT error once READY is high | at most 1000 uV | 105 uV | ff_hot | cells |
+| Co-simulated frame: wake, steps, error at READY | 2000 ns, 150 ns, 1000 uV | 571 ns, 82.9 ns, 105 uV | ss_cold, ss_hot, ff_hot | cosim |
+| Power-up, PD held: REFOUT over the whole ramp | at most 50 mV | 43.8 mV | ss_cold, 200 ns ramp | cells |
+| Power-up, PD held: READY above 0.6 V of supply | at most 10 % | 1.8 % | ff_hot, 200 ns ramp, flops at 1 | cells |
+| Power-up: READY after REFOUT settled | at least 0 ns | 242 ns | ss_hot | cells |
+| Model against extracted settling | at most 15 % | 8.8 % | tt | model |
+| Model against the analog wake | at most 25 % | 10.9 % | ss_hot | model |
 | Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | Icarus | RTL |
-| Routed sequencer: violations, setup, hold slack | 0, at least 0, at least 0 | 0, 77.3 ns, 0.21 ns | slow and fast Liberty, 5 % derate | routed layout |
+| Routed sequencer: violations, setup, hold slack | 0, at least 0, at least 0 | 0, 77.1 ns, 0.20 ns | slow and fast Liberty, 5 % derate | routed layout |
 | Output noise, 1 Hz to 10 MHz (stretch, from .noise) | at most 150 uVrms | 106 uVrms | ff_hot | extracted |
-| Settling in every mismatch sample (stretch) | at most 150 ns | 83.1 ns | ss_cold | extracted |
-| Drawn core alone: DC gain | at least 64 dB | 70.2 dB (run E) | ff_hot | extracted |
+| Settling in every mismatch sample (stretch) | at most 150 ns | 83.7 ns | ss_cold | extracted |
+| Drawn core alone: DC gain | at least 64 dB | 70.2 dB (run Q) | ff_hot | extracted |
 
-Unless marked, the figures are from run K, `signoff run signoff/refbuf.toml` at commit 31e645a on 2026-12-25. Run E is `signoff run signoff/refbuf_ota.toml`: zero DRC errors, an LVS match, and the DC gain met at every corner. doc/datasheet.rst gives every row with its corner, source and run, and the design review defines the runs.
+Unless marked, the figures are from run O, `signoff run signoff/refbuf.toml` at commit ceff173 on 2026-12-25. Run Q is `signoff run signoff/refbuf_ota.toml` at the same commit: zero DRC errors, an LVS match, and the DC gain met at every corner. Cells means the extracted core with the kicker's netlist and the routed sequencer on kit transistors, and cosim the same with the sequencer in Verilator. The power-up rows run with ramps of 200 ns and 20 us from 0.3 V and every flop started at 0 and at 1. doc/datasheet.rst gives every row with its corner, source and run, and the design review defines the runs.
 
-During a 2 us supply ramp with PD held, REFOUT rises to 0.68 to 0.83 V for about 0.5 us while VDD is below about 1 V, because the standard-Vt power-down switches are weaker there than the lvt signal devices (run K, extracted core with the sequencer on cells). It is no row of the specification. The design notes give the cause, and the design review (R6) the reason that it was left.
+Outside the locked corners, at ss, 1.62 V, -40 C with low resistors and capacitors, REFOUT reaches 53.0 mV during the 200 ns ramp with PD held, above the 50 mV of its row (run T, `make crossings`). The design notes give the cause and what was tried.
 
-The drawn core is 24,119 um2 with 1,308 fF of extracted wiring capacitance (run E, from the extracted layout).
+The drawn core is 24,473 um2 with 1,349 fF of extracted wiring capacitance (run Q, from the extracted layout).
 
 ![Drawn core](doc/img/refbuf_layout.png)
 
@@ -64,7 +68,7 @@ On a fresh machine with the tools below:
     make          # builds every view and runs the whole circuit once at typical
     make test     # pytest, the sequencer bench, both signoff configurations, then signoff/pending
 
-Other targets: `make flow` takes the sequencer through the stock OpenROAD flow into build/flow and writes its routed netlist for ngspice, `make layout` draws the core into build/layout, `make sizes` prints the gm/ID sizing table, `make plots` redraws the datasheet plots from the last `make signoff`, `make layout-png` redraws the layout picture, `make gmid-plots` redraws the gm/ID curves, `make signoff-schematic` runs the rows on the OTA's schematic, and `make crossings` runs the block benches at the crossings of the ranges (outside CI).
+Other targets: `make flow` takes the sequencer through the stock OpenROAD flow into build/flow and writes its routed netlist for ngspice, `make layout` draws the core into build/layout, `make sizes` prints the gm/ID sizing table, `make plots` redraws the datasheet plots from the last `make signoff`, `make layout-png` redraws the layout picture, `make gmid-plots` redraws the gm/ID curves, `make signoff-schematic` runs the rows on the OTA's schematic, and `make crossings` runs the block benches at the crossings of the ranges (outside CI, about 15 min on 5 cores).
 
 ## CI time
 
