@@ -15,6 +15,7 @@ The runs named below are these, all on 2026-12-25.
 - Run M is a set of decks run by hand on the routed sequencer alone at ff, 1.98 V, 85 C (not kept).
 - Run O is ``signoff run signoff/refbuf.toml`` at commit ceff173, after the wake and power-up repairs below. It ended SIGNOFF PASS.
 - Run Q is ``signoff run signoff/refbuf_ota.toml`` at the same commit, the redrawn core alone.
+- Run U is ``bash .ci/run`` on a fresh clone of commit 82bd262 with an empty HOME, which ended SIGNOFF PASS for both configurations in 7 min 20 s on 8 cores.
 - Run T is ``make crossings`` at commit 0ea7152, whose circuit differs from run O's only in the kicker's enable pull-down (0.42 against 2 um wide).
 
 Runs A, B, C and H are on the schematic, runs D, E, K, O, Q and T on the extracted core. Runs F (300-sample offset on the extracted core) and G (``make crossings``) are described in the design notes.
@@ -284,5 +285,5 @@ P1 and P2 concern the second reference level, which is not built yet.
      - The CI budget did not hold the added runs (frame on cells at every corner about 44 CPU minutes, power-up on cells with the clock running about 125).
      - serious
      - The frame was shortened from 10.5 to 5.6 us, and a frame on cells costs under 1 CPU minute. The 20 us ramp runs with CLK held low in about 25 s, so it stays in CI at every corner. The README gives the measured CI time.
-     - The CI log's own timing (README).
+     - The CI log's own timing: 7 min 20 s on 8 cores (run U, README).
 

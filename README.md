@@ -72,7 +72,9 @@ Other targets: `make flow` takes the sequencer through the stock OpenROAD flow i
 
 ## CI time
 
-`.ci/run` on a fresh clone with an empty HOME took 14 min 13 s of wall time on this machine's 8 cores (run L, at commit 31e645a). Of that, the refbuf configuration took 597 s for its rows and 41 s for its seven faults, where the frame on cell transistors at typical (about 5.5 min a run, two REFIN values side by side) is the longest bench. refbuf_ota took about 30 s (DRC 10 s, LVS 4 s, extraction 3 s, rows 6 s, its fault 5 s). The remaining 3 min went to the gm/ID sweeps (48 s), the OpenROAD flow (about 90 s), the Verilator builds, the layout, pytest and the sequencer's benches.
+`.ci/run` on a fresh clone of commit 82bd262 with an empty HOME took 7 min 20 s of wall time on this machine's 8 cores (run U), and ended SIGNOFF PASS for both configurations. The refbuf configuration took 301 s for its rows and 22 s for its seven faults, and refbuf_ota about 15 s. The rest went to the gm/ID sweeps, the OpenROAD flow, the Verilator builds, the layout, pytest and the sequencer's benches.
+
+The refbuf rows cost about 48 CPU minutes in run O, read from the run folders' file times. The longest are the frame on cell transistors at every corner and both REFIN ends (8 runs, about 14 CPU minutes, up to 2 min a run), the power-up bench with both ramps and both start states (16 runs, about 12 CPU minutes) and the wake bench (8 runs, about 11 CPU minutes). The model bench takes under half a minute a corner and the co-simulated frame under 10 s a run. On 2 cores the whole of CI should take about 30 min.
 
 ## Tools
 
