@@ -43,7 +43,7 @@ Operation
 
 Awake, the OTA runs in unity gain with the kicker off. The bias mirror copies IBIAS into two 10 uA legs. One sets VBT, from which the tail (20 uA) is mirrored, and the other sets VBP, from which the output stage (150 uA) is mirrored.
 
-When PD falls, KICK rises with the buffered PD, and three more legs of the bias mirror feed three more units of each bias diode, switched onto VBP and VBT. The bias nodes then charge from VDD to their operating points with four times the current, and settle with four times the gm, while sitting at their 1x voltages, so the stage currents and the loop are those of the unkicked buffer. A two-flop synchroniser releases a saturating counter on the second CLK edge. KICK falls two cycles later and READY rises two cycles after that, 4.5 to 5.5 periods after the buffered PD falls depending on the clock phase (sequencer bench, Icarus). When KICK falls the switches open first and the legs fade out over about 100 ns, which moves REFOUT by under 1 mV. The buffered PD lags the pin by up to 47 ns at ss_cold, so READY comes 525 to 571 ns after PD falls (run O). Where PD falls while CLK is high, the first edge of the gated clock comes with the release of the flip-flops' reset. That edge may be lost, which costs one clock period. The counter stops at its terminal count, so KICK never returns while READY is high.
+When PD falls, KICK rises with the buffered PD, and three more legs of the bias mirror feed three more units of each bias diode, switched onto VBP and VBT. The bias nodes then charge from VDD to their operating points with four times the current, and settle with four times the gm, while sitting at their 1x voltages, so the stage currents and the loop are those of the unkicked buffer. A two-flop synchroniser releases a saturating counter on the second CLK edge. KICK falls two cycles later and READY rises two cycles after that, 4.5 to 5.5 periods after the buffered PD falls depending on the clock phase (sequencer bench, Icarus). When KICK falls the switches open first and the legs fade out over about 100 ns, which moves REFOUT by under 1 mV. The buffered PD lags the pin by up to 47 ns at ss_cold (run O, model bench, extracted), so READY comes 525 to 571 ns after PD falls (run O, frame bench, cells). Where PD falls while CLK is high, the first edge of the gated clock comes with the release of the flip-flops' reset. That edge may be lost, which costs one clock period. The counter stops at its terminal count, so KICK never returns while READY is high.
 
 When PD rises, READY falls within 10 ns without a clock edge (3.0 to 7.3 ns in run O), the bench current is diverted to VSS, REFOUT and every internal node are clamped, and the clock is stopped by a plain gate ahead of the flip-flops.
 
@@ -111,7 +111,7 @@ The noise figure is an estimate from ``.noise`` of the awake circuit, since ngsp
 
 The power-down current includes the routed sequencer on transistors. Its clock gate takes CLK on its true input, so nothing inside it switches while PD is high.
 
-At the crossing ss_passives_low (ss, 1.62 V, -40 C, low R and C), outside the locked corners, REFOUT reaches 53.0 mV during the 200 ns ramp with PD held, above the 50 mV of its row (run T). The pair's gate couples REFOUT to its n-well and so to VDD, and below about 0.6 V of supply at -40 C no clamp conducts enough to take the charge away.
+At the crossing ss_passives_low (ss, 1.62 V, -40 C, low R and C), outside the locked corners, REFOUT reaches 53.0 mV during the 200 ns ramp with PD held, above the 50 mV of its row (run T, extracted). It stands in signoff/pending. The pair's gate couples REFOUT to its n-well and so to VDD, and below about 0.6 V of supply at -40 C no clamp conducts enough to take the charge away.
 
 Model
 -----
@@ -129,7 +129,7 @@ ss_hot     82.83   83.61   71.33   67.33   5.6    229.9   223.0   10.9   456-556
 ff_hot     49.86   51.34   70.83   72.44   3.0    199.7   204.2   3.0    452-552  1.14    107.2   11.40
 =========  ======  ======  ======  ======  =====  ======  ======  =====  =======  ======  ======  ======
 
-Times are in ns, errors in %, the offset sigma in mV, the output noise from 1 Hz to 10 MHz in uVrms and GBW in MHz (REFIN 0.55 V). Rise, fall and wake are the extracted core's, from the model bench's own runs of the settle deck and of a wake deck with a 300 ns kick and REFIN 0.55 V (run O), and the error is the worse of the two steps, or of the two REFIN levels for the wake (the wake columns show 0.55 V). READY is the model's window after PD falls. The noise bench gives 91.2 uVrms at tt against the model's 92.2, and the 300-sample offset run 1.17 mV (run F) against 1.15 mV.
+Times are in ns, errors in %, the offset sigma in mV, the output noise from 1 Hz to 10 MHz in uVrms and GBW in MHz (REFIN 0.55 V). Rise, fall and wake are the extracted core's, from the model bench's own runs of the settle deck and of a wake deck with a 300 ns kick and REFIN 0.55 V (run O), and the error is the worse of the two steps, or of the two REFIN levels for the wake (the wake columns show 0.55 V). READY is the model's window after PD falls. The noise bench gives 91.2 uVrms at tt against the model's 92.2 (both run O, extracted), and the 300-sample offset run 1.17 mV (run F, extracted) against the model's 1.15 mV.
 
 Layout
 ------

@@ -124,7 +124,7 @@ powerup_wake            ns      471         471        572              471
 
 The kicked DC gain at ff_hot_lv, REFIN 0.3 V, is 68.22 dB, the same as unkicked, against 62.5 dB with the first kicker (run T).
 
-powerup_refout_ramp misses at ss_passives_low: REFOUT reaches 53.0 mV during the 200 ns ramp, against 50 mV, and 29.8 mV during the 20 us ramp. This is the case of the ramp notes above at the low-capacitance end of the passives, where the 5 pF load is smaller against the pair's coupling to its n-well. A 16 by 16 um PDI capacitor with a 40 um clamp took the schematic figure there from 44.6 to 40.9 mV, and 20 by 20 um from 44.6 to 39.5 mV (P), an extracted figure near 48 mV at best for about three times the capacitor's area, so it was not built. The case is listed here and in the datasheet, and it is not a row of the locked corners.
+powerup_refout_ramp misses at ss_passives_low: REFOUT reaches 53.0 mV during the 200 ns ramp, against 50 mV, and 29.8 mV during the 20 us ramp. This is the case of the ramp notes above at the low-capacitance end of the passives, where the 5 pF load is smaller against the pair's coupling to its n-well. A 16 by 16 um PDI capacitor with a 40 um clamp took the schematic figure there from 44.6 to 40.9 mV, and 20 by 20 um from 44.6 to 39.5 mV (P), an extracted figure near 48 mV at best for about three times the capacitor's area, so it was not built. The case is listed here, in the datasheet and in signoff/pending, and it is not a row of the locked corners.
 
 Model against the extracted core
 --------------------------------
@@ -253,11 +253,11 @@ Model wake-up
 -------------
 
 - The replicas of model/core_params.sp still copied the first kicker's cascodes. They now copy the diode switches that hang on VBP and VBT while unkicked.
-- Under signoff's ngspice settings every DC point of the whole follower with the kicker restarted with gmin stepping, about 30 s a REFIN level. The operating point moved to a deck of its own (model/core_op.sp), and the replicas are swept alone at that point. A model bench run now takes 26 to 29 s at a corner against 67 s.
+- Under signoff's ngspice settings every DC point of the whole follower with the kicker restarted with gmin stepping, about 30 s a REFIN level. The operating point moved to a deck of its own (model/core_op.sp), and the replicas are swept alone at that point. A model bench run now takes 26 to 29 s at a corner against 67 s (``signoff sim signoff/refbuf.toml model`` at each corner during development, extracted, not kept).
 - The output conductances, taken at the operating point, drove REFOUT and OUT1 up from VSS while every device was off. They now scale with each device's current.
 - Capacitances taken at the operating point overstated the gate charge below threshold about twice, and the bias start came out twice too slow. The nodes' capacitances are now taken along their swing.
 - Scaling a node's own capacitance without its couplings made the capacitance matrix indefinite, and the solver ran away. The couplings now scale with the diagonal, and the solver stops with an error after 200,000 evaluations.
-- With the pair's gate-source coupling held at its operating-point value through the falling slew after the overshoot, the wake at tt was 21.5 % off. The tail's couplings now follow the devices, which gives 5.2 % (run O).
+- With the pair's gate-source coupling held at its operating-point value through the falling slew after the overshoot, the wake at tt was 21.5 % off (the same kind of development run, not kept). The tail's couplings now follow the devices, which gives 5.2 % (run O).
 - The first-stage current read from device currents went negative below -0.2 V at ss_cold. It is read from the sweep source.
 - The model's PD lag is 15 to 20 % short (1 to 7 ns), because it lets PDI fall once PDB passes the trip point while the transistors' PDI waits on PDB's slope. That is at most about 2.5 % of the wake, and it was left.
 

@@ -19,7 +19,7 @@ Every device is sized by gm/ID from tables that the project sweeps itself in ngs
 
 The OTA core (bias mirror, both stages, Cc and Rz) is drawn in Magic and every bench simulates it as extracted. The sequencer goes through the stock OpenROAD flow on sky130hd. Its routed netlist runs on the kit's cell transistors in the supply, power-down, frame, wake and power-up benches at every corner, and is co-simulated through Verilator in a frame of its own (cosim). The kicker stays a netlist, which is why signoff words most rows "met on the schematic". A Python model of the core, fed by runs of the extracted core at each corner, predicts the settling and the wake.
 
-Every row of the specification and every own row is met, with every planted fault caught. signoff/pending is empty. Both configurations end SIGNOFF PASS (runs O and Q).
+Every row of the specification and every own row is met at the locked corners, with every planted fault caught, and both configurations end SIGNOFF PASS (runs O and Q). signoff/pending holds one row, a miss at a crossing of the ranges outside the locked corners (below).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ Every row of the specification and every own row is met, with every planted faul
 
 Unless marked, the figures are from run O, `signoff run signoff/refbuf.toml` at commit ceff173 on 2026-12-25. Run Q is `signoff run signoff/refbuf_ota.toml` at the same commit: zero DRC errors, an LVS match, and the DC gain met at every corner. Cells means the extracted core with the kicker's netlist and the routed sequencer on kit transistors, and cosim the same with the sequencer in Verilator. The power-up rows run with ramps of 200 ns and 20 us from 0.3 V and every flop started at 0 and at 1. doc/datasheet.rst gives every row with its corner, source and run, and the design review defines the runs.
 
-Outside the locked corners, at ss, 1.62 V, -40 C with low resistors and capacitors, REFOUT reaches 53.0 mV during the 200 ns ramp with PD held, above the 50 mV of its row (run T, `make crossings`). The design notes give the cause and what was tried.
+Outside the locked corners, at ss, 1.62 V, -40 C with low resistors and capacitors, REFOUT reaches 53.0 mV during the 200 ns ramp with PD held, above the 50 mV of its row (run T, `make crossings`, extracted). It stands in signoff/pending, and the design notes give the cause and what was tried.
 
 The drawn core is 24,473 um2 with 1,349 fF of extracted wiring capacitance (run Q, from the extracted layout).
 
