@@ -4,7 +4,7 @@ CONFIG := signoff/refbuf.toml
 CORE_CONFIG := signoff/refbuf_ota.toml
 PYTHON_EXE ?= python3
 CROSSINGS := ss_cold_hv ff_hot_lv ss_passives_low ff_passives_high
-CROSSING_BENCHES := loop settle noise pd frame wake powerup
+CROSSING_BENCHES := loop settle noise pd frame wake powerup level hg
 
 .PHONY: all views typical test pytest signoff signoff-core signoff-schematic pending plots crossings clean
 

@@ -1,6 +1,6 @@
 refbuf loop gain by double injection at INN, and the closed-loop response
 
-.param vref=0.3 kick=0 run=0
+.param vref=0.3 kick=0 k=8 run=0
 
 * SUPPLIES AND BIAS
 vbench vdd 0 {vdd}
@@ -16,7 +16,8 @@ vkick kick_src 0 {kick*vdd}
 rkick kick_src kick 100
 
 * CIRCUIT
-xota refin inn refout ibias pd pdi vbn vbp vbt vdd_pin 0 refbuf_ota
+.include "$ROOT/benches/level_select.spice"
+xota inp inn refout ibias pd pdi vbn vbp vbt vdd_pin 0 refbuf_ota
 xkicker kick pdi vbn ibias vbp vbt vdd_pin 0 refbuf_kicker
 
 * LOAD
@@ -34,7 +35,7 @@ iinj 0 refout dc 0 ac {run == 1}
 * Extraction renumbers the core's devices, so Vdsat is read from one unit of the
 * pair and of the tail, held at the core's own terminal voltages.
 erg_inn rg_inn 0 inn 0 1
-erg_inp rg_inp 0 refin 0 1
+erg_inp rg_inp 0 inp 0 1
 ers_pair rs_pair 0 xota.xstage1.tail 0 1
 erd_inn rd_inn 0 xota.xstage1.d1 0 1
 erd_inp rd_inp 0 xota.out1 0 1

@@ -381,6 +381,65 @@ def bench_wake(folder):
     return figures
 
 
+def bench_hg(folder):
+    """The wake into the second level, and the settling of every HG change from its CLK edge."""
+    names = ["time", "v(vdd_pin)", "v(pd)", "v(clk)", "v(hg)", "v(gsel1)", "v(gsel0)", "v(refout)", "v(ready)"]
+    data = read_columns(folder / "hg.dat", names)
+    time, refout, ready = data["time"], data["v(refout)"], data["v(ready)"]
+    half = float(np.median(data["v(vdd_pin)"])) / 2
+    end = float(time[-1])
+
+    def level(t):
+        if float(np.interp(t, time, data["v(hg)"])) < half:
+            return 8
+        bits = [float(np.interp(t, time, data[name])) > half for name in ("v(gsel1)", "v(gsel0)")]
+        return 7 - (2 * bits[0] + bits[1])
+
+    pd_falls = crossings(time, data["v(pd)"], half, -1)
+    if len(pd_falls) != 1 or crossings(time, data["v(pd)"], half, +1):
+        raise MeasureError("hg expects PD to fall once and stay low")
+    wake = pd_falls[0]
+    changes = sorted(crossings(time, data["v(hg)"], half, +1) + crossings(time, data["v(hg)"], half, -1))
+    clock_edges = crossings(time, data["v(clk)"], half, +1)
+    applied = []
+    for change in changes:
+        later = [t for t in clock_edges if t > change]
+        if not later:
+            raise MeasureError(f"no CLK edge applies the HG change at {change:g} s")
+        applied.append(later[0])
+    if not applied or applied[0] <= wake:
+        raise MeasureError("hg expects the macro to wake before HG first changes")
+
+    # wake into the level that HG and GSEL hold at PD falling
+    rises = [t for t in crossings(time, ready, half, +1) if wake < t < applied[0]]
+    if not rises:
+        raise MeasureError("READY does not rise before the first HG change")
+    settled = wake + settle_time(time, refout, wake, applied[0])
+    figures = {
+        "wake_k": level(wake),
+        "wake_ns": (max(settled, rises[0]) - wake) * 1e9,
+        "wake_settle_ns": (settled - wake) * 1e9,
+        "ready_drops": len([t for t in crossings(time, ready, half, -1) if t > rises[0]]),
+    }
+
+    # every change, timed from the edge that applies it
+    settle_ns = {}
+    for k, (change, edge) in enumerate(zip(changes, applied)):
+        stop = applied[k + 1] if k + 1 < len(applied) else end
+        before, after = level(change - 1e-9), level(change + 1e-9)
+        direction = "rise" if after < before else "fall"
+        key = f"settle_ns_k{min(before, after)}_hg_{direction}"
+        if key in settle_ns:
+            raise MeasureError(f"hg changes twice between 8/8 and {min(before, after)}/8 with HG {direction}")
+        settle_ns[key] = settle_time(time, refout, edge, stop) * 1e9
+    expected = {f"settle_ns_k{k}_hg_{d}" for k in (4, 5, 6, 7) for d in ("rise", "fall")}
+    if set(settle_ns) != expected:
+        raise MeasureError(f"hg expects HG rising and falling at every code, found {sorted(settle_ns)}")
+    figures.update(settle_ns)
+    figures["settle_ns"] = worst(settle_ns.values(), "max")
+    return figures
+
+
 def quiet_resistors(vectors, at_hz=1e3, least=3):
     """Kit resistors with no thermal noise at one frequency, from a .noise run's vectors.
 
@@ -409,7 +468,7 @@ def bench_noise(folder):
 
 
 BENCHES = {"loop": bench_loop, "ota_loop": bench_ota_loop, "settle": bench_settle, "frame": bench_frame,
-           "noise": bench_noise, "powerup": bench_powerup, "wake": bench_wake}
+           "noise": bench_noise, "powerup": bench_powerup, "wake": bench_wake, "hg": bench_hg}
 
 
 def main(argv=None):

@@ -1,6 +1,6 @@
 refbuf output noise in unity gain, 1 Hz to 10 MHz
 
-.param vref=0.3
+.param vref=0.3 k=8
 
 * SUPPLIES AND BIAS
 vbench vdd 0 {vdd}
@@ -16,7 +16,8 @@ vkick kick_src 0 0
 rkick kick_src kick 100
 
 * CIRCUIT
-xota refin refout refout ibias pd pdi vbn vbp vbt vdd_pin 0 refbuf_ota
+.include "$ROOT/benches/level_select.spice"
+xota inp refout refout ibias pd pdi vbn vbp vbt vdd_pin 0 refbuf_ota
 xkicker kick pdi vbn ibias vbp vbt vdd_pin 0 refbuf_kicker
 
 * LOAD

@@ -11,16 +11,25 @@ ibias vdd ibias 10u
 
 * INPUTS
 * The macro wakes at 0.53 us and is ready by 1.2 us. PD rises at 2.02 us with CLK
-* high, to 0.7 VDD, the lowest legal high.
+* high, to 0.7 VDD, the lowest legal high. The REFIN pin current is read through
+* its own 0 V source with HG low before power-down, and with HG high in it.
 vrefin refin_src 0 0.55
-rrefin refin_src refin 1k
+rrefin refin_src refin_pin 1k
+vrefin_pin refin_pin refin 0
 vpd pd_src 0 pwl(0 {vdd} 0.53u {vdd} 0.531u {0.3*vdd} 2.02u {0.3*vdd} 2.021u {0.7*vdd})
 rpd pd_src pd 100
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclk clk_src clk 100
 
+* LEVEL
+* HG rises 0.5 us into power-down, where the string must stay off.
+vhg hg_src 0 pwl(0 0 2.52u 0 2.521u {vdd})
+rhg hg_src hg 100
+vgsel1 gsel1 0 {vdd}
+vgsel0 gsel0 0 {vdd}
+
 * CIRCUIT
-xrefbuf refin refout ibias pd clk ready vdd_pin 0 refbuf
+xrefbuf refin refout ibias pd clk hg gsel1 gsel0 ready vdd_pin 0 refbuf
 
 * LOAD
 xrload refout load sky130_fd_pr__res_generic_po w=2 l=2.02
@@ -28,7 +37,7 @@ xcload load 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 .control
 set num_threads=1
-save i(vpin) v(vdd_pin) v(pd) v(ready) v(refout) v(ibias)
+save i(vpin) i(vrefin_pin) v(vdd_pin) v(pd) v(ready) v(refout) v(ibias)
 + v(xrefbuf.xota.xbias_min) v(xrefbuf.xota.xbias_mleg) v(xrefbuf.xota.xbias_mleg2)
 + v(xrefbuf.xkicker.midp1) v(xrefbuf.xkicker.midp2) v(xrefbuf.xkicker.midp3)
 + v(xrefbuf.xkicker.midt1) v(xrefbuf.xkicker.midt2) v(xrefbuf.xkicker.midt3)
@@ -54,6 +63,19 @@ foreach node xrefbuf.xota.xbias_min xrefbuf.xota.xbias_mleg xrefbuf.xota.xbias_m
 end
 let mid_mv = mid * 1000
 echo "midpoint_pd_mv = $&mid_mv"
+
+* REFIN PIN
+meas tran refin_awake avg i(vrefin_pin) from=1.5u to=2u
+meas tran refin_pd avg i(vrefin_pin) from=3.5u to=4u
+let refin_awake_na = abs(refin_awake) * 1e9
+let refin_pd_na = abs(refin_pd) * 1e9
+let refin_na = refin_awake_na
+if refin_pd_na > refin_na
+  let refin_na = refin_pd_na
+end
+echo "refin_awake_na = $&refin_awake_na"
+echo "refin_pd_na = $&refin_pd_na"
+echo "refin_na = $&refin_na"
 
 * READY
 meas tran ready_awake find v(ready) at=2u

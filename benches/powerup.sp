@@ -29,8 +29,13 @@ vsquare square 0 pulse(0 1 0 1n 1n 49n 100n)
 bclk clk_src 0 v = v(vdd) * v(square) * (time > {clock_hold} ? 1 : 0)
 rclk clk_src clk 100
 
+* FIRST LEVEL
+vhg hg 0 0
+vgsel1 gsel1 0 0
+vgsel0 gsel0 0 0
+
 * CIRCUIT
-xrefbuf refin refout ibias pd clk ready vdd_pin 0 refbuf
+xrefbuf refin refout ibias pd clk hg gsel1 gsel0 ready vdd_pin 0 refbuf
 
 * LOAD
 xrload refout load sky130_fd_pr__res_generic_po w=2 l=2.02

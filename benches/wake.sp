@@ -25,13 +25,19 @@ rpd_held pd_src pd_held 100
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclk clk_src clk 100
 
+* FIRST LEVEL
+vhg hg 0 0
+vgsel1 gsel1 0 0
+vgsel0 gsel0 0 0
+
 * MACRO, KICKED BY ITS SEQUENCER
-xrefbuf refin refout ibias pd clk ready vdd_pin 0 refbuf
+xrefbuf refin refout ibias pd clk hg gsel1 gsel0 ready vdd_pin 0 refbuf
 xrload refout load sky130_fd_pr__res_generic_po w=2 l=2.02
 xcload load 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * THE SAME CORE AND KICKER WITH KICK HELD LOW
-xota_held refin_held refout_held refout_held ibias_held pd_held pdi_held vbn_held vbp_held vbt_held
+xlevel_held refin_held inp_held vdd 0 0 0 0 0 vdd 0 refbuf_level
+xota_held inp_held refout_held refout_held ibias_held pd_held pdi_held vbn_held vbp_held vbt_held
 + vdd 0 refbuf_ota
 xkicker_held 0 pdi_held vbn_held ibias_held vbp_held vbt_held vdd 0 refbuf_kicker
 xrload_held refout_held load_held sky130_fd_pr__res_generic_po w=2 l=2.02

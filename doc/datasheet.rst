@@ -1,9 +1,9 @@
 gayal-refbuf datasheet
 ======================
 
-gayal-refbuf buffers a bench reference onto the heavily loaded reference line of a column ADC bank. It settles a 0.25 V step to within 1 mV in under 150 ns, powers down between frames, and flags READY once its output has settled after a wake-up.
+gayal-refbuf buffers a bench reference onto the heavily loaded reference line of a column ADC bank. It settles a 0.25 V step to within 1 mV in under 150 ns, powers down between frames, and flags READY once its output has settled after a wake-up. For high-gain readout it can also drive a second level, 7/8 to 4/8 of the reference, chosen per frame and switched within a row.
 
-Every figure below names its source and its run. The OTA (bias mirror, both stages, Cc and Rz) is drawn in Magic, and signoff simulates its extracted netlist with the SKY130 models at the locked corners. The kicker is simulated from its netlist. The sequencer is routed by the stock OpenROAD flow and runs on the kit's cell transistors, or co-simulated through Verilator in the cosim rows. The model figures come from model/refbuf_model.py, fed by runs of the extracted core at the same corner.
+Every figure below names its source and its run. The OTA (bias mirror, both stages, Cc and Rz) is drawn in Magic, and signoff simulates its extracted netlist with the SKY130 models at the locked corners. The kicker and the level block are simulated from their netlists. The sequencer is routed by the stock OpenROAD flow and runs on the kit's cell transistors, or co-simulated through Verilator in the cosim rows. The model figures come from model/refbuf_model.py, fed by runs of the extracted core at the same corner.
 
 Pins
 ----
@@ -18,6 +18,9 @@ REFOUT  output     REFIN, 0 V when off   reference line, 5 pF behind 50 ohm
 IBIAS   input      10 uA into the pin    bench bias current; the pin sits near 1 V awake, near VSS off
 PD      input      CMOS, active high     power-down; low is at most 0.3 VDD, high at least 0.7 VDD
 CLK     input      10 MHz CMOS           sequencer clock, stopped inside the macro in power-down
+HG      input      CMOS, synchronous     low: REFOUT follows REFIN; high: REFOUT follows the second level
+GSEL1   input      CMOS, static a frame  second level code, most significant bit
+GSEL0   input      CMOS, static a frame  second level code, least significant bit
 READY   output     CMOS                  high once REFOUT has settled after PD falls
 ======  =========  ====================  ==========================================================
 
@@ -48,6 +51,23 @@ When PD falls, KICK rises with the buffered PD, and three more legs of the bias 
 When PD rises, READY falls within 10 ns without a clock edge (3.0 to 7.3 ns in run O), the bench current is diverted to VSS, REFOUT and every internal node are clamped, and the clock is stopped by a plain gate ahead of the flip-flops.
 
 Before READY rises, REFOUT overshoots during the wake-up, because OUT1 starts at VSS and only the tail's current can lift it once REFOUT has passed REFIN. It peaks 121 to 227 ns after PD falls, at 0.64 to 0.98 V, and stays within 1 mV of REFIN from 311 ns at the latest (run O, frame bench, all corners). With KICK held low the same wake takes 271 to 397 ns, so the kicker makes it 1.27 to 1.42 times faster (run O, wake bench). The comparators must not use the reference before READY.
+
+The second level
+~~~~~~~~~~~~~~~~
+
+=====  =====  ==========  ===========
+HG     GSEL   REFOUT      Readout gain
+=====  =====  ==========  ===========
+0      any    REFIN       1
+1      00     7/8 REFIN   1.14
+1      01     6/8 REFIN   1.33
+1      10     5/8 REFIN   1.6
+1      11     4/8 REFIN   2
+=====  =====  ==========  ===========
+
+The second level spans 0.15 to 0.48 V. HG and GSEL are sampled on the rising edge of CLK, and a change lands on that edge. The sequencer moves the old and the new switch select together, and the level block's drivers close the new switch within 1 ns and open the old one 1.6 to 2.6 ns later, so INP is never left floating. REFOUT is within 1 mV of the new level 110 ns after the edge at the latest (run V, hg bench, cells). READY does not move on a level change. In power-down the direct path is forced and the string's foot switch is open, so REFIN carries no load. With HG high the string draws REFIN/49 kOhm from the reference, about 11 uA at 0.55 V.
+
+The string's top unit is 1 kOhm short, so the ratio is k/8 of a source with exactly 1 kOhm behind it. Each 100 ohm by which a real source differs moves the ratio by about 0.2 %. The offset is not trimmed, and its 1.17 mV sigma (run F) is 0.8 % of the lowest level, 0.15 V. Neither is in the ratio row, which takes the slope of REFOUT between REFIN 0.3 and 0.55 V.
 
 Performance
 -----------

@@ -261,3 +261,30 @@ Model wake-up
 - The first-stage current read from device currents went negative below -0.2 V at ss_cold. It is read from the sweep source.
 - The model's PD lag is 15 to 20 % short (1 to 7 ns), because it lets PDI fall once PDB passes the trip point while the transistors' PDI waits on PDB's slope. That is at most about 2.5 % of the wake, and it was left.
 
+
+Second reference level
+----------------------
+
+For high-gain readout the level block (ip/refbuf_level.spice) sits between REFIN and the OTA's INP. A string of eight res_high_po_1p41 units runs from REFIN to VSS through an NMOS foot switch, and five NMOS switches pass REFIN itself or the tap at 7/8, 6/8, 5/8 or 4/8 onto INP.
+
+- A unit is 6.02 kOhm at tt, 27 C, so the string is 48.2 kOhm and the 4/8 tap sees 12 kOhm. With INP's 0.4 pF (the pair's n-well is at VDD) that is about 5 ns, well inside the 150 ns of a level change, and its thermal noise makes 39 to 46 uVrms of the output noise (model bench).
+- The top unit is 1 kOhm short, so the specified 1 kOhm source completes it and every tap is k/8 of the source. The ratio then moves by about 0.2 % for each 100 ohm that a real source differs. The corners move the string but not the bench's ideal source, which gives the 0.2 to 0.34 % of the ratio row.
+- The foot is 20/0.15 um (38 to 54 ohm), which moves the 4/8 tap by about 0.1 %. Off, it leaks 0.3 nA at ff_hot from REFIN, and the REFIN pin draws at most 0.29 nA with HG low and in power-down.
+- The sequencer registers HG and GSEL on CLK and changes the one-hot selects on that edge. Each switch has a driver that closes it in 0.5 to 0.8 ns and opens it 1.6 to 2.6 ns after its select falls, through a 0.42/8 um pull-down, so the new path makes before the old one breaks (scratch decks at the four corners, P).
+
+These failures were met on the way.
+
+- The string's bottom net was first named ``foot``, the same net as the FOOT pin in a case-blind netlist. The string then ended on the gate line of the foot switch, and the loop bench at 4/8 read a tail headroom of -5 mV at tt (``signoff sim signoff/refbuf.toml loop --corner tt --at k=4``). The net is now ``bottom``, and the model bench fails if INP does not sit at the string's own ratio.
+- The first sequencer held the old select until the next falling edge of CLK, a make-before-break of half a period. INP then stayed near the old level for 50 ns and the OTA started its step only at the break. HG rising to 4/8 with REFIN at 0.55 V took 135 ns at tt and 154 ns at ss_hot, against 88 and 108 ns with a 1 ns overlap (extracted core with the selects driven from sources, P), and 136 ns at tt in the hg bench on cells. The selects now change together, and the overlap comes from the drivers.
+- With every driver device 0.15 um long, the five drivers leaked about 55 nA each at ff_hot, and the power-down current rose from 171 to 419 nA (``signoff sim signoff/refbuf.toml pd --corner ff_hot``, 262 nA of it in the level block). At 0.35 um a driver leaks 0.02 nA (P), and the row reads 174.6 nA.
+- The kit's resistor formula (contact and sheet resistance of the model file) gives 6.25 kOhm for a 24.95 um unit, but ngspice's continuous models give 6.02 kOhm at tt, 27 C. The sizing now takes each resistor's end and body resistance from an ngspice run of two lengths (gmid/resistors.py), and a test holds every drawn resistor within 1 % of its designed value.
+
+At ff, 1.62 V, 85 C with HG high at 4/8 and REFIN 0.3 V, REFOUT sits at 0.15 V, the common source runs with 0.15 V across it and the DC gain falls to 49.8 dB, against the 54 dB of its row at the locked corners (``signoff sim signoff/crossings.toml loop --corner ff_hot_lv --at k=4 --at vref=0.3``). The pair keeps 42 mV above its Vdsat there. This crossing lies outside the locked corners and stands in signoff/pending. A deeper gain at the lowest level needs a cascoded first stage or a longer common source. At the four crossings the level ratio stays within 0.45 % of k/8 and every level change settles within 104.7 ns (``signoff sim signoff/crossings.toml level hg`` at each crossing, extracted, cells).
+
+Model of the second level
+-------------------------
+
+The model takes the string's units, the foot and the mux switches from replicas at the corner (model/level_params.sp), INP's capacitance from an AC run of the block and the extracted core, and times each switch from the gates in its own transistor run of a level change (model/level.sp, HG rising and falling at 4/8 with REFIN 0.3 and 0.55 V). INP then follows the source through each switch state in turn, and the core's nodal equations carry the step. The tap's noise is 4kT R_tap through the closed loop, added to the OTA's own.
+
+- The first cut missed at ff_hot by 24.3 % (HG falling at REFIN 0.55 V, 70.4 ns against 53.3 ns). The transistors overshot by 1.22 mV, just outside the 1 mV band, and the model by 0.87 mV. The model held the input pair's channel capacitances at their operating point, about 220 fF at 0.1 V below it against 790 fF at 0.05 V above, so the device that turns off in a large step kept coupling the rising tail into INP and OUT1. The pair sweep (model/core_params.sp) now records the nine capacitances among drain, gate and source, and each input device follows its own state. The error is 1.4 % at ff_hot, and the same change brought the step comparison from 8.8 to 0.9 % at tt (``signoff sim signoff/refbuf.toml model`` at each corner, extracted, before and after).
+- The model's own loop gain, broken at INN's transconductance, crosses 0 dB at 12.2 MHz at ff_hot with REFIN 0.55 V against 10.7 MHz in the loop bench. Broken as the bench breaks it, with INN's gate capacitance carried across the break, the model gives 10.75 MHz, and its closed loop from REFIN to REFOUT matches the bench's within 0.01 dB at 10 MHz, so the difference is where the loop is broken and not a fault of the model. ``closed_loop`` and the noise use the model's own break.

@@ -186,6 +186,31 @@ def plot_frame():
     fig.savefig(OUT / "refbuf_frame.png")
 
 
+# SECOND LEVEL
+def plot_hg(corner="ss_hot", vref=0.55):
+    names = ["time", "v(pd)", "v(hg)", "v(gsel1)", "v(gsel0)", "v(refout)", "v(ready)"]
+    data = read_columns(run_folder("hg", f"{corner}_vref_{vref}") / "hg.dat", names)
+    window = data["time"] > 1.1e-6
+    time = data["time"][window] * 1e6
+    fig = figure(4.0)
+    analog = fig.add_subplot(2, 1, 1)
+    logic = fig.add_subplot(2, 1, 2, sharex=analog)
+    analog.plot(time, data["v(refout)"][window], lw=1, label="REFOUT")
+    for k in (8, 7, 6, 5, 4):
+        analog.axhline(vref * k / 8, color="0.6", lw=0.4)
+        analog.text(time[0], vref * k / 8, f"{k}/8", fontsize=6, va="bottom", color="0.4")
+    analog.set_ylabel("V")
+    analog.set_title(f"HG falling and rising at every code, {corner}, REFIN {vref} V", fontsize=9)
+    for name, label, offset in (("v(hg)", "HG", 6.0), ("v(gsel1)", "GSEL1", 4.0), ("v(gsel0)", "GSEL0", 2.0),
+                                ("v(ready)", "READY", 0.0)):
+        logic.plot(time, data[name][window] + offset, lw=1)
+        logic.text(time[-1], offset + 0.9, label, fontsize=7, ha="right")
+    logic.set_yticks([])
+    logic.set_xlabel("time (us)")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(OUT / "refbuf_hg.png")
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     try:
@@ -196,6 +221,7 @@ def main():
         plot_wake()
         plot_powerup()
         plot_frame()
+        plot_hg()
     except MeasureError as error:
         raise SystemExit(f"doc/plots.py: {error}")
 

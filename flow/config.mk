@@ -22,9 +22,10 @@ export HOLD_SLACK_MARGIN = 0.1
 
 export CORE_UTILIZATION = 20
 
-# The stock grid's met5 straps need about 29 um of core height. With the
-# default 1 um margin the core snaps down to 10 rows (27.2 um) and pdngen
-# stops with PDN-0185, so the margin is widened to give an eleventh row.
+# The stock grid's met5 straps need about 29 um of core height, or pdngen
+# stops with PDN-0185. The counter alone snapped to 10 rows (27.2 um) with the
+# default 1 um margin, and the 2 um margin gave it an eleventh. With the level
+# select the core has 17 rows, and the margin is kept.
 export CORE_MARGIN = 2
 export OR_SEED = 7
 export NUM_CORES = 2

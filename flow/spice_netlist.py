@@ -5,7 +5,22 @@ import re
 import sys
 
 DESIGN = "refbuf_seq"
-PORTS = {"clk": "CLK", "pd": "PD", "kick": "KICK", "ready": "READY"}
+# Subcircuit pin order, as ip/refbuf.spice instantiates it
+PORTS = {
+    "clk": "CLK",
+    "pd": "PD",
+    "hg": "HG",
+    "gsel[1]": "GSEL1",
+    "gsel[0]": "GSEL0",
+    "kick": "KICK",
+    "ready": "READY",
+    "level_select[0]": "SELECT8",
+    "level_select[1]": "SELECT7",
+    "level_select[2]": "SELECT6",
+    "level_select[3]": "SELECT5",
+    "level_select[4]": "SELECT4",
+    "string_enable": "FOOT",
+}
 SUPPLIES = {"POWER": "VDD", "GROUND": "VSS"}
 FILL_PREFIX = "sky130_fd_sc_hd__fill_"
 
@@ -101,7 +116,7 @@ def read_def(path):
 
     pins = {}
     for words in def_statements(text, "PINS"):
-        pins[words[0]] = words[words.index("NET") + 1]
+        pins[unescape(words[0])] = unescape(words[words.index("NET") + 1])
 
     # Power pins
     supply_pins = {}
@@ -168,6 +183,10 @@ def build(args):
     nodes = {}
     taken = {supply.lower() for supply in SUPPLIES.values()}
     for pin, port in PORTS.items():
+        if pins[pin] in nodes:
+            raise NetlistError("pin %s shares net %s with another pin" % (pin, pins[pin]))
+        if pins[pin] not in nets:
+            raise NetlistError("pin %s is on net %s, which is not routed" % (pin, pins[pin]))
         nodes[pins[pin]] = port
         taken.add(port.lower())
     for net in sorted(nets):

@@ -23,6 +23,14 @@ class Mos:
     junctions: tuple = ()  # ad, as, pd, ps as written
 
 
+@dataclass(frozen=True)
+class Resistor:
+    cell: str
+    name: str
+    model: str
+    l: float
+
+
 def logical_lines(text):
     """(line number, text) with continuations joined and comments dropped."""
     lines = []
@@ -45,9 +53,9 @@ def number(text, where):
     return float(text)
 
 
-def parse(text, source="netlist"):
-    """Every kit MOS of every subcircuit in one SPICE file."""
-    devices = []
+def kit_instances(text, source):
+    """(where, cell, instance, model, parameters) of every kit device inside a subcircuit."""
+    found = []
     cell = None
     for number_, line in logical_lines(text):
         where = f"{source}:{number_}"
@@ -64,9 +72,6 @@ def parse(text, source="netlist"):
         models = [w for w in words[1:] if w.lower().startswith(KIT_PREFIX) and "=" not in w]
         if not models:
             continue
-        model = models[0][len(KIT_PREFIX):].lower()
-        if "fet" not in model:
-            continue
         if keyword[0] != "x":
             raise NetlistError(f"{where}: kit device {words[0]} must be a subcircuit instance (X)")
         if cell is None:
@@ -81,29 +86,57 @@ def parse(text, source="netlist"):
         for key in ("m", "mult"):
             if key in params and number(params[key], where) != 1:
                 raise NetlistError(f"{where}: {words[0]} uses {key}=; repeat the instance instead")
+        found.append((where, cell, words[0], models[0][len(KIT_PREFIX):].lower(), params))
+    if cell is not None:
+        raise NetlistError(f"{source}: .subckt {cell} has no .ends")
+    return found
+
+
+def parse(text, source="netlist"):
+    """Every kit MOS of every subcircuit in one SPICE file."""
+    devices = []
+    for where, cell, name, model, params in kit_instances(text, source):
+        if "fet" not in model:
+            continue
         for key in ("w", "l"):
             if key not in params:
-                raise NetlistError(f"{where}: {words[0]} has no {key}")
+                raise NetlistError(f"{where}: {name} has no {key}")
         nf = number(params.get("nf", "1"), where)
         if nf != int(nf) or nf < 1:
             raise NetlistError(f"{where}: nf={params['nf']} is not a positive integer")
         missing = [key for key in ("ad", "as", "pd", "ps") if key not in params]
         if missing:
-            raise NetlistError(f"{where}: {words[0]} has no {', '.join(missing)}")
+            raise NetlistError(f"{where}: {name} has no {', '.join(missing)}")
         junctions = tuple(number(params[key], where) for key in ("ad", "as", "pd", "ps"))
-        devices.append(Mos(cell, words[0], model, number(params["w"], where),
+        devices.append(Mos(cell, name, model, number(params["w"], where),
                            number(params["l"], where), int(nf), junctions))
-    if cell is not None:
-        raise NetlistError(f"{source}: .subckt {cell} has no .ends")
     return devices
+
+
+def parse_resistors(text, source="netlist"):
+    """Every kit poly resistor of every subcircuit in one SPICE file."""
+    resistors = []
+    for where, cell, name, model, params in kit_instances(text, source):
+        if not model.startswith("res_"):
+            continue
+        if "l" not in params:
+            raise NetlistError(f"{where}: {name} has no l")
+        resistors.append(Resistor(cell, name, model, number(params["l"], where)))
+    return resistors
+
+
+def netlist_files(ip_dir):
+    files = sorted(Path(ip_dir).glob("*.spice"))
+    if not files:
+        raise NetlistError(f"no SPICE netlists in {ip_dir}")
+    return files
 
 
 def read(ip_dir=IP_DIR):
     """Kit MOS devices of every ip/*.spice file, as (cell, instance, model, w, l, nf)."""
-    files = sorted(Path(ip_dir).glob("*.spice"))
-    if not files:
-        raise NetlistError(f"no SPICE netlists in {ip_dir}")
-    devices = []
-    for path in files:
-        devices += parse(path.read_text(), path.name)
-    return devices
+    return [device for path in netlist_files(ip_dir) for device in parse(path.read_text(), path.name)]
+
+
+def read_resistors(ip_dir=IP_DIR):
+    """Kit poly resistors of every ip/*.spice file, as (cell, instance, model, l)."""
+    return [device for path in netlist_files(ip_dir) for device in parse_resistors(path.read_text(), path.name)]

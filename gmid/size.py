@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from gmid import tables
+from gmid import resistors, tables
 from gmid.sweep import CORNERS, DEVICES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +24,8 @@ SIZED_KEYS = {"cell", "name", "model", "corner", "gmid", "l", "id", "vds"}
 SIZED_OPTIONAL = {"nf", "area_min", "why"}
 FIXED_KEYS = {"cell", "name", "model", "w", "l", "rule"}
 FIXED_OPTIONAL = {"nf", "why"}
+RESISTOR_KEYS = {"cell", "name", "model", "ohms", "why"}
+RESISTOR_TOLERANCE = 0.01  # of the designed resistance
 
 
 class SizingError(RuntimeError):
@@ -103,6 +105,26 @@ def check_entry(entry, label):
         raise SizingError(f"{label}: nf must be a positive integer")
 
 
+def read_resistors(path=DEVICE_FILE):
+    path = Path(path)
+    try:
+        entries = tomllib.loads(path.read_text()).get("resistor", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from error
+    seen = set()
+    for number, entry in enumerate(entries, 1):
+        label = f"{path.name} resistor {number}"
+        if entry.keys() != RESISTOR_KEYS:
+            raise SizingError(f"{label} must have exactly the keys {', '.join(sorted(RESISTOR_KEYS))}")
+        if isinstance(entry["ohms"], bool) or not isinstance(entry["ohms"], (int, float)) or entry["ohms"] <= 0:
+            raise SizingError(f"{label}: ohms must be a positive number")
+        key = (entry["cell"], entry["name"].lower())
+        if key in seen:
+            raise SizingError(f"{path.name}: {entry['cell']} {entry['name']} is listed twice")
+        seen.add(key)
+    return entries
+
+
 # SIZING
 def snap(value):
     return round(round(value / GRID) * GRID, 2)
@@ -167,6 +189,14 @@ def size_all(entries, table_dir=tables.TABLE_DIR):
     return [size_device(entry, load) for entry in entries]
 
 
+def size_resistors(entries, table):
+    """(entry, length) of every resistor entry, from the kit's end and body resistance at tt, 27 C."""
+    try:
+        return [(entry, resistors.length_for(table, entry["model"], entry["ohms"])) for entry in entries]
+    except resistors.ResistorError as error:
+        raise SizingError(str(error)) from error
+
+
 # JUNCTIONS
 def junctions(w, nf):
     """ad, as, pd, ps of a device of nf fingers, inner strips shared."""
@@ -225,15 +255,22 @@ def main(argv=None):
     parser.add_argument("--spice", action="store_true", help="print instance parameters instead")
     args = parser.parse_args(argv)
     sizes = size_all(read_devices(args.devices), args.tables)
+    lengths = size_resistors(read_resistors(args.devices), resistors.load(Path(args.tables) / "resistors.json"))
     if args.spice:
         for s in sizes:
             print(f"{s.cell:15s} {s.name:12s} sky130_fd_pr__{s.model} {spice_parameters(s)}")
+        for entry, length in lengths:
+            print(f"{entry['cell']:15s} {entry['name']:12s} sky130_fd_pr__{entry['model']} l={length:g}")
     else:
         print(format_sizes(sizes))
+        print()
+        for entry, length in lengths:
+            print(f"{entry['cell']:15s} {entry['name']:6s} {entry['model']:18s} {entry['ohms']:8g} ohm  "
+                  f"l={length:g} um  {entry['why']}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SizingError, tables.TableError) as error:
+    except (SizingError, tables.TableError, resistors.ResistorError) as error:
         sys.exit(f"gmid.size: {error}")

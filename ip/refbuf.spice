@@ -1,9 +1,10 @@
-.subckt refbuf REFIN REFOUT IBIAS PD CLK READY VDD VSS
+.subckt refbuf REFIN REFOUT IBIAS PD CLK HG GSEL1 GSEL0 READY VDD VSS
 
 * INN is tied to REFOUT, so the OTA runs in unity gain.
-xota REFIN REFOUT REFOUT IBIAS PD pdi vbn vbp vbt VDD VSS refbuf_ota
+xlevel REFIN inp select8 select7 select6 select5 select4 foot VDD VSS refbuf_level
+xota inp REFOUT REFOUT IBIAS PD pdi vbn vbp vbt VDD VSS refbuf_ota
 xkicker kick pdi vbn IBIAS vbp vbt VDD VSS refbuf_kicker
-xseq CLK pdi kick READY VDD VSS refbuf_seq
+xseq CLK pdi HG GSEL1 GSEL0 kick READY select8 select7 select6 select5 select4 foot VDD VSS refbuf_seq
 
 * READY PULL-DOWN
 * A flop can power up at 1, and the cells do nothing useful below about 0.9 V,

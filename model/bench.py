@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,15 @@ WINDOW = 2e-6  # s, each step's window in the settle bench
 PARAMETER_FREQUENCY = 1e6  # Hz, of the admittance runs
 CLOCK_PERIOD = 100e-9  # s, the bench clock, high for the first half of each period
 NOISE_BAND = (1.0, 10e6)  # Hz
+
+# Level change in model/level.sp, from the CLK edges that apply HG
+TAP = 4  # the slowest tap, which the level decks select
+HG_RISE, HG_FALL = 100e-9, 400e-9  # s
+LEVEL_WINDOW = 300e-9  # s, after each edge
+NEW_DELAY = 1e-9  # s, the new select starts to move, as the sequencer's clock-to-output
+OLD_DELAY = 1e-9  # s, the old select, on the same edge
+SELECT_EDGE = 0.2e-9  # s
+LEVEL_STATES = ["direct", "both", "tap"]  # the mux states of model/level_params.sp
 
 # Inner nets of the core, as the schematic names them and as extraction flattens them
 EXTRACTED_NETS = {
@@ -37,6 +47,7 @@ DEVICE_NAMES = ["i_tail", "i_inp", "i_inn", "i_cs", "i_load", "vdsat_cs", "vdsat
                 "r_load"]
 Y_NAMES = ["tail", "d1", "out1", "cz", "out", "inp", "cl", "vbp", "vbt"]
 WAKE_Y_NAMES = ["pd", "pdb", "pdi", "ib", "vbn", "dp", "dt"]
+CHANNEL_NAMES = [[f"c_{row}{column}" for column in "dgs"] for row in "dgs"]  # input device, drain, gate and source
 
 # Operating-point voltage of each replica terminal, and the model's node it stands for
 CORE_TERMINALS = {"v_tail": "tail", "v_d1": "d1", "v_out1": "out1", "v_cz": "cz", "v_refout": "out",
@@ -267,10 +278,11 @@ def core_at(folder, header, netlist, nets, level):
     # The tail's own capacitance is mostly in the channels on it, which follow their devices instead.
     starts = {"d1": 0.0, "out1": 0.0, "cz": 0.0, "out": 0.0, "vbp": vdd, "vbt": vdd}
     swings = swing_curves(shares, admittances, levels, starts, Y_NAMES)
-    pair = measure.read_columns(folder / f"{name}_pair", ["sweep", "c_pair"])
+    pair = measure.read_columns(folder / f"{name}_pair", ["sweep", *(entry for row in CHANNEL_NAMES for entry in row)])
+    channel = model.Channel(pair["sweep"], [[pair[entry] for entry in row] for row in CHANNEL_NAMES])
     core = model.core_from_runs(operating_point, admittance[np.ix_(nodes, nodes)], PARAMETER_FREQUENCY,
                                 admittance[Y_NAMES.index("cl"), Y_NAMES.index("cl")], laws, levels, swings,
-                                model.Curve(pair["sweep"], pair["c_pair"]))
+                                model.Curve(pair["sweep"], -pair["c_gs"]), channel)
     return core, operating_point
 
 
@@ -326,7 +338,67 @@ def wake_at(folder, header, netlist, nets, operating_point):
     )
 
 
+def level_at(folder, header, netlist, nets, source=LOW):
+    """The string, the foot and the mux switches, from replicas and from the block at REFIN = source.
+
+    The block itself must put INP where the replicas' units do, with the
+    direct path alone and with the tap alone.
+    """
+    text = schematic_sizes(deck_text(ROOT / "model/level_params.sp", header, netlist, nets, f".param vref={source}"))
+    for name in ("level_op", "level_z"):
+        (folder / name).unlink(missing_ok=True)
+    run_deck(folder, "level_params", text)
+    devices = read_row(folder / "level_devices.dat", [f"r_u{k}" for k in range(1, 9)] + ["r_foot"])
+    switch = measure.read_columns(folder / "level_switch", ["voltage", "g_direct", "g_tap"])
+    states = read_appended(folder / "level_op", ["state", "v_inp"])
+    impedance = read_appended(folder / "level_z", ["state", "real(z_inp)", "imag(z_inp)"])
+    if list(states["state"]) != list(range(len(LEVEL_STATES))) or list(impedance["state"]) != list(states["state"]):
+        raise BenchError("level_params did not run each mux state once, in order")
+
+    units = tuple(devices[f"r_u{k}"] for k in range(1, 9))
+    if min(units) <= 0 or devices["r_foot"] <= 0:
+        raise BenchError("a string unit or the foot has no positive resistance")
+    omega = 2 * math.pi * PARAMETER_FREQUENCY
+    admittance = 1 / (impedance["real(z_inp)"] + 1j * impedance["imag(z_inp)"])
+    capacitance = dict(zip(LEVEL_STATES, admittance.imag / omega))
+    level = model.Level(
+        units=units, r_foot=devices["r_foot"],
+        direct=model.Curve(switch["voltage"], switch["g_direct"]),
+        tap=model.Curve(switch["voltage"], switch["g_tap"]),
+        c_direct=capacitance["direct"], c_both=capacitance["both"], c_tap=capacitance["tap"],
+    )
+
+    expected = {"direct": source, "tap": source * model.tap_ratio(level, TAP)}
+    for state, v_inp in zip(LEVEL_STATES, states["v_inp"]):
+        if state in expected and abs(v_inp / expected[state] - 1) > 1e-3:
+            raise BenchError(f"the level block puts INP at {v_inp:.5g} V with the {state} path, where its units "
+                             f"put it at {expected[state]:.5g} V")
+    return level
+
+
 # TRANSISTOR RUNS
+def transistor_level(path):
+    """Each HG change's settling and its switches' gates crossing half the supply, from its CLK edge, s.
+
+    Returns the rise and the fall, each as the settling of REFOUT to 1 mV and
+    the instants at which the new path closes and the old one opens.
+    """
+    data = measure.read_columns(path, ["time", "v(vdd_pin)", "v(xlevel.gate8)", "v(xlevel.gate4)", "v(refout)"])
+    time, refout = data["time"], data["v(refout)"]
+    half = float(np.median(data["v(vdd_pin)"])) / 2
+    changes = []
+    for edge, new, old in ((HG_RISE, "v(xlevel.gate4)", "v(xlevel.gate8)"), (HG_FALL, "v(xlevel.gate8)", "v(xlevel.gate4)")):
+        instants = []
+        for gate, direction in ((new, +1), (old, -1)):
+            found = [t for t in measure.crossings(time, data[gate], half, direction) if edge < t < edge + LEVEL_WINDOW]
+            if len(found) != 1:
+                raise BenchError(f"{Path(path).name}: {gate} crosses half the supply {len(found)} times after the edge "
+                                 f"at {edge * 1e9:g} ns, expected once")
+            instants.append(found[0] - edge)
+        changes.append((measure.settle_time(time, refout, edge, edge + LEVEL_WINDOW), *instants))
+    return changes
+
+
 def transistor_wake(path):
     """PD falling to PDI falling and to REFOUT staying within 1 mV of its final value, s."""
     data = measure.read_columns(path, ["time", "v(pd)", "v(pdi)", "v(refout)"])
@@ -349,7 +421,24 @@ def noise_density(path):
     return frequency, density
 
 
+def spectrum_noise(path):
+    """RMS of an output noise spectrum over the band, V."""
+    data = measure.read_columns(path, ["frequency", "onoise_spectrum"])
+    frequency, density = data["frequency"], data["onoise_spectrum"]
+    if frequency[0] > NOISE_BAND[0] * 1.01 or frequency[-1] < NOISE_BAND[1] * 0.99 or np.any(density <= 0):
+        raise BenchError(f"{Path(path).name} does not cover {NOISE_BAND[0]:g} to {NOISE_BAND[1]:g} Hz with a density")
+    band = (frequency >= NOISE_BAND[0]) & (frequency <= NOISE_BAND[1])
+    return math.sqrt(float(np.trapezoid(density[band] ** 2, frequency[band])))
+
+
 # DESIGN DATA
+def corner_temperature(header):
+    found = re.findall(r"^\.temp\s+([-+0-9.eE]+)\s*$", Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise BenchError(f"the corner's header sets .temp {len(found)} times, expected once")
+    return float(found[0])
+
+
 def kick_length(deck=ROOT / "model/wake.sp"):
     """PD falling to KICK falling in the wake deck, s."""
     found = re.findall(r"^\.param\b.*\bkick=([0-9.]+)n\b", Path(deck).read_text(), re.MULTILINE)
@@ -434,6 +523,58 @@ def main():
 
         band = (frequency >= NOISE_BAND[0]) & (frequency <= NOISE_BAND[1])
         noise = model.output_noise(frequency[band], density[band], model.closed_loop(core_low, frequency[band]))
+
+        # SECOND LEVEL
+        level = level_at(folder, header, netlist, nets)
+        taps = {source: source * model.tap_ratio(level, TAP) for source in (LOW, HIGH)}
+        tap_cores = {source: core_at(folder, header, netlist, nets, taps[source]) for source in (LOW, HIGH)}
+        direct_cores = {LOW: (core_low, op_low), HIGH: (core_high, op_high)}
+
+        timing = {"rise": HG_RISE, "fall": HG_FALL, "stop": HG_FALL + LEVEL_WINDOW, "new_delay": NEW_DELAY,
+                  "old_delay": OLD_DELAY, "edge": SELECT_EDGE}
+        params = ".param " + " ".join(f"{name}={value:.6g}" for name, value in timing.items())
+        run_deck(folder, "level", deck_text(ROOT / "model/level.sp", header, netlist, nets, params))
+        level_times, overlaps = {}, []
+        for source, name in ((LOW, "low"), (HIGH, "high")):
+            changes = transistor_level(folder / f"level_{name}.dat")
+
+            # The mux switches change as their gates cross half the supply, and
+            # the foot halfway through the tap select's own edge.
+            for direction, (core, op), (settled, close, open_at), delay in zip(
+                    ("rise", "fall"), (tap_cores[source], direct_cores[source]), changes, (NEW_DELAY, OLD_DELAY)):
+                time, out = model.level_change(core, level, TAP, source, op["v_refin"], direction == "rise", close,
+                                               open_at, delay + SELECT_EDGE / 2, LEVEL_WINDOW)
+                level_times[f"hg_{direction}_{name}_ns"] = settled
+                level_times[f"model_hg_{direction}_{name}_ns"] = model.settle_time(time, out)
+                overlaps.append(open_at - close)
+
+        # noise with HG high, REFIN at its low end
+        temperature = corner_temperature(header)
+        text = deck_text(ROOT / "model/noise.sp", header, netlist, nets)
+        if ".param vref=0.3" not in text:
+            raise BenchError("model/noise.sp has no line .param vref=0.3 to move to the tap")
+        text = text.replace(".param vref=0.3", f".param vref={taps[LOW]:.6g}", 1)
+        run_deck(folder, "noise_tap", text.replace("noise_density.dat", "noise_tap_density.dat"))
+        tap_frequency, tap_density = noise_density(folder / "noise_tap_density.dat")
+        run_deck(folder, "level_noise", deck_text(ROOT / "model/level_noise.sp", header, netlist, nets))
+        level_noise = spectrum_noise(folder / "level_noise.dat")
+        inp = read_row(folder / "level_inp.dat", ["frequency", "imag(y_inp)"])
+
+        core_tap, _ = tap_cores[LOW]
+        _, r_tap = model.inp_source(level, TAP, LOW, False, True, True)
+        capacitance = core_tap.capacitance.copy()
+        capacitance[model.INP, model.INP] += level.c_tap
+        driven = replace(core_tap, r_source=r_tap, capacitance=capacitance)
+        band = (tap_frequency >= NOISE_BAND[0]) & (tap_frequency <= NOISE_BAND[1])
+        tap_frequency = tap_frequency[band]
+        # The OTA's own density, less the bench's 1 kOhm source that the noise run refers it through
+        own = np.sqrt(tap_density[band] ** 2 - model.resistor_density(level.r_source, temperature) ** 2)
+        ota_noise = model.output_noise(tap_frequency, own, model.closed_loop(driven, tap_frequency))
+        tap_noise = model.output_noise(tap_frequency,
+                                       np.full(tap_frequency.size, model.resistor_density(r_tap, temperature)),
+                                       model.source_response(driven, tap_frequency))
+        model_inp = model.input_admittance(core_tap, PARAMETER_FREQUENCY)[0].imag / (2 * math.pi * PARAMETER_FREQUENCY)
+        dc_gain = min(abs(model.loop_gain(core, 1.0)[0]) for core, _ in tap_cores.values())
     except (BenchError, model.ModelError, measure.MeasureError) as error:
         raise SystemExit(f"model bench: {error}")
 
@@ -481,6 +622,29 @@ def main():
         "zero_mhz": small["zero_hz"] / 1e6,
         "slew_rise_v_per_us": slew["rise"] / 1e6,
         "slew_fall_v_per_us": slew["fall"] / 1e6,
+    })
+
+    ratios = [model.level_ratio(level, k, dc_gain) / (k / 8) - 1 for k in (7, 6, 5, 4)]
+    level_errors = [abs(level_times[f"model_{name}"] / level_times[name] - 1)
+                    for name in level_times if not name.startswith("model_")]
+    inp_pf = inp["imag(y_inp)"] / (2 * math.pi * inp["frequency"]) * 1e12
+    figures.update({name: value * 1e9 for name, value in level_times.items()})
+    figures["overlap_min_ns"] = min(overlaps) * 1e9
+    figures.update({
+        "level_error_pct": 100 * max(level_errors),
+        "level_noise_uvrms": level_noise * 1e6,
+        "model_level_noise_uvrms": math.hypot(ota_noise, tap_noise) * 1e6,
+        "model_tap_noise_uvrms": tap_noise * 1e6,
+        "model_ratio_error_pct": 100 * max(ratios, key=abs),
+        "unit_kohm": float(np.mean(level.units[:-1])) / 1e3,
+        "top_unit_kohm": level.units[-1] / 1e3,
+        "foot_ohm": level.r_foot,
+        "mux_ohm": 1 / float(level.tap(taps[LOW])),
+        "tap_kohm": model.tap_resistance(level, TAP) / 1e3,
+        "inp_pf": inp_pf,
+        "model_inp_pf": model_inp * 1e12,
+        "level_block_ff": level.c_tap * 1e15,
+        "model_tap_tau_ns": r_tap * (model_inp + level.c_tap) * 1e9,
     })
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -128,15 +128,24 @@ unset appendwrite
 * The signal nodes are swept up from VSS and the bias gates down from VDD,
 * where the wake starts them, to 0.4 V past the operating point. The device
 * currents must be saved after the last reset, or a sweep returns its last
-* point throughout.
+* point throughout. The input device's capacitances among its drain, gate and
+* source are kept along its sweep.
 alterparam share=0
 reset
-save @m.xinp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xinp.msky130_fd_pr__pfet_01v8_lvt[cgs] @m.xmird.msky130_fd_pr__nfet_01v8[id] @m.xmiro.msky130_fd_pr__nfet_01v8[id] @m.xcs.msky130_fd_pr__nfet_01v8[id] @m.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpdiode.msky130_fd_pr__pfet_01v8_lvt[id] @m.xtail.msky130_fd_pr__pfet_01v8_lvt[id] @m.xtdiode.msky130_fd_pr__pfet_01v8_lvt[id] v(r_tail) v(r_d1) v(r_out1) v(r_vbp) v(r_vbt)
+save @m.xinp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xinp.msky130_fd_pr__pfet_01v8_lvt[cdd] @m.xinp.msky130_fd_pr__pfet_01v8_lvt[cdg] @m.xinp.msky130_fd_pr__pfet_01v8_lvt[cds] @m.xinp.msky130_fd_pr__pfet_01v8_lvt[cgd] @m.xinp.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.xinp.msky130_fd_pr__pfet_01v8_lvt[cgs] @m.xinp.msky130_fd_pr__pfet_01v8_lvt[csd] @m.xinp.msky130_fd_pr__pfet_01v8_lvt[csg] @m.xinp.msky130_fd_pr__pfet_01v8_lvt[css] @m.xmird.msky130_fd_pr__nfet_01v8[id] @m.xmiro.msky130_fd_pr__nfet_01v8[id] @m.xcs.msky130_fd_pr__nfet_01v8[id] @m.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpdiode.msky130_fd_pr__pfet_01v8_lvt[id] @m.xtail.msky130_fd_pr__pfet_01v8_lvt[id] @m.xtdiode.msky130_fd_pr__pfet_01v8_lvt[id] v(r_tail) v(r_d1) v(r_out1) v(r_vbp) v(r_vbt)
 dc vtail 0 $&tail_top 0.005
 let sweep = v(r_tail) - v_tail
 let i_pair = @m.xinp.msky130_fd_pr__pfet_01v8_lvt[id]
-let c_pair = -@m.xinp.msky130_fd_pr__pfet_01v8_lvt[cgs]
-wrdata core_pair sweep i_pair c_pair
+let c_dd = @m.xinp.msky130_fd_pr__pfet_01v8_lvt[cdd]
+let c_dg = @m.xinp.msky130_fd_pr__pfet_01v8_lvt[cdg]
+let c_ds = @m.xinp.msky130_fd_pr__pfet_01v8_lvt[cds]
+let c_gd = @m.xinp.msky130_fd_pr__pfet_01v8_lvt[cgd]
+let c_gg = @m.xinp.msky130_fd_pr__pfet_01v8_lvt[cgg]
+let c_gs = @m.xinp.msky130_fd_pr__pfet_01v8_lvt[cgs]
+let c_sd = @m.xinp.msky130_fd_pr__pfet_01v8_lvt[csd]
+let c_sg = @m.xinp.msky130_fd_pr__pfet_01v8_lvt[csg]
+let c_ss = @m.xinp.msky130_fd_pr__pfet_01v8_lvt[css]
+wrdata core_pair sweep i_pair c_dd c_dg c_ds c_gd c_gg c_gs c_sd c_sg c_ss
 dc vd1 0 $&d1_top 0.005
 let sweep = v(r_d1) - v_d1
 let i_diode = @m.xmird.msky130_fd_pr__nfet_01v8[id]

@@ -17,6 +17,9 @@ LOAD = len(NODES)  # the load capacitor's own node follows
 WAKE_NODES = ("dp", "dt", "ibias", "vbn")
 DP, DT, IBIAS, VBN = range(LOAD + 1, LOAD + 1 + len(WAKE_NODES))
 
+# Drain, gate and source of each input device, INN's gate on REFOUT
+INPUT_DEVICES = ((OUT1, INP, TAIL), (D1, OUT, TAIL))
+
 
 class ModelError(ValueError):
     pass
@@ -25,20 +28,21 @@ class ModelError(ValueError):
 class Curve:
     """One quantity against one voltage, tabulated from a DC sweep.
 
-    Interpolated monotonically. Outside the sweep the end values hold.
+    Interpolated monotonically. Outside the sweep the end values hold. A table
+    of quantities runs along its last axis.
     """
 
     def __init__(self, voltage, value):
         voltage = np.asarray(voltage, dtype=float)
         value = np.asarray(value, dtype=float)
-        if voltage.size < 4 or voltage.size != value.size:
+        if voltage.size < 4 or value.ndim == 0 or voltage.size != value.shape[-1]:
             raise ModelError("a sweep needs four or more matching points")
         if np.any(np.diff(voltage) <= 0):
             raise ModelError("a sweep must run upwards")
         if not np.all(np.isfinite(value)):
             raise ModelError("a sweep holds a value that is not finite")
         self.low, self.high = voltage[0], voltage[-1]
-        self.curve = PchipInterpolator(voltage, value)
+        self.curve = PchipInterpolator(voltage, value, axis=-1)
 
     def __call__(self, voltage):
         return self.curve(np.clip(voltage, self.low, self.high))
@@ -69,6 +73,27 @@ class Law(Curve):
     def linear(cls, slope, current=0.0, span=0.4):
         change = np.array([-span, -span / 2, span / 2, span])
         return cls(change, current + slope * change)
+
+    def __call__(self, change):
+        return super().__call__(change) - self.rest
+
+
+class Channel(Curve):
+    """Capacitances among an input device's drain, gate and source against the pair's change.
+
+    Entry [i, j] is the charge on terminal i per volt at terminal j, both
+    taken in the order drain, gate and source, as a change from the operating
+    point. Tabulated from the sweep of the pair's law.
+    """
+
+    def __init__(self, change, table):
+        table = np.asarray(table, dtype=float)
+        if table.shape[:2] != (3, 3):
+            raise ModelError("a channel needs a 3 by 3 table of capacitances")
+        super().__init__(change, table)
+        if not self.low < 0 < self.high:
+            raise ModelError("a channel must sweep upwards through its operating point")
+        self.rest = self.curve(0.0)
 
     def __call__(self, change):
         return super().__call__(change) - self.rest
@@ -125,6 +150,7 @@ class Core:
     levels: dict = None      # operating-point voltage of each node, for the wake
     swings: dict = None      # own capacitance of a node against its voltage, for the wake
     pair_gate: Curve = None  # input device's gate-source capacitance against the pair's change, for the wake
+    channel: Channel = None  # input device's own capacitances against the pair's change
 
     @property
     def gm_stage2(self):
@@ -186,7 +212,7 @@ class Core:
 
 # PARAMETERS FROM THE CORE'S RUNS
 def core_from_runs(operating_point, admittance, frequency, load_admittance, laws, levels=None, swings=None,
-                   pair_gate=None):
+                   pair_gate=None, channel=None):
     """The core from its operating point, nodal admittance matrix and device sweeps.
 
     admittance[i, j] is the current driven into node i per volt at node j, at
@@ -194,7 +220,8 @@ def core_from_runs(operating_point, admittance, frequency, load_admittance, laws
     imaginary parts over omega are capacitances. laws holds the pair, mirror,
     mirror_out, stage2, load, vbp_diode, tail and vbt_diode sweeps as Law
     objects of the drain current's magnitude. levels, swings and pair_gate
-    are only needed for the wake.
+    are only needed for the wake. Without a channel the capacitances hold
+    their operating-point values.
     """
     admittance = np.asarray(admittance, dtype=complex)
     if admittance.shape != (len(NODES), len(NODES)):
@@ -228,6 +255,15 @@ def core_from_runs(operating_point, admittance, frequency, load_admittance, laws
         if abs(laws[name].slope / gm - 1) > 0.05:
             raise ModelError(f"the {name} sweep's slope {laws[name].slope:g} S differs from its gm {gm:g} S")
 
+    # The admittance runs add about 10 fF of wiring to each coupling, so only those through the channel are compared.
+    if channel is not None:
+        terminals = INPUT_DEVICES[0]
+        for i, j in ((0, 1), (0, 2), (1, 2), (2, 1)):
+            swept, run = channel.rest[i, j], capacitance[terminals[i], terminals[j]]
+            if abs(swept / run - 1) > 0.1:
+                raise ModelError(f"the input device's {'dgs'[i]}{'dgs'[j]} capacitance {swept:g} F from its sweep "
+                                 f"differs from {run:g} F in the admittance runs")
+
     c_load = load_admittance.imag / omega
     if min(operating_point["i_tail"], operating_point["i_cs"]) <= 0 or c_load <= 0 or operating_point["r_load"] <= 0:
         raise ModelError("an operating-point current or the load is not positive")
@@ -252,6 +288,7 @@ def core_from_runs(operating_point, admittance, frequency, load_admittance, laws
         levels=levels,
         swings=swings,
         pair_gate=pair_gate,
+        channel=channel,
     )
 
 
@@ -300,6 +337,22 @@ def capacitance_matrix(core):
     return capacitance
 
 
+def nodal_capacitance(core, v):
+    """The capacitance matrix for node changes v, with each input device's channel at its own state.
+
+    A large step turns one input device off while the other carries the whole
+    tail current, and the channel charge of each follows its current.
+    """
+    capacitance = capacitance_matrix(core)
+    if core.channel is None:
+        return capacitance
+    well = core.pair.slope / core.gm_pair
+    for terminals in INPUT_DEVICES:
+        gate = terminals[1]
+        capacitance[np.ix_(terminals, terminals)] += core.channel(v[TAIL] - v[gate] / well)
+    return capacitance
+
+
 def steady_state(core, level):
     """Node changes with REFIN held level volts from the operating point."""
     guess = np.zeros(LOAD + 1)
@@ -312,7 +365,6 @@ def steady_state(core, level):
 
 def step_response(core, step, duration, start=None, edge=1e-9, points=20001):
     """REFOUT's change for a REFIN step with a linear edge, from start (default: the operating point)."""
-    inverse = np.linalg.inv(capacitance_matrix(core))
     start = np.zeros(LOAD + 1) if start is None else np.asarray(start, dtype=float)
     base = start[INP]
 
@@ -320,7 +372,7 @@ def step_response(core, step, duration, start=None, edge=1e-9, points=20001):
         return base + step * min(max(t / edge, 0.0), 1.0)
 
     def slope(t, v):
-        return inverse @ node_currents(core, v, source(t))
+        return np.linalg.solve(nodal_capacitance(core, v), node_currents(core, v, source(t)))
 
     time = np.linspace(0, duration, points)
     solution = solve_ivp(slope, (0, duration), start, method="LSODA", t_eval=time,
@@ -659,3 +711,182 @@ def ready_window(lag, n_kick, n_wait, period, high_share=0.5, synchroniser=2):
         "ready": (lag + (ready_edge - 1 - high_share) * period, lag + (ready_edge - high_share) * period),
         "ready_lost_edge": lag + ready_edge * period,
     }
+
+
+# SECOND REFERENCE LEVEL
+@dataclass(frozen=True)
+class Level:
+    """The string, its foot switch and the mux from REFIN to INP.
+
+    units holds the string's resistors from the foot up, the top one short by
+    the source. direct and tap give a closed mux switch's conductance against
+    its channel voltage, for SELECT8 and for a tap. Resistances in ohm,
+    conductances in S, and capacitances in F.
+    """
+
+    units: tuple
+    r_foot: float
+    direct: Curve
+    tap: Curve
+    c_direct: float          # the block's own at INP, direct path alone
+    c_both: float            # direct path and tap together
+    c_tap: float             # tap alone, with the foot on
+    r_source: float = 1e3    # REFIN source
+
+    def below(self, k):
+        """Tap k to VSS, foot included."""
+        return sum(self.units[:k]) + self.r_foot
+
+    def above(self, k):
+        """Tap k to the source ahead of REFIN."""
+        return self.r_source + sum(self.units[k:])
+
+    def capacitance(self, direct, tap):
+        return {(True, False): self.c_direct, (True, True): self.c_both, (False, True): self.c_tap}[(direct, tap)]
+
+
+def tap_ratio(level, k):
+    """Tap k over the source: R_below / (R_source + R_string)."""
+    return level.below(k) / (level.below(k) + level.above(k))
+
+
+def level_ratio(level, k, gain):
+    """REFOUT over the source with tap k selected: the tap's ratio times A / (1 + A)."""
+    return tap_ratio(level, k) * gain / (1 + gain)
+
+
+def tap_resistance(level, k):
+    """Thevenin resistance of tap k with the foot on: R_above in parallel with R_below."""
+    above, below = level.above(k), level.below(k)
+    return above * below / (above + below)
+
+
+def inp_source(level, k, source, direct, tap, foot):
+    """Voltage and resistance that INP sees through the closed mux switches, V and ohm.
+
+    Each switch is taken at the voltage of its string node with INP open.
+    With both closed, INP sits between REFIN and the tap, set by the two paths.
+    """
+    if not (direct or tap):
+        raise ModelError("INP floats with every mux switch open")
+    g_source = 1 / level.r_source
+    g_up = 1 / sum(level.units[k:])
+    g_down = 1 / level.below(k) if foot else 0.0
+
+    # nodes REFIN and tap
+    string = np.array([[g_source + g_up, -g_up], [-g_up, g_up + g_down]])
+    refin, node = np.linalg.solve(string, [g_source * source, 0.0])
+
+    # INP joins them through the closed switches
+    matrix = np.zeros((3, 3))
+    matrix[:2, :2] = string
+    for row, conductance in ((0, level.direct(refin) if direct else 0.0), (1, level.tap(node) if tap else 0.0)):
+        matrix[row, row] += conductance
+        matrix[2, 2] += conductance
+        matrix[row, 2] -= conductance
+        matrix[2, row] -= conductance
+    voltage = np.linalg.solve(matrix, [g_source * source, 0.0, 0.0])[2]
+    resistance = np.linalg.solve(matrix, [0.0, 0.0, 1.0])[2]
+    return float(voltage), float(resistance)
+
+
+def level_phases(level, k, source, rising, close, open_at, foot):
+    """INP's source through an HG change at tap k, as (start, voltage, resistance, capacitance) from the clock edge.
+
+    The new path's switch closes at close and the old one's opens at open_at.
+    The foot turns on at foot as HG rises, and off as it falls.
+    """
+    state = {"direct": rising, "tap": not rising, "foot": not rising}
+    changes = {"close": ("tap" if rising else "direct", True), "open": ("direct" if rising else "tap", False),
+               "foot": ("foot", rising)}
+    states = [(0.0, dict(state))]
+    for instant, event in sorted(((close, "close"), (open_at, "open"), (foot, "foot"))):
+        switch, closed = changes[event]
+        state[switch] = closed
+        states.append((instant, dict(state)))
+    return [(start, *inp_source(level, k, source, now["direct"], now["tap"], now["foot"]),
+             level.capacitance(now["direct"], now["tap"])) for start, now in states]
+
+
+def driven_response(core, phases, rest, duration, points=20001):
+    """REFOUT's change while INP is driven through each phase's source in turn.
+
+    phases are (start, voltage, resistance, capacitance): from start on, INP
+    sees the voltage through the resistance and carries the capacitance beside
+    the core's own. rest is INP's level at the core's operating point. The
+    response starts in the first phase's steady state.
+    """
+    def phase_core(resistance, extra):
+        capacitance = core.capacitance.copy()
+        capacitance[INP, INP] += extra
+        return replace(core, r_source=resistance, capacitance=capacitance)
+
+    def slope(driven, drive):
+        return lambda t, v: np.linalg.solve(nodal_capacitance(driven, v), node_currents(driven, v, drive))
+
+    state = steady_state(phase_core(*phases[0][2:]), phases[0][1] - rest)
+    grid = np.linspace(0, duration, points)
+    ends = [phase[0] for phase in phases[1:]] + [duration]
+    times, values = [], []
+    for (begin, voltage, resistance, extra), end in zip(phases, ends):
+        if end <= begin:
+            continue
+        inside = grid[(grid > begin) & (grid < end)]
+        solution = solve_ivp(slope(phase_core(resistance, extra), voltage - rest), (begin, end), state,
+                             method="LSODA", t_eval=np.concatenate([[begin], inside, [end]]),
+                             rtol=1e-5, atol=1e-7, max_step=2e-9)
+        if not solution.success:
+            raise ModelError(f"level change: {solution.message}")
+        state = solution.y[:, -1]
+        times.append(solution.t[:-1])
+        values.append(solution.y[OUT, :-1])
+    times.append([duration])
+    values.append([state[OUT]])
+    return np.concatenate(times), np.concatenate(values)
+
+
+def level_change(core, level, k, source, rest, rising, close, open_at, foot, duration):
+    """REFOUT's change from the clock edge of an HG change at tap k, s and V."""
+    return driven_response(core, level_phases(level, k, source, rising, close, open_at, foot), rest, duration)
+
+
+def node_jacobian(core, delta=1e-7):
+    """The nodal equations linearised about the operating point."""
+    size = LOAD + 1
+    jacobian = np.empty((size, size))
+    for k in range(size):
+        nudge = np.zeros(size)
+        nudge[k] = delta
+        jacobian[:, k] = (node_currents(core, nudge, 0.0) - node_currents(core, -nudge, 0.0)) / (2 * delta)
+    return jacobian
+
+
+def source_response(core, frequency, delta=1e-7):
+    """REFOUT per volt of the source ahead of INP, through its resistance and INP's capacitance."""
+    rest = np.zeros(LOAD + 1)
+    jacobian = node_jacobian(core, delta)
+    drive = (node_currents(core, rest, delta) - node_currents(core, rest, -delta)) / (2 * delta)
+    capacitance = capacitance_matrix(core)
+    return np.array([np.linalg.solve(2j * math.pi * f * capacitance - jacobian, drive)[OUT]
+                     for f in np.atleast_1d(frequency)])
+
+
+def input_admittance(core, frequency):
+    """Current into INP per volt of an ideal source on it, with the loop closed."""
+    driven = replace(core, r_source=math.inf)
+    jacobian = node_jacobian(driven)
+    capacitance = capacitance_matrix(driven)
+    others = [n for n in range(LOAD + 1) if n != INP]
+    admittance = []
+    for f in np.atleast_1d(frequency):
+        matrix = 2j * math.pi * f * capacitance - jacobian
+        v = np.zeros(LOAD + 1, dtype=complex)
+        v[INP] = 1
+        v[others] = np.linalg.solve(matrix[np.ix_(others, others)], -matrix[others, INP])
+        admittance.append(matrix[INP] @ v)
+    return np.array(admittance)
+
+
+def resistor_density(resistance, temperature_c):
+    """Thermal noise density of a resistance, the root of 4kTR, V/sqrt(Hz)."""
+    return math.sqrt(4 * BOLTZMANN * (temperature_c + 273.15) * resistance)

@@ -471,3 +471,81 @@ def test_wake_missing_column(tmp_path):
     shutil.copy(CASES / "frame_no_columns.dat", tmp_path / "wake.dat")
     with pytest.raises(measure.MeasureError, match="no column"):
         measure.bench_wake(tmp_path)
+
+
+# SECOND LEVEL
+
+
+HG_SCHEDULE = [  # time of the HG or GSEL change, HG, GSEL code
+    (1.22e-6, 0, 3), (1.42e-6, 0, 0), (1.52e-6, 1, 0), (1.82e-6, 0, 0), (2.02e-6, 0, 1), (2.12e-6, 1, 1),
+    (2.42e-6, 0, 1), (2.62e-6, 0, 2), (2.72e-6, 1, 2), (3.02e-6, 0, 2), (3.22e-6, 0, 3), (3.32e-6, 1, 3),
+]
+
+
+def synthetic_hg(tmp_path, tau=10e-9, slow=None, ready_drop=False, schedule=HG_SCHEDULE):
+    """A wake into 4/8 and every HG change, each settling with tau from the next CLK edge.
+
+    slow maps an index of the HG changes onto its own time constant.
+    """
+    time = np.arange(0, 3.7e-6, 0.5e-9)
+    vdd = np.full_like(time, 1.8)
+    clk = np.where((time % 100e-9) < 50e-9, 1.8, 0.0)
+    pd = np.where(time < 0.53e-6, 1.8, 0.54)
+    hg = np.full_like(time, 1.8)
+    code = np.full_like(time, 3.0)
+    for at, level, value in schedule:
+        hg[time >= at] = 1.8 * level
+        code[time >= at] = value
+    gsel1 = np.where(code >= 2, 1.8, 0.0)
+    gsel0 = np.where(code % 2 == 1, 1.8, 0.0)
+
+    refin = 0.4
+    refout = first_order(time, 0.53e-6, refin / 2, 40e-9)
+    target, changes = refin / 2, 0
+    for at, level, value in schedule:
+        new = refin * (7 - value) / 8 if level else refin
+        if abs(new - target) < 1e-9:
+            continue
+        edge = (math.floor(at / 100e-9) + 1) * 100e-9
+        constant = (slow or {}).get(changes, tau)
+        refout = np.where(time < edge, refout, target + (new - target) * (1 - np.exp(-(time - edge) / constant)))
+        target, changes = new, changes + 1
+    ready = np.where(time >= 1.1e-6, 1.8, 0.0)
+    if ready_drop:
+        ready[(time >= 2.0e-6) & (time < 2.05e-6)] = 0.0
+
+    lines = [" time v(vdd_pin) v(pd) v(clk) v(hg) v(gsel1) v(gsel0) v(refout) v(ready)"]
+    for row in zip(time, vdd, pd, clk, hg, gsel1, gsel0, refout, ready):
+        lines.append(" " + " ".join(f"{value:.12e}" for value in row))
+    (tmp_path / "hg.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_hg_known_answer(tmp_path):
+    synthetic_hg(tmp_path)
+    figures = measure.bench_hg(tmp_path)
+    assert figures["wake_k"] == 4
+    assert figures["wake_ns"] == pytest.approx(570, abs=1)  # READY at 1.1 us
+    assert figures["wake_settle_ns"] == pytest.approx(40 * math.log(200), rel=0.02)
+    assert figures["ready_drops"] == 0
+    # the 4/8 to 8/8 change is 0.2 V, the others 0.05 to 0.2 V
+    assert figures["settle_ns_k4_hg_fall"] == pytest.approx(10 * math.log(200), rel=0.02)
+    assert figures["settle_ns_k7_hg_rise"] == pytest.approx(10 * math.log(50), rel=0.02)
+    assert figures["settle_ns"] == pytest.approx(10 * math.log(200), rel=0.02)
+
+
+def test_hg_worst_change_is_reported(tmp_path):
+    synthetic_hg(tmp_path, slow={5: 30e-9})  # the sixth change, HG rising to 5/8
+    figures = measure.bench_hg(tmp_path)
+    assert figures["settle_ns_k5_hg_rise"] == pytest.approx(30 * math.log(150), rel=0.02)
+    assert figures["settle_ns"] == figures["settle_ns_k5_hg_rise"]
+
+
+def test_hg_ready_drop_is_counted(tmp_path):
+    synthetic_hg(tmp_path, ready_drop=True)
+    assert measure.bench_hg(tmp_path)["ready_drops"] == 1
+
+
+def test_hg_needs_every_code(tmp_path):
+    synthetic_hg(tmp_path, schedule=[row for row in HG_SCHEDULE if row[0] < 2.7e-6])
+    with pytest.raises(measure.MeasureError, match="every code"):
+        measure.bench_hg(tmp_path)

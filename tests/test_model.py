@@ -99,6 +99,57 @@ def test_loop_gain_of_the_single_pole_follower():
     assert abs(loop[0]) / abs(loop[1]) == pytest.approx(10, rel=0.02)
 
 
+def channel(scale=1.0, span=0.4):
+    """An input device's capacitances that grow by scale times their rest value per volt of the pair's change."""
+    rest = np.array([[0.0, -0.2, 0.25], [0.0, 0.55, -0.55], [0.0, -0.3, 0.35]]) * 1e-12
+    change = np.linspace(-span, span, 81)
+    return model.Channel(change, rest[:, :, None] * (1 + scale * change))
+
+
+def test_each_input_device_moves_its_own_channel():
+    core, _ = case_core("single_pole")
+    # the well makes a source change count 1.2 times a gate change
+    core = replace(core, pair=model.Law.square(core.i_tail / 2, 1.2 * core.gm_pair), channel=channel())
+    well = core.pair.slope / core.gm_pair
+    assert well == pytest.approx(1.2, rel=1e-3)
+    # INP keeps its device at rest as the tail rises, and INN is 0.2 V further on
+    v = np.zeros(model.LOAD + 1)
+    v[[model.TAIL, model.INP, model.OUT]] = 0.1, 0.1 * well, -0.1 * well
+    change = model.nodal_capacitance(core, v) - model.capacitance_matrix(core)
+    inn = (model.D1, model.OUT, model.TAIL)
+    assert change[np.ix_(inn, inn)] == pytest.approx(0.2 * core.channel.rest, rel=1e-9, abs=1e-21)
+    change[np.ix_(inn, inn)] = 0
+    assert change == pytest.approx(0, abs=1e-21)
+
+
+def test_a_channel_held_at_rest_leaves_the_step_alone():
+    core, expect = case_core("slew_limited")
+    held = replace(core, channel=channel(scale=0.0))
+    assert model.settling(held, expect["step"])[0] == model.settling(core, expect["step"])[0]
+
+
+def test_an_input_device_turned_off_drops_its_source_capacitance():
+    core, expect = case_core("slew_limited")
+    source = core.c_miller / 2
+    capacitance = core.capacitance.copy()
+    capacitance[model.TAIL, model.TAIL] += 2 * source
+    held = replace(core, capacitance=capacitance)
+    change = np.linspace(-0.4, 0.4, 801)
+    table = np.zeros((3, 3, change.size))
+    table[2, 2] = source * np.clip(1 + change / 5e-3, 0, 1)
+    moving = replace(held, channel=model.Channel(change, table))
+    # Rising, INP's device is off and the tail follows REFOUT, so the slew is
+    # i_tail / (Cc + C_tail). That is 1 V/us with both shares held and 1.33 V/us
+    # once INP's share is gone.
+    rate = core.i_tail / core.c_miller / 1e6
+    for shares, state in ((2, held), (1, moving)):
+        _, time, out = model.settling(state, expect["step"])
+        assert slope(time, out) == pytest.approx(rate / (1 + shares / 2), rel=0.01)
+        phases = [(0.0, 0.0, core.r_source, 0.0), (1e-9, expect["step"], core.r_source, 0.0)]
+        time, out = model.driven_response(state, phases, 0.0, 2e-6)
+        assert slope(time, out) == pytest.approx(rate / (1 + shares / 2), rel=0.01)
+
+
 def test_static_error_and_offset():
     assert model.follower_error(60, 0.5) == pytest.approx(0.5 / 1001)
     assert model.offset_at_output(1e-3, 60) == pytest.approx(3e-3 * 1000 / 1001)
@@ -174,6 +225,23 @@ def test_a_sweep_that_disagrees_with_the_admittance_is_refused():
     laws["stage2"] = model.Law.square(150e-6, 1.5e-3)
     with pytest.raises(model.ModelError, match="stage2"):
         model.core_from_runs(case["operating_point"], matrix, case["frequency"], load, laws)
+
+
+def test_a_channel_that_disagrees_with_the_admittance_is_refused():
+    case, matrix, load, laws = admittance_case()
+    swept = channel()
+    drain, gate, source = model.INPUT_DEVICES[0]
+    omega = 2 * math.pi * case["frequency"]
+    for (i, a), (j, b) in [((0, drain), (1, gate)), ((0, drain), (2, source)), ((1, gate), (2, source)),
+                           ((2, source), (1, gate))]:
+        matrix[a, b] += 1j * omega * (swept.rest[i, j] + 10e-15)
+    core = model.core_from_runs(case["operating_point"], matrix, case["frequency"], load, laws, channel=swept)
+    assert core.channel is swept
+    # gate and source swapped
+    change = np.linspace(-0.4, 0.4, 81)
+    swapped = model.Channel(change, swept.curve(change)[[0, 2, 1]][:, [0, 2, 1]])
+    with pytest.raises(model.ModelError, match="input device"):
+        model.core_from_runs(case["operating_point"], matrix, case["frequency"], load, laws, channel=swapped)
 
 
 # WAKE
@@ -263,6 +331,97 @@ def test_sequencer_without_a_count_fails():
         bench.sequencer_counts(CASES / "seq_no_wait.sv")
 
 
+# SECOND LEVEL
+def level_case(**changes):
+    case = tomllib.loads((CASES / "level_string.toml").read_text())
+    voltage = np.linspace(0, 1, 5)
+    switch = model.Curve(voltage, np.full(voltage.size, case.pop("switch_conductance")))
+    case["units"] = tuple(case["units"])
+    case.update(changes)
+    return model.Level(direct=switch, tap=switch, **case)
+
+
+def test_taps_of_an_ideal_string_are_eighths_of_the_source():
+    level = level_case()
+    for k in (7, 6, 5, 4):
+        assert model.tap_ratio(level, k) == pytest.approx(k / 8, rel=1e-12)
+    assert model.level_ratio(level, 4, 1000) == pytest.approx(0.5 * 1000 / 1001, rel=1e-12)
+    # 48 ohm of foot: (24 + 0.048) / (48 + 0.048)
+    footed = level_case(r_foot=48.0)
+    assert model.tap_ratio(footed, 4) == pytest.approx(24.048 / 48.048, rel=1e-12)
+
+
+def test_tap_resistance_of_a_known_string():
+    level = level_case()
+    # 24 kOhm above, source included, and 24 kOhm below
+    assert model.tap_resistance(level, 4) == pytest.approx(12e3, rel=1e-12)
+    # 6 kOhm above and 42 kOhm below
+    assert model.tap_resistance(level, 7) == pytest.approx(6e3 * 42e3 / 48e3, rel=1e-12)
+
+
+def test_inp_source_in_each_mux_state():
+    level = level_case()
+    # direct path alone: the unloaded source through 1 kOhm and the switch
+    assert model.inp_source(level, 4, 0.3, True, False, False) == pytest.approx((0.3, 1.5e3), rel=1e-9)
+    # tap alone: half the source through 12 kOhm and the switch
+    assert model.inp_source(level, 4, 0.3, False, True, True) == pytest.approx((0.15, 12.5e3), rel=1e-9)
+    # tap alone with the foot off: the whole source through 24 kOhm and the switch
+    assert model.inp_source(level, 4, 0.3, False, True, False) == pytest.approx((0.3, 24.5e3), rel=1e-9)
+    # Both: the two switches, 1 kOhm, bridge the 23 kOhm from REFIN to the tap,
+    # which leaves 958.3 ohm under the source's 1 kOhm above the tap's 24 kOhm.
+    # REFIN sits at 0.961477 and the tap at 0.924559 of the source, INP halfway.
+    voltage, _ = model.inp_source(level, 4, 1.0, True, True, True)
+    assert voltage == pytest.approx((0.961477 + 0.924559) / 2, rel=1e-5)
+    with pytest.raises(model.ModelError, match="floats"):
+        model.inp_source(level, 4, 0.3, False, False, True)
+
+
+def test_level_change_makes_before_it_breaks():
+    level = level_case()
+    rising = model.level_phases(level, 4, 0.3, True, 1.5e-9, 2.5e-9, 1.1e-9)
+    assert [phase[0] for phase in rising] == [0.0, 1.1e-9, 1.5e-9, 2.5e-9]
+    # the foot loads REFIN before the tap joins: 42 kOhm + 5 kOhm under 1 kOhm
+    assert rising[1][1] == pytest.approx(0.3 * 47 / 48, rel=1e-9)
+    assert [phase[1] for phase in rising][::3] == pytest.approx([0.3, 0.15])
+    assert [phase[3] for phase in rising] == [30e-15, 30e-15, 40e-15, 25e-15]
+    falling = model.level_phases(level, 4, 0.3, False, 1.5e-9, 2.5e-9, 1.1e-9)
+    assert [phase[1] for phase in falling][::3] == pytest.approx([0.15, 0.3])
+    # the foot opens first, and the tap alone then sees the whole source
+    assert falling[1][1:3] == pytest.approx((0.3, 24.5e3), rel=1e-9)
+    with pytest.raises(model.ModelError, match="floats"):
+        model.level_phases(level, 4, 0.3, True, 2.5e-9, 1.5e-9, 1.1e-9)
+
+
+def test_source_rc_ahead_of_the_single_pole_follower():
+    core, _ = case_core("single_pole")
+    extra = 5e-12 - core.capacitance[model.INP, model.INP]
+    # 10 kOhm and 5 pF, 50 ns, ahead of the loop's 100 ns: a 0.25 V step leaves
+    # 0.25 V (2 x - x^2), x = exp(-t / 100 ns), which falls to 1 mV at 621.36 ns.
+    phases = [(0.0, 0.05, 10e3, extra), (10e-9, 0.3, 10e3, extra)]
+    time, out = model.driven_response(core, phases, 0.3, 1.2e-6)
+    assert out[0] == pytest.approx(-0.25, rel=1e-3)
+    assert (model.settle_time(time, out) - 10e-9) * 1e9 == pytest.approx(621.36, rel=0.01)
+
+
+def test_source_response_and_input_admittance_of_the_single_pole_follower():
+    core, _ = case_core("single_pole")
+    capacitance = core.capacitance.copy()
+    capacitance[model.INP, model.INP] = 5e-12
+    driven = replace(core, r_source=10e3, capacitance=capacitance)
+    # the 50 ns RC and the loop's pole at 1.59 MHz, both at 1 MHz
+    response = model.source_response(driven, [1e3, 1e6])
+    assert abs(response[0]) == pytest.approx(1, abs=1e-3)
+    assert abs(response[1]) == pytest.approx(0.8078, rel=0.02)
+    # the linear pair has no gate capacitance, so INP presents its own 5 pF
+    admittance = model.input_admittance(driven, 1e6)[0]
+    assert admittance.imag / (2 * math.pi * 1e6) == pytest.approx(5e-12, rel=1e-6)
+
+
+def test_thermal_density_of_the_tap():
+    # 4 k T R at 27 C and 12.5 kOhm
+    assert model.resistor_density(12.5e3, 27) == pytest.approx(14.394e-9, rel=1e-4)
+
+
 # SIMULATOR OUTPUT
 def test_operating_point_row_is_read():
     row = bench.read_row(CASES / "op_nan.dat", ["i_tail"])
@@ -341,3 +500,47 @@ def test_a_noise_run_short_of_the_band_fails(tmp_path):
     path.write_text(" frequency inoise_spectrum\n 10 2e-7\n 1e3 1e-7\n 1e6 3e-8\n")
     with pytest.raises(bench.BenchError, match="does not cover"):
         bench.noise_density(path)
+
+
+def test_level_change_is_timed_from_each_clock_edge(tmp_path):
+    # REFOUT leaves its level 50 ns after each edge and decays with 20 ns to the
+    # next, 150 mV away: settled 50 ns + 20 ns ln(150) = 150.21 ns after the edge.
+    # The new path's gate ramps up from 1 to 2 ns and the old one's down from 2 to 3 ns.
+    time = np.linspace(0, bench.HG_FALL + bench.LEVEL_WINDOW, 70001)
+    refout = np.full(time.size, 0.3)
+    gates = {"gate8": np.full(time.size, 1.8), "gate4": np.zeros(time.size)}
+    for edge, start, end, new, old in ((bench.HG_RISE, 0.3, 0.15, "gate4", "gate8"),
+                                       (bench.HG_FALL, 0.15, 0.3, "gate8", "gate4")):
+        moving = time >= edge + 50e-9
+        refout[moving] = end + (start - end) * np.exp(-(time[moving] - edge - 50e-9) / 20e-9)
+        after = time >= edge
+        gates[new][after] = np.interp(time[after] - edge, [1e-9, 2e-9], [0, 1.8])
+        gates[old][after] = np.interp(time[after] - edge, [2e-9, 3e-9], [1.8, 0])
+    path = tmp_path / "level_low.dat"
+    np.savetxt(path, np.column_stack([time, np.full(time.size, 1.8), gates["gate8"], gates["gate4"], refout]),
+               header="time v(vdd_pin) v(xlevel.gate8) v(xlevel.gate4) v(refout)", comments="")
+    for settled, close, open_at in bench.transistor_level(path):
+        assert settled * 1e9 == pytest.approx(150.21, abs=0.05)
+        assert close * 1e9 == pytest.approx(1.5, abs=0.01)
+        assert open_at * 1e9 == pytest.approx(2.5, abs=0.01)
+
+
+def test_output_noise_spectrum_over_the_band(tmp_path):
+    path = tmp_path / "level_noise.dat"
+    frequency = np.logspace(0, 7, 141)
+    np.savetxt(path, np.column_stack([frequency, np.full(frequency.size, 10e-9)]),
+               header="frequency onoise_spectrum", comments="")
+    assert bench.spectrum_noise(path) == pytest.approx(10e-9 * math.sqrt(10e6 - 1), rel=1e-9)
+    np.savetxt(path, np.column_stack([frequency[:-20], np.full(frequency.size - 20, 10e-9)]),
+               header="frequency onoise_spectrum", comments="")
+    with pytest.raises(bench.BenchError, match="does not cover"):
+        bench.spectrum_noise(path)
+
+
+def test_corner_temperature_is_read_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1\n.temp -40\n.param vdd=1.62\n")
+    assert bench.corner_temperature(header) == -40
+    header.write_text(".option seed=1\n")
+    with pytest.raises(bench.BenchError, match="temp"):
+        bench.corner_temperature(header)

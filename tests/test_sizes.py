@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from gmid import netlist, size, tables
+from gmid import netlist, resistors, size, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE_INDEX = ROOT / "build" / "gmid" / "tables" / "index.json"
@@ -43,6 +43,43 @@ def test_netlists_match_sizing():
         if any(abs(a - b) > 0.006 for a, b in zip(device.junctions, expected)):
             problems.append(f"{label}: ad, as, pd, ps = {device.junctions} in ip/, {expected} for w and nf")
     assert not problems, "netlists and sizing disagree:\n" + "\n".join(problems)
+
+
+def test_resistors_match_sizing():
+    need_tables()
+    try:
+        found = {(r.cell.lower(), r.name.lower()): r for r in netlist.read_resistors(ROOT / "ip")}
+        table = resistors.load(TABLE_INDEX.parent / "resistors.json")
+    except (netlist.NetlistError, resistors.ResistorError) as error:
+        pytest.fail(str(error))
+    entries = {(e["cell"].lower(), e["name"].lower()): e for e in size.read_resistors()}
+
+    problems = []
+    for key in sorted(found.keys() - entries.keys()):
+        problems.append(f"{found[key].cell} {found[key].name} has no [[resistor]] in gmid/devices.toml")
+    for key in sorted(entries.keys() - found.keys()):
+        problems.append(f"gmid/devices.toml lists resistor {key[0]} {key[1]}, which is not in ip/")
+    for key in sorted(found.keys() & entries.keys()):
+        drawn, entry = found[key], entries[key]
+        label = f"{drawn.cell} {drawn.name}"
+        if drawn.model != entry["model"]:
+            problems.append(f"{label}: model {drawn.model} in ip/, {entry['model']} in devices.toml")
+            continue
+        value = resistors.ohms(table, drawn.model, drawn.l)
+        if abs(value / entry["ohms"] - 1) > size.RESISTOR_TOLERANCE:
+            length = resistors.length_for(table, drawn.model, entry["ohms"])
+            problems.append(f"{label}: l={drawn.l:g} gives {value:.0f} ohm, {entry['ohms']:g} needs l={length:g}")
+    assert not problems, "resistors and sizing disagree:\n" + "\n".join(problems)
+
+
+def test_resistor_table_reads_two_lengths():
+    text = "\n".join(f"{model}_{k} {-resistors.VOLTAGE / (100 + 50 * length):.12g}"
+                      for model in resistors.MODELS for k, length in enumerate(resistors.LENGTHS))
+    table = resistors.parse(text)
+    for model in resistors.MODELS:
+        assert abs(table[model]["ohms_per_um"] - 50) < 1e-6
+        assert abs(table[model]["end_ohms"] - 100) < 1e-6
+        assert resistors.length_for(table, model, 600) == 10.0
 
 
 def test_real_tables_size_by_vds():

@@ -16,14 +16,27 @@ module refbuf_seq_tb;
     localparam realtime KICK_MIN = READY_MIN - 2.0 * PERIOD;
     localparam realtime KICK_MAX = READY_MAX - 2.0 * PERIOD;
 
+    // HG and GSEL change this long after a rising clock edge, like the
+    // outputs of a flop on CLK.
+    localparam realtime LEVEL_DELAY = 20.0;
+    localparam logic [4:0] DIRECT = 5'b00001;
+
     logic clk = 1'b0;
     logic pd;
+    logic hg;
+    logic [1:0] gsel;
     logic kick;
     logic ready;
+    logic [4:0] level_select;
+    logic string_enable;
     logic model_kick;
     logic model_ready;
+    logic [4:0] model_level_select;
+    logic model_string_enable;
 
     integer seed = 7211;
+    integer level_seed = 3517;   // own stream, so the PD pulse lengths are unchanged
+    bit random_levels = 1'b0;
     int failures = 0;
     int unknown_outputs = 0;
     int checks = 0;
@@ -31,21 +44,40 @@ module refbuf_seq_tb;
     realtime pd_fall_time = -1.0;
     realtime ready_delay_min = 1.0e9;
     realtime ready_delay_max = 0.0;
+    realtime pd_rise_time = -1.0;
+    realtime clock_rise_time = -1.0;
+
+    // Level coverage
+    int code_selected[4];
+    int hg_rises = 0;
+    int hg_falls = 0;
+    int gsel_changes_high = 0;
+    int pd_rises_high = 0;
+    int pd_falls_high = 0;
+    int directed_steps = 0;
 
     // DESIGN AND MODEL
 
     refbuf_seq dut (
-        .clk  (clk),
-        .pd   (pd),
-        .kick (kick),
-        .ready(ready)
+        .clk          (clk),
+        .pd           (pd),
+        .hg           (hg),
+        .gsel         (gsel),
+        .kick         (kick),
+        .ready        (ready),
+        .level_select (level_select),
+        .string_enable(string_enable)
     );
 
     refbuf_seq_model model (
-        .clk  (clk),
-        .pd   (pd),
-        .kick (model_kick),
-        .ready(model_ready)
+        .clk          (clk),
+        .pd           (pd),
+        .hg           (hg),
+        .gsel         (gsel),
+        .kick         (model_kick),
+        .ready        (model_ready),
+        .level_select (model_level_select),
+        .string_enable(model_string_enable)
     );
 
     always #(HALF) clk = ~clk;
@@ -55,8 +87,9 @@ module refbuf_seq_tb;
     task automatic fail(input string message);
         failures++;
         if (failures <= REPORT_LIMIT) begin
-            $display("FAIL %0.3f ns: %s (pd %b kick %b ready %b, model kick %b ready %b)",
-                     $realtime, message, pd, kick, ready, model_kick, model_ready);
+            $display("FAIL %0.3f ns: %s (pd %b hg %b gsel %b kick %b ready %b select %b foot %b, model kick %b ready %b select %b foot %b)",
+                     $realtime, message, pd, hg, gsel, kick, ready, level_select, string_enable,
+                     model_kick, model_ready, model_level_select, model_string_enable);
         end
     endtask
 
@@ -67,9 +100,70 @@ module refbuf_seq_tb;
         if (kick !== model_kick) fail({"kick differs from model at ", where});
         if (ready !== model_ready) fail({"ready differs from model at ", where});
         if (ready !== 1'b0 && kick !== 1'b0) fail({"kick high with ready high at ", where});
+
+        if ($isunknown(level_select)) unknown_outputs++;
+        if ($isunknown(string_enable)) unknown_outputs++;
+        if (level_select !== model_level_select) fail({"level_select differs from model at ", where});
+        if (string_enable !== model_string_enable) fail({"string_enable differs from model at ", where});
+        if (string_enable !== (|level_select[4:1] && pd === 1'b0)) begin
+            fail({"string_enable is not a tap selected with PD low at ", where});
+        end
+        if (pd !== 1'b0 && level_select !== DIRECT) fail({"direct path not forced in power-down at ", where});
+        if ($countones(level_select) != 1) fail({"not exactly one path selected at ", where});
     endtask
 
     always @(negedge clk) check("clock fall");
+
+    // Just after and just before each clock edge
+    always @(clk) begin
+        #1 check(clk ? "clock rise + 1 ns" : "clock fall + 1 ns");
+        #(HALF - 2.0) check(clk ? "clock fall - 1 ns" : "clock rise - 1 ns");
+    end
+
+    // LEVEL EDGES
+
+    // Judged on every change, independent of the model. The selects are
+    // one-hot at every instant, so the old select falls in the same event
+    // as the new one rises. While awake that event is a rising clock edge,
+    // and PD rising forces the direct path at once.
+    always @(posedge clk) clock_rise_time = $realtime;
+
+    logic [4:0] select_last = 'x;
+    realtime select_change_time = -1.0;
+
+    always @(level_select) begin
+        select_change_time = $realtime;
+        for (int index = 0; index < 5; index++) begin
+            if (select_last[index] === 1'b0 && level_select[index] === 1'b1) begin
+                if (index > 0) code_selected[index - 1]++;
+                if (index > 0 && select_last[0] === 1'b1) hg_rises++;
+                if (index > 0 && |select_last[4:1]) gsel_changes_high++;
+                if (index == 0 && |select_last[4:1] && pd === 1'b0) hg_falls++;
+            end
+            if (select_last[index] !== level_select[index] && select_last[index] !== 1'bx &&
+                $realtime != clock_rise_time && $realtime != pd_rise_time) begin
+                fail($sformatf("select bit %0d moved off a rising clock edge", index));
+            end
+        end
+        if ($isunknown(level_select)) begin
+            if ($realtime > 0.0) fail("select unknown");
+        end else if ($countones(level_select) != 1) begin
+            fail("not exactly one path selected");
+        end
+        select_last = level_select;
+    end
+
+    // KICK AND READY
+
+    // Neither moves on a level change: kick only rises with PD and ready
+    // only falls with it.
+    always @(posedge kick) begin
+        if (pd !== 1'b0 || $realtime != pd_fall_time) fail("kick rose other than at PD fall");
+    end
+
+    always @(negedge ready) begin
+        if (pd === 1'b0) fail("ready fell while awake");
+    end
 
     // Wake timing against absolute limits, independent of the model
     always @(negedge kick) begin
@@ -110,14 +204,63 @@ module refbuf_seq_tb;
     endtask
 
     task automatic set_pd(input logic value);
-        pd = value;
         if (value) begin
             pd_fall_time = -1.0;
+            pd_rise_time = $realtime;
+            if (|level_select[4:1]) pd_rises_high++;
         end else begin
             pd_fall_time = $realtime;
+            if (hg) pd_falls_high++;
         end
+        pd = value;
         #1 check(value ? "PD rise" : "PD fall");
     endtask
+
+    function automatic logic [4:0] expected_select(input logic high, input logic [1:0] code);
+        int eighths;
+        eighths = high ? 7 - code : 8;
+        return DIRECT << (8 - eighths);
+    endfunction
+
+    // One level change while awake and past the release. The old select
+    // must hold until the next rising edge, and at that edge the new one
+    // must replace it in a single change, with nothing left for the falling
+    // edge after it.
+    task automatic step_level(input logic high, input logic [1:0] code);
+        logic [4:0] old_select;
+        logic [4:0] new_select;
+        @(posedge clk);
+        #(LEVEL_DELAY);
+        old_select = level_select;
+        new_select = expected_select(high, code);
+        if (new_select === old_select) fail("directed step does not change the level");
+        hg = high;
+        gsel = code;
+        #(PERIOD - LEVEL_DELAY - 1.0);
+        checks++;
+        if (level_select !== old_select) fail($sformatf("select %b before the applying edge, expected %b", level_select, old_select));
+        @(posedge clk);
+        #0.1;
+        checks++;
+        if (level_select !== new_select) fail($sformatf("select %b after the applying edge, expected %b", level_select, new_select));
+        if (select_change_time != clock_rise_time) fail("select did not change at the applying edge");
+        @(negedge clk);
+        #0.1;
+        checks++;
+        if (level_select !== new_select) fail($sformatf("select %b after the falling edge, expected %b", level_select, new_select));
+        if (select_change_time != clock_rise_time) fail("select moved again after the applying edge");
+        directed_steps++;
+        wait_ns(3 * PERIOD);
+    endtask
+
+    // Random HG and GSEL during the random pulses, asleep and awake
+    always @(posedge clk) begin
+        if (random_levels) begin
+            #(LEVEL_DELAY);
+            if ($unsigned($random(level_seed)) % 8 == 0) hg = ~hg;
+            if ($unsigned($random(level_seed)) % 32 == 0) gsel = 2'($unsigned($random(level_seed)));
+        end
+    end
 
     function automatic realtime awake_time();
         case (random_range(0, 9))
@@ -138,10 +281,16 @@ module refbuf_seq_tb;
     initial begin
         // RESET FROM TIME ZERO
         // Drive PD after every process has started so that its rise is seen.
+        // HG and GSEL stay unknown in power-down to show that no output
+        // depends on them there.
+        hg = 1'bx;
+        gsel = 2'bxx;
         pd <= 1'b1;
         #1 check("reset");
         wait_ns(5 * PERIOD);
         check("reset hold");
+        hg = 1'b0;
+        gsel = 2'b00;
 
         // DIRECTED WAKES
         @(negedge clk);
@@ -152,7 +301,38 @@ module refbuf_seq_tb;
         #20 set_pd(1'b0);   // clock high
         wait_ns(30 * PERIOD);
 
+        // DIRECTED LEVEL CHANGES
+        // HG each way at every code
+        for (int code = 0; code < 4; code++) begin
+            step_level(1'b1, 2'(code));
+            step_level(1'b0, 2'(code));
+        end
+
+        // GSEL while HG is high, through every code and back to 00
+        step_level(1'b1, 2'b00);
+        for (int code = 1; code < 4; code++) step_level(1'b1, 2'(code));
+        step_level(1'b1, 2'b00);
+        step_level(1'b1, 2'b10);
+
+        // PD each way while HG is high, with the clock low and high at PD fall
+        set_pd(1'b1);
+        wait_ns(10 * PERIOD);
+        @(negedge clk);
+        #20 set_pd(1'b0);
+        wait_ns(10 * PERIOD);
+        checks++;
+        if (level_select !== 5'b01000) fail("5/8 not selected after a wake with HG high");
+        set_pd(1'b1);
+        wait_ns(10 * PERIOD);
+        @(posedge clk);
+        #20 set_pd(1'b0);
+        wait_ns(10 * PERIOD);
+        checks++;
+        if (level_select !== 5'b01000) fail("5/8 not selected after a wake with HG high");
+        step_level(1'b0, 2'b10);
+
         // RANDOM PD PULSES
+        random_levels = 1'b1;
         repeat (EPISODES) begin
             set_pd(1'b1);
             wait_ns(asleep_time());
@@ -162,10 +342,27 @@ module refbuf_seq_tb;
         set_pd(1'b1);
         wait_ns(3 * PERIOD);
 
+        // A level case that never came up is a failure, not a pass
+        for (int code = 0; code < 4; code++) begin
+            if (code_selected[code] == 0) fail($sformatf("code %0d was never selected", code));
+        end
+        if (hg_rises == 0 || hg_falls == 0 || gsel_changes_high == 0 ||
+            pd_rises_high == 0 || pd_falls_high == 0) begin
+            fail("a kind of level change was never exercised");
+        end
+
         $display("checks = %0d", checks);
         $display("wakes = %0d", wakes);
         $display("ready_delay_min_ns = %0.3f", ready_delay_min);
         $display("ready_delay_max_ns = %0.3f", ready_delay_max);
+        $display("directed_level_steps = %0d", directed_steps);
+        $display("hg_rises = %0d", hg_rises);
+        $display("hg_falls = %0d", hg_falls);
+        $display("gsel_changes_with_hg_high = %0d", gsel_changes_high);
+        $display("pd_rises_with_a_tap = %0d", pd_rises_high);
+        $display("pd_falls_with_hg_high = %0d", pd_falls_high);
+        $display("codes_selected = %0d %0d %0d %0d",
+                 code_selected[0], code_selected[1], code_selected[2], code_selected[3]);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish(0);

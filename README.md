@@ -1,6 +1,6 @@
 # gayal-refbuf
 
-gayal-refbuf is a power-gated reference buffer hard macro on SKY130 for the column ADC bank of a CMOS image sensor. A two-stage Miller OTA in unity gain copies REFIN (0.3 to 0.55 V behind 1 kOhm) onto REFOUT, which drives the comparator inputs, modelled as 50 ohm of res_generic_po into 5 pF of cap_mim_m3_1. It powers down between frames. On wake-up a kicker runs the bias mirror at four times its current into speed-up diodes, so the bias nodes charge four times faster at their own voltages, and a small clocked sequencer raises READY once REFOUT has settled.
+gayal-refbuf is a power-gated reference buffer hard macro on SKY130 for the column ADC bank of a CMOS image sensor. A two-stage Miller OTA in unity gain copies REFIN (0.3 to 0.55 V behind 1 kOhm) onto REFOUT, which drives the comparator inputs, modelled as 50 ohm of res_generic_po into 5 pF of cap_mim_m3_1. It powers down between frames. On wake-up a kicker runs the bias mirror at four times its current into speed-up diodes, so the bias nodes charge four times faster at their own voltages, and a small clocked sequencer raises READY once REFOUT has settled. For high-gain readout HG switches REFOUT to a second level, REFIN x k/8 with k from 7 to 4 set by GSEL, taken from a resistor string in front of the OTA.
 
 Every device is sized by gm/ID from tables that the project sweeps itself in ngspice (gmid/).
 
@@ -8,12 +8,28 @@ Every device is sized by gm/ID from tables that the project sweeps itself in ngs
  IBIAS ---> [bias mirror, PD buffer ] --VBN, VBC--> [kicker 3 legs] <-- KICK
  PD ------> [and PD switches         ] --VBP------------------+
                  | PDI                                        |
- REFIN ---> INP [stage 1: PMOS pair  ] OUT1 [stage 2: NMOS CS   ] --+--> REFOUT
-            INN [NMOS mirror, tail   ] ---> [PMOS load, Cc + Rz ]   |
-             ^                                                      |
-             +------------------- unity-gain feedback --------------+
- CLK, PDI -> [sequencer refbuf_seq] --> KICK, READY
+ REFIN ---> [level: string, ] INP [stage 1: PMOS pair ] OUT1 [stage 2: NMOS CS   ] --+--> REFOUT
+            [foot, 5-way mux] INN [NMOS mirror, tail  ] ---> [PMOS load, Cc + Rz ]   |
+                  ^            ^                                                     |
+                  |            +------------------- unity-gain feedback -------------+
+                  | SELECT8..4, FOOT
+ CLK, PDI, HG, GSEL -> [sequencer refbuf_seq] --> KICK, READY
 ```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | analog and logic supply |
+| VSS | ground | 0 V | |
+| REFIN | input | 0.3 to 0.55 V, 1 kOhm source | reference to copy |
+| REFOUT | output | REFIN or REFIN x k/8, 0 V in power-down | reference line, 5 pF behind 50 ohm |
+| IBIAS | input | 10 uA into the pin | bench bias current |
+| PD | input | CMOS, active high | power-down |
+| CLK | input | 10 MHz CMOS | sequencer clock |
+| HG | input | CMOS, sampled on CLK | low: REFIN; high: the second level |
+| GSEL1, GSEL0 | input | CMOS, static per frame | second level k = 7, 6, 5, 4 for codes 00, 01, 10, 11 |
+| READY | output | CMOS | high once REFOUT has settled after PD falls |
 
 ## Results
 
