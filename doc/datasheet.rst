@@ -39,18 +39,18 @@ CLK                         10                   MHz
 Load on REFOUT              5 pF behind 50 ohm
 ==========================  ===================  =====
 
-PD must be held high from the moment VDD starts to rise until VDD, IBIAS and CLK are valid. The buffered PD is the sequencer's only reset, so a power-up with PD low leaves KICK and READY undefined (both are X in RTL simulation). With PD held, the macro is held down from the first few hundred millivolts of supply. The PD path after the first inverter and every clamp and pull-up that acts during a ramp are lvt, and a MIM makes the buffered PD follow a fast ramp. Over 200 ns and 20 us ramps from 0.3 V, with every flop started at 0 or at 1, REFOUT stays under 43.8 mV and READY under 1.8 % of the supply once the supply has passed 0.6 V (run O, power-up bench). The sequencer's own KICK pin is undefined below about 0.9 V, but the kicker's enable is gated by the buffered PD, so no leg conducts.
+PD must be held high from the moment VDD starts to rise until VDD, IBIAS and CLK are valid. The buffered PD is the sequencer's only reset, so a power-up with PD low leaves KICK and READY undefined (both are X in RTL simulation). With PD held, the macro is held down from the first few hundred millivolts of supply. The PD path after the first inverter and every clamp and pull-up that acts during a ramp are lvt, and a MIM makes the buffered PD follow a fast ramp. Over 200 ns and 20 us ramps from 0.3 V, with every flop started at 0 or at 1, REFOUT stays under 44.5 mV and READY under 2.3 % of the supply once the supply has passed 0.6 V (run V, power-up bench). The sequencer's own KICK pin is undefined below about 0.9 V, but the kicker's enable is gated by the buffered PD, so no leg conducts.
 
 Operation
 ---------
 
 Awake, the OTA runs in unity gain with the kicker off. The bias mirror copies IBIAS into two 10 uA legs. One sets VBT, from which the tail (20 uA) is mirrored, and the other sets VBP, from which the output stage (150 uA) is mirrored.
 
-When PD falls, KICK rises with the buffered PD, and three more legs of the bias mirror feed three more units of each bias diode, switched onto VBP and VBT. The bias nodes then charge from VDD to their operating points with four times the current, and settle with four times the gm, while sitting at their 1x voltages, so the stage currents and the loop are those of the unkicked buffer. A two-flop synchroniser releases a saturating counter on the second CLK edge. KICK falls two cycles later and READY rises two cycles after that, 4.5 to 5.5 periods after the buffered PD falls depending on the clock phase (sequencer bench, Icarus). When KICK falls the switches open first and the legs fade out over about 100 ns, which moves REFOUT by under 1 mV. The buffered PD lags the pin by up to 47 ns at ss_cold (run O, model bench, extracted), so READY comes 525 to 571 ns after PD falls (run O, frame bench, cells). Where PD falls while CLK is high, the first edge of the gated clock comes with the release of the flip-flops' reset. That edge may be lost, which costs one clock period. The counter stops at its terminal count, so KICK never returns while READY is high.
+When PD falls, KICK rises with the buffered PD, and three more legs of the bias mirror feed three more units of each bias diode, switched onto VBP and VBT. The bias nodes then charge from VDD to their operating points with four times the current, and settle with four times the gm, while sitting at their 1x voltages, so the stage currents and the loop are those of the unkicked buffer. A two-flop synchroniser releases a saturating counter on the second CLK edge. KICK falls two cycles later and READY rises two cycles after that, 4.5 to 5.5 periods after the buffered PD falls depending on the clock phase (sequencer bench, Icarus). When KICK falls the switches open first and the legs fade out over about 100 ns, which moves REFOUT by under 1 mV. The buffered PD lags the pin by up to 47 ns at ss_cold (run V, model bench, extracted), so READY comes 525 to 571 ns after PD falls (run V, frame bench, cells). Where PD falls while CLK is high, the first edge of the gated clock comes with the release of the flip-flops' reset. That edge may be lost, which costs one clock period. The counter stops at its terminal count, so KICK never returns while READY is high.
 
-When PD rises, READY falls within 10 ns without a clock edge (3.0 to 7.3 ns in run O), the bench current is diverted to VSS, REFOUT and every internal node are clamped, and the clock is stopped by a plain gate ahead of the flip-flops.
+When PD rises, READY falls within 10 ns without a clock edge (3.0 to 7.3 ns in run V), the bench current is diverted to VSS, REFOUT and every internal node are clamped, and the clock is stopped by a plain gate ahead of the flip-flops.
 
-Before READY rises, REFOUT overshoots during the wake-up, because OUT1 starts at VSS and only the tail's current can lift it once REFOUT has passed REFIN. It peaks 121 to 227 ns after PD falls, at 0.64 to 0.98 V, and stays within 1 mV of REFIN from 311 ns at the latest (run O, frame bench, all corners). With KICK held low the same wake takes 271 to 397 ns, so the kicker makes it 1.27 to 1.42 times faster (run O, wake bench). The comparators must not use the reference before READY.
+Before READY rises, REFOUT overshoots during the wake-up, because OUT1 starts at VSS and only the tail's current can lift it once REFOUT has passed REFIN. It peaks 120 to 227 ns after PD falls, at 0.64 to 0.99 V, and stays within 1 mV of REFIN from 309 ns at the latest (run V, frame bench, all corners). With KICK held low the same wake takes 271 to 394 ns, so the kicker makes it 1.27 to 1.43 times faster (run V, wake bench). The comparators must not use the reference before READY.
 
 The second level
 ~~~~~~~~~~~~~~~~
@@ -72,66 +72,87 @@ The string's top unit is 1 kOhm short, so the ratio is k/8 of a source with exac
 Performance
 -----------
 
-Run O is ``signoff run signoff/refbuf.toml`` at commit ceff173 on 2026-12-25, which ended SIGNOFF PASS. It covers tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with REFIN at 0.3 and 0.55 V where a row asks. Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core of an earlier revision (commit 31e645a), whose pair and mirror are unchanged, and run Q ``signoff run signoff/refbuf_ota.toml`` at commit ceff173. Worst is the worst figure over every corner and REFIN value that the row runs.
+Run V is ``signoff run signoff/refbuf.toml`` at commit 6457a34 on 2026-12-25, which ended SIGNOFF PASS. It covers tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with REFIN at 0.3 and 0.55 V where a row asks. Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core of an earlier revision (commit 31e645a), whose pair and mirror are unchanged, and run Q ``signoff run signoff/refbuf_ota.toml`` at commit ceff173. Worst is the worst figure over every corner and REFIN value that the row runs.
 
-In the source column, cells means the extracted core with the kicker's netlist and the routed sequencer on the kit's cell transistors, extracted the extracted core with the kicker's netlist in a bench without the sequencer, cosim the same as cells but with the routed sequencer co-simulated in Verilator, and model the Python model against the extracted core.
+In the source column, cells means the extracted core with the kicker's and the level block's netlists and the routed sequencer on the kit's cell transistors, extracted the extracted core with those netlists in a bench without the sequencer, cosim the same as cells but with the routed sequencer co-simulated in Verilator, and model the Python model against the extracted core.
 
 ==========================================  ==========  ==========  =====  ===================  ==========  ===
 Row                                         Limit       Worst       Unit   Corner               Source      Run
 ==========================================  ==========  ==========  =====  ===================  ==========  ===
-Open-loop DC gain                           >= 64       70.19       dB     ff_hot, 0.3 V        extracted   O
-Phase margin, kicker off and on             >= 55       67.08       deg    ff_hot, kick 1       extracted   O
-Gain margin, kicker off and on              >= 10       15.82       dB     ff_hot, kick 1       extracted   O
-Closed-loop peaking, kicker off and on      <= 2        7e-11       dB     ff_hot, kick 1       extracted   O
-Rising 0.25 V step to 1 mV                  <= 150      82.83       ns     ss_hot               extracted   O
-Falling 0.25 V step to 1 mV                 <= 150      71.33       ns     ss_hot               extracted   O
-Supply current, kicker off                  <= 500      201.1       uA     tt                   cells       O
-Power-down current                          <= 1000     170.9       nA     ff_hot               cells       O
-PD falling to settled and READY high        <= 2000     570.9       ns     ss_cold              cells       O
-The same, within the wake budget            <= 1000     570.9       ns     ss_cold              cells       O
-PD falling to REFOUT within 1 mV            <= 2000     311.5       ns     ss_cold, 0.55 V      cells       O
-Kicked wake faster than KICK held low       >= 1.1      1.267              ss_cold, 0.3 V       cells       O
-Offset sigma, 30 samples                    <= 2.5      1.309       mV     ss_cold, 0.55 V      extracted   O
+Open-loop DC gain                           >= 64       70.19       dB     ff_hot, 0.3 V        extracted   V
+Phase margin, kicker off and on             >= 55       66.58       deg    ff_hot, kick 1       extracted   V
+Gain margin, kicker off and on              >= 10       15.61       dB     ff_hot, kick 1       extracted   V
+Closed-loop peaking, kicker off and on      <= 2        6e-11       dB     ff_hot, kick 1       extracted   V
+Rising 0.25 V step to 1 mV                  <= 150      82.83       ns     ss_hot               extracted   V
+Falling 0.25 V step to 1 mV                 <= 150      71.33       ns     ss_hot               extracted   V
+Supply current, kicker off                  <= 500      201.7       uA     tt                   cells       V
+Power-down current                          <= 1000     174.6       nA     ff_hot               cells       V
+PD falling to settled and READY high        <= 2000     571.0       ns     ss_cold              cells       V
+The same, within the wake budget            <= 1000     571.0       ns     ss_cold              cells       V
+PD falling to REFOUT within 1 mV            <= 2000     308.7       ns     ss_cold, 0.55 V      cells       V
+Kicked wake faster than KICK held low       >= 1.1      1.269              ss_cold, 0.3 V       cells       V
+Offset sigma, 30 samples                    <= 2.5      1.308       mV     ss_cold, 0.55 V      extracted   V
 Offset sigma, 300 samples                               1.17        mV     ss_cold, 0.55 V      extracted   F
-Whole circuit, step each way, typical       <= 150      66.29       ns     tt                   cells       O
-Whole circuit, step each way                <= 150      82.87       ns     ss_hot, 0.3 V        cells       O
-REFOUT error once READY is high             <= 1000     104.9       uV     ff_hot, 0.55 V       cells       O
-KICK when READY rises                       <= 100      0.002       mV     ff_hot, 0.3 V        cells       O
-PD rising to READY falling, 0.7 VDD high    <= 10       7.26        ns     ss_hot               cells       O
-PD rising to READY falling, in a step       <= 10       5.34        ns     ss_hot               cells       O
-REFOUT 1 us into power-down                 <= 10       0.005       mV     ff_hot               cells       O
-IBIAS 1 us into power-down                  <= 50       25.3        mV     ss_hot               cells       O
-Highest cascode midpoint, power-down        <= 10       7e-5        mV     ff_hot               cells       O
-Input pair VSD above Vdsat                  >= 50       224.5       mV     ff_hot, 0.3 V        extracted   O
-Tail VSD above Vdsat, kicker off and on     >= 50       126.6       mV     ss_cold, 0.55 V      extracted   O
-Cosim frame: wake                           <= 2000     571.2       ns     ss_cold, 0.3 V       cosim       O
-Cosim frame: step each way                  <= 150      82.87       ns     ss_hot, 0.3 V        cosim       O
-Cosim frame: REFOUT error at READY          <= 1000     104.8       uV     ff_hot, 0.55 V       cosim       O
-Power-up: REFOUT while held, whole ramp     <= 50       43.82       mV     ss_cold, 200 ns      cells       O
-Power-up: READY share of supply, held       <= 10       1.81        %      ff_hot, 200 ns, 1    cells       O
-Power-up: REFOUT once ramped, held          <= 10       0.24        mV     ss_hot, 200 ns, 1    cells       O
-Power-up: READY after REFOUT settled        >= 0        241.8       ns     ss_hot, 200 ns       cells       O
-Power-up: wake                              <= 2000     571.6       ns     ss_cold, 20 us       cells       O
-Model against extracted settling            <= 15       8.82        %      tt                   model       O
-Model against the analog wake               <= 25       10.87       %      ss_hot               model       O
-Sequencer bench failures                    0           0                  Icarus               RTL         O
-Sequencer unknown outputs after reset       0           0                  Icarus               RTL         O
-Routed sequencer DRC violations             0           0                  routed               layout      O
-Setup slack, slow and fast, 5% derate       >= 0        77.15       ns     slow Liberty         layout      O
-Hold slack, slow and fast, 5% derate        >= 0        0.20        ns     fast Liberty         layout      O
-Poly resistors without thermal noise        0           0                  every corner         extracted   O
-Output noise, 1 Hz to 10 MHz (stretch)      <= 150      105.6       uVrms  ff_hot               extracted   O
-Settling, every mismatch sample (stretch)   <= 150      83.66       ns     ss_cold, sample 23   extracted   O
+Whole circuit, step each way, typical       <= 150      65.10       ns     tt                   cells       V
+Whole circuit, step each way                <= 150      79.98       ns     ss_hot, 0.3 V        cells       V
+REFOUT error once READY is high             <= 1000     107.8       uV     ff_hot, 0.55 V       cells       V
+KICK when READY rises                       <= 100      0.001       mV     ff_hot, 0.3 V        cells       V
+PD rising to READY falling, 0.7 VDD high    <= 10       7.27        ns     ss_hot               cells       V
+PD rising to READY falling, in a step       <= 10       5.36        ns     ss_hot               cells       V
+REFOUT 1 us into power-down                 <= 10       0.005       mV     ff_hot               cells       V
+IBIAS 1 us into power-down                  <= 50       25.3        mV     ss_hot               cells       V
+Highest cascode midpoint, power-down        <= 10       7e-5        mV     ff_hot               cells       V
+Input pair VSD above Vdsat                  >= 50       224.5       mV     ff_hot, 0.3 V        extracted   V
+Tail VSD above Vdsat, kicker off and on     >= 50       126.6       mV     ss_cold, 0.55 V      extracted   V
+Cosim frame: wake                           <= 2000     571.2       ns     ss_cold, 0.3 V       cosim       V
+Cosim frame: step each way                  <= 150      79.98       ns     ss_hot, 0.3 V        cosim       V
+Cosim frame: REFOUT error at READY          <= 1000     107.6       uV     ff_hot, 0.55 V       cosim       V
+Power-up: REFOUT while held, whole ramp     <= 50       44.44       mV     ss_cold, 200 ns      cells       V
+Power-up: READY share of supply, held       <= 10       2.29        %      ff_hot, 200 ns, 1    cells       V
+Power-up: REFOUT once ramped, held          <= 10       0.23        mV     ss_hot, 200 ns, 1    cells       V
+Power-up: READY after REFOUT settled        >= 0        245.7       ns     ss_hot, 200 ns       cells       V
+Power-up: wake                              <= 2000     571.7       ns     ss_cold, 20 us       cells       V
+Model against extracted settling            <= 15       1.22        %      ss_cold              model       V
+Model against the analog wake               <= 25       10.87       %      ss_hot               model       V
+Sequencer bench failures                    0           0                  Icarus               RTL         V
+Sequencer unknown outputs after reset       0           0                  Icarus               RTL         V
+Routed sequencer DRC violations             0           0                  routed               layout      V
+Setup slack, slow and fast, 5% derate       >= 0        76.99       ns     slow Liberty         layout      V
+Hold slack, slow and fast, 5% derate        >= 0        0.21        ns     fast Liberty         layout      V
+Poly resistors without thermal noise        0           0                  every corner         extracted   V
+Output noise, 1 Hz to 10 MHz (stretch)      <= 150      106.1       uVrms  ff_hot               extracted   V
+Settling, every mismatch sample (stretch)   <= 150      83.66       ns     ss_cold, sample 23   extracted   V
 Drawn core alone: DC gain                   >= 64       70.19       dB     ff_hot, 0.3 V        extracted   Q
 ==========================================  ==========  ==========  =====  ===================  ==========  ===
 
-The power-up rows run at every corner with ramps of 200 ns and 20 us and every flop started at 0 and at 1 (ramp and start in the corner column). The kicked DC gain, not a row, is 70.19 dB worst, equal to the unkicked one (run O), and 68.22 dB at ff, 1.62 V, 85 C, REFIN 0.3 V, a crossing of the ranges (run T of the design review).
+The power-up rows run at every corner with ramps of 200 ns and 20 us and every flop started at 0 and at 1 (ramp and start in the corner column). The kicked DC gain, not a row, is 70.19 dB worst, equal to the unkicked one (run V), and 68.22 dB at ff, 1.62 V, 85 C, REFIN 0.3 V, a crossing of the ranges (run T of the design review).
 
 The noise figure is an estimate from ``.noise`` of the awake circuit, since ngspice has no periodic noise analysis. The offset is untrimmed. The sequencer's slack comes from OpenSTA on the routed netlist with its SPEF, one Liberty corner at a time (ss, -40 C, 1.60 V and ff, -40 C, 1.95 V), and the layout source there is the routed block, not the analog core.
 
 The power-down current includes the routed sequencer on transistors. Its clock gate takes CLK on its true input, so nothing inside it switches while PD is high.
 
 At the crossing ss_passives_low (ss, 1.62 V, -40 C, low R and C), outside the locked corners, REFOUT reaches 53.0 mV during the 200 ns ramp with PD held, above the 50 mV of its row (run T, extracted). It stands in signoff/pending. The pair's gate couples REFOUT to its n-well and so to VDD, and below about 0.6 V of supply at -40 C no clamp conducts enough to take the charge away.
+
+Second level
+~~~~~~~~~~~~
+
+These rows run at every corner, with REFIN at 0.3 and 0.55 V where the corner column names one. The level change is the worst of HG rising and falling at every code, timed from the CLK edge that applies it. The ratio is the slope of REFOUT between REFIN 0.3 and 0.55 V against the source ahead of 1 kOhm, at every code.
+
+==========================================  ==========  ==========  =====  ===================  ==========  ===
+Row                                         Limit       Worst       Unit   Corner               Source      Run
+==========================================  ==========  ==========  =====  ===================  ==========  ===
+Ratio against k/8, worst code               <= 1        0.34        %      ss_hot               extracted   V
+Level change to 1 mV from its CLK edge      <= 150      109.9       ns     ss_hot, 0.55 V       cells       V
+READY falls during level changes            0           0                  every corner         cells       V
+REFIN current, HG low and power-down        <= 10       0.29        nA     ff_hot               cells       V
+DC gain at 4/8, REFIN 0.3 V                 >= 54       56.85       dB     ff_hot               extracted   V
+Phase margin at 4/8, kicker off and on      >= 55       63.19       deg    ff_hot, kick 1       extracted   V
+PD falling to settled and READY, at 4/8     <= 1000     571.0       ns     ss_cold, 0.3 V       cells       V
+Model against the level change              <= 15       1.36        %      ff_hot               model       V
+Output noise at 4/8 (stretch)               <= 150      118.0       uVrms  ff_hot               extracted   V
+==========================================  ==========  ==========  =====  ===================  ==========  ===
+
+At ff, 1.62 V, 85 C, a crossing outside the locked corners, the DC gain at 4/8 with REFIN 0.3 V is 49.8 dB, under the 54 dB of its row, and it stands in signoff/pending. REFOUT is then at 0.15 V, which leaves the common source 0.15 V of VDS.
 
 Model
 -----
@@ -143,13 +164,27 @@ The wake-up adds the PD buffer's lag (its two stages charging PDB and dischargin
 =========  ======  ======  ======  ======  =====  ======  ======  =====  =======  ======  ======  ======
 Corner     Rise    Model   Fall    Model   Error  Wake    Model   Error  READY    Offset  Noise   GBW
 =========  ======  ======  ======  ======  =====  ======  ======  =====  =======  ======  ======  ======
-tt         66.29   67.00   51.85   47.27   8.8    222.8   231.6   5.2    454-554  1.15    92.2    11.12
-ss_cold    77.76   78.50   68.34   66.31   3.0    312.2   308.1   4.5    490-590  1.15    73.8    11.41
-ss_hot     82.83   83.61   71.33   67.33   5.6    229.9   223.0   10.9   456-556  1.13    104.1   9.00
-ff_hot     49.86   51.34   70.83   72.44   3.0    199.7   204.2   3.0    452-552  1.14    107.2   11.40
+tt         66.29   66.87   51.85   51.58   0.9    222.8   231.6   5.2    454-554  1.15    92.2    11.12
+ss_cold    77.76   78.71   68.34   68.37   1.2    312.2   308.1   4.5    490-590  1.15    73.8    11.41
+ss_hot     82.83   83.68   71.33   71.73   1.0    229.9   223.0   10.9   456-556  1.13    104.1   9.00
+ff_hot     49.86   50.37   70.83   71.07   1.0    199.7   204.2   3.0    452-552  1.14    107.2   11.40
 =========  ======  ======  ======  ======  =====  ======  ======  =====  =======  ======  ======  ======
 
-Times are in ns, errors in %, the offset sigma in mV, the output noise from 1 Hz to 10 MHz in uVrms and GBW in MHz (REFIN 0.55 V). Rise, fall and wake are the extracted core's, from the model bench's own runs of the settle deck and of a wake deck with a 300 ns kick and REFIN 0.55 V (run O), and the error is the worse of the two steps, or of the two REFIN levels for the wake (the wake columns show 0.55 V). READY is the model's window after PD falls. The noise bench gives 91.2 uVrms at tt against the model's 92.2 (both run O, extracted), and the 300-sample offset run 1.17 mV (run F, extracted) against the model's 1.15 mV.
+Times are in ns, errors in %, the offset sigma in mV, the output noise from 1 Hz to 10 MHz in uVrms and GBW in MHz (REFIN 0.55 V). Rise, fall and wake are the extracted core's, from the model bench's own runs of the settle deck and of a wake deck with a 300 ns kick and REFIN 0.55 V (run V), and the error is the worse of the two steps, or of the two REFIN levels for the wake (the wake columns show 0.55 V). READY is the model's window after PD falls. The noise bench gives 91.6 uVrms at tt against the model's 92.2 (both run V, extracted), and the 300-sample offset run 1.17 mV (run F, extracted) against the model's 1.15 mV.
+
+For the second level the model adds the string, the foot and the mux switches from replicas at the corner, INP's capacitance from an AC run, and the switch timing from the gates in its own transistor run. INP follows its source through each switch state of a level change, and the core's equations carry the step. The tap's noise, 4kT R_tap through the closed loop, is added to the OTA's own. Each input device's channel capacitances follow its own state, because a device that turns off in a large step stops coupling the tail into INP.
+
+=========  ======  ======  ======  ======  ======  ======  ======  ======  =====  ======  ======  ======
+Corner     Rise    Model   Fall    Model   Rise    Model   Fall    Model   Error  Noise   Model   Tap
+           0.3 V           0.3 V           0.55 V          0.55 V
+=========  ======  ======  ======  ======  ======  ======  ======  ======  =====  ======  ======  ======
+tt         79.91   80.50   56.15   56.23   89.57   89.58   68.88   69.46   0.8    102.6   101.0   43.3
+ss_cold    55.18   55.63   64.52   64.48   86.12   85.64   80.83   81.85   1.3    83.4    82.2    39.0
+ss_hot     98.15   98.89   71.46   71.45   109.57  109.38  84.17   85.12   1.1    117.4   114.4   49.5
+ff_hot     79.77   80.59   42.24   42.08   84.30   84.46   70.39   69.43   1.4    118.0   116.6   45.9
+=========  ======  ======  ======  ======  ======  ======  ======  ======  =====  ======  ======  ======
+
+Rise and fall are HG rising to 4/8 and falling back, from the clock edge to REFOUT within 1 mV, at REFIN 0.3 and 0.55 V, in the model bench's own transistor run with the selects driven from sources as the sequencer drives them (run V). Noise is the output noise from 1 Hz to 10 MHz with HG high at 4/8 and REFIN 0.3 V, from .noise and from the model, and Tap the model's share of it from the string.
 
 Layout
 ------
@@ -165,31 +200,35 @@ Plots
 
 .. figure:: img/refbuf_settle.png
 
-   Both 0.25 V steps at ss_hot, the worst corner, with the 1 mV band (run O, extracted).
+   Both 0.25 V steps at ss_hot, the worst corner, with the 1 mV band (run V, extracted).
 
 .. figure:: img/refbuf_loop.png
 
-   Loop gain by double injection at INN, kicker off (solid) and on (dashed), at the four corners (run O, extracted). The two lie on each other, because the kick leaves the stage currents alone.
+   Loop gain by double injection at INN, kicker off (solid) and on (dashed), at the four corners (run V, extracted). The two lie on each other, because the kick leaves the stage currents alone.
 
 .. figure:: img/refbuf_noise.png
 
-   Output noise density from ``.noise`` at the four corners (run O, extracted).
+   Output noise density from ``.noise`` at the four corners, first level (run V, extracted).
 
 .. figure:: img/refbuf_wake.png
 
-   Wake at ss_cold, the slowest corner, with REFIN at 0.55 V and PD falling with CLK high, with the sequencer's KICK and with KICK held low (run O, wake bench, cells). KICK is the sequencer's pin.
+   Wake at ss_cold, the slowest corner, with REFIN at 0.55 V and PD falling with CLK high, with the sequencer's KICK and with KICK held low (run V, wake bench, cells). KICK is the sequencer's pin.
 
 .. figure:: img/refbuf_model.png
 
-   The model against the extracted core, both steps at every corner (run O).
+   The model against the extracted core, both steps at every corner (run V).
 
 .. figure:: img/refbuf_powerup.png
 
-   Power-up at ss_cold: VDD ramps from 0.3 V in 200 ns with PD held and every flop started at 1, then a wake (run O, cells). The sequencer's KICK pin floats with the supply until its cells work, while the kicker's own enable stays low.
+   Power-up at ss_cold: VDD ramps from 0.3 V in 200 ns with PD held and every flop started at 1, then a wake (run V, cells). The sequencer's KICK pin floats with the supply until its cells work, while the kicker's own enable stays low.
 
 .. figure:: img/refbuf_frame.png
 
-   Frame bench at tt: two wakes, a step each way, power-down during a falling step and a 500 ns PD pulse (run O, cells).
+   Frame bench at tt: two wakes, a step each way, power-down during a falling step and a 500 ns PD pulse (run V, cells).
+
+.. figure:: img/refbuf_hg.png
+
+   Wake into 4/8, then HG falling and rising at every code at ss_hot, the corner of the slowest level change, with REFIN at 0.55 V (run V, hg bench, cells). Each change lands on the CLK edge after HG or GSEL moves.
 
 ``make plots`` draws these from the runs of the last ``make signoff``. ``make gmid-plots`` draws the gm/ID curves (gmid_idw.png, gmid_ft.png, gmid_gain.png) from the project's own sweeps.
 
@@ -208,4 +247,4 @@ Common source  nfet_01v8       21.7    0.5    470     150   short for a small C1
 Load           pfet_01v8_lvt   10      2      384     150   15 units of the VBP diode
 =============  ==============  ======  =====  ======  ====  =====================================
 
-ID is in uA. Cc is a 1.8 pF cap_mim_m3_1 and Rz a res_high_po of about 2.0 kOhm, both nominal values from the kit's model equations.
+ID is in uA. Cc is a 1.8 pF cap_mim_m3_1 (nominal, from the kit's model equations) and Rz a res_high_po_1p41 of 1.99 kOhm. The level block's string is eight res_high_po_1p41 units of 6.02 kOhm, the top one 1 kOhm shorter, its foot switch 20/0.15 um and its mux switches 2/0.15 um. ``make sizes`` also prints each poly resistor's length for its designed value, from the end and body resistance of an ngspice run at tt, 27 C, and a test holds every drawn resistor within 1 % of that value.

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met so far, with its cause and its fix. Runs A to E, K, L and M are those of the design review, and run N is ``signoff sim signoff/refbuf.toml model --corner tt`` on a copy with the second circuit fault applied (not kept). Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core and run G is ``make crossings``, both at commit 31e645a. Runs O, Q and T are those of the design review (the wake and power-up repairs), and run T replaces run G for this revision. Run I is ``signoff run signoff/refbuf.toml`` on the first drawn core (commit b4cdf26), and run J the same on the schematic just before the core was drawn (commit 02d5f10). Runs A, B, C, H and J are on the schematic, and runs D to G, I, O, Q and T on the extracted core. Figures marked P come from prototype decks run by hand in ngspice at the locked corners, outside the project, and were not kept. Those marked D come from single-device or single-inverter DC runs of the same kind. The pd figure before the lvt fix is from ``signoff sim signoff/refbuf.toml pd --corner ff_hot`` on the design of that time.
+Each design failure met so far, with its cause and its fix. Runs A to E, K, L and M are those of the design review, and run N is ``signoff sim signoff/refbuf.toml model --corner tt`` on a copy with the second circuit fault applied (not kept). Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core and run G is ``make crossings``, both at commit 31e645a. Runs O, Q and T are those of the design review (the wake and power-up repairs), and run T replaces run G for the core. Run V is ``signoff run signoff/refbuf.toml`` with the second reference level (commit 6457a34). Run I is ``signoff run signoff/refbuf.toml`` on the first drawn core (commit b4cdf26), and run J the same on the schematic just before the core was drawn (commit 02d5f10). Runs A, B, C, H and J are on the schematic, and runs D to G, I, O, Q and T on the extracted core. Figures marked P come from prototype decks run by hand in ngspice at the locked corners, outside the project, and were not kept. Those marked D come from single-device or single-inverter DC runs of the same kind. The pd figure before the lvt fix is from ``signoff sim signoff/refbuf.toml pd --corner ff_hot`` on the design of that time.
 
 Loop polarity of the first prototype
 ------------------------------------
@@ -134,7 +134,7 @@ The model bench first took its replicas' capacitances and gm from the operating 
 - The load's and the tail's gate-drain capacitances kick VBP and VBT by up to 1.8 mV during a step. VBP recovers through its diode over about 50 ns, and the load current follows, which leaves a 0.2 mV tail on REFOUT (a copy of the settle deck on the extracted core that also saved VBP and VBT, once at tt, not kept). VBP and VBT are now nodes of the model, with their diodes and couplings measured like the rest.
 - As the pair steers its current away from the mirror diode, the diode's gm falls with its current, so the mirror output keeps sinking current from OUT1 for several nanoseconds after the diode side has turned off (6.9 uA from the mirror output 4 ns into the falling step, with 0.4 uA left in the diode side, in a schematic copy of the settle bench that saved the device currents, not kept). A linear mirror cannot show it. Each device law is now a DC sweep of the replica about its operating point, interpolated monotonically.
 
-The model was then within 9.4 % at tt, 3.2 % at ss_cold, 6.3 % at ss_hot and 3.8 % at ff_hot (run K), and with the wake-up work below it is within 8.8, 3.0, 5.6 and 3.0 % (run O). The worst case is the falling step at tt, where the model undershoots by 0.7 mV against the extracted 0.25 mV and enters the 1 mV band 4.9 ns early.
+The model was then within 9.4 % at tt, 3.2 % at ss_cold, 6.3 % at ss_hot and 3.8 % at ff_hot (run K), and with the wake-up work below it was within 8.8, 3.0, 5.6 and 3.0 % (run O). The worst case was then the falling step at tt, where the model undershot by 0.7 mV against the extracted 0.25 mV and entered the 1 mV band 4.9 ns early. With each input device's channel capacitances following its own state (Model of the second level, below) it is within 0.9, 1.2, 1.0 and 1.0 % (run V).
 
 The first solver (Radau) took 459 s for one slew-limited test core (a pytest run during development), because the clipped device laws of the test cores had sharp knees and the nodes' time constants were in picoseconds. The step response now uses LSODA at a relative tolerance of 1e-5 and an absolute one of 0.1 uV, and the test cores' knees are rounded over 2 % of their current. The tests take 5 s, and the model's figures at the four corners moved by under 0.1 ns.
 
@@ -164,7 +164,7 @@ Sequencer through the stock flow
 - The router's last DRC report is empty when the design is clean, and fill cells are placed after it is written. The flow bench counts violations by checking the final database again with the detailed router's checker, and fails unless that count agrees with the report it writes.
 - The netlist writer first left the taps' supplies open, because the DEF names supply pins with a wildcard. It now reads the wildcard.
 
-With the counts of this revision the routed block has 46 cells besides 138 fill cells, of which the clock gate is the hand-placed and2b_1 (build/flow/refbuf_seq.spice, written by ``make flow``). Its worst setup slack is 77.15 ns and hold slack 0.20 ns, both at the fast (ff, -40 C, 1.95 V) or slow (ss, -40 C, 1.60 V) Liberty with a 5 % derate, and it has no routed violation (run O). At 1.60 V the cells are slower at -40 C than at 100 C (77.36 against 77.66 ns of setup slack in run K), and at 1.95 V faster, so both timing corners are cold.
+With the level select of this revision the routed block has 56 cells besides its tap and fill cells, among them 12 flops and the hand-placed and2b_1 clock gate (build/flow/refbuf_seq.spice, written by ``make flow``). Its worst setup slack is 76.99 ns and hold slack 0.21 ns, at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty with a 5 % derate, and it has no routed violation (run V). At 1.60 V the cells are slower at -40 C than at 100 C (77.36 against 77.66 ns of setup slack in run K), and at 1.95 V faster, so both timing corners are cold.
 
 Routed sequencer in co-simulation
 ---------------------------------
@@ -267,8 +267,8 @@ Second reference level
 
 For high-gain readout the level block (ip/refbuf_level.spice) sits between REFIN and the OTA's INP. A string of eight res_high_po_1p41 units runs from REFIN to VSS through an NMOS foot switch, and five NMOS switches pass REFIN itself or the tap at 7/8, 6/8, 5/8 or 4/8 onto INP.
 
-- A unit is 6.02 kOhm at tt, 27 C, so the string is 48.2 kOhm and the 4/8 tap sees 12 kOhm. With INP's 0.4 pF (the pair's n-well is at VDD) that is about 5 ns, well inside the 150 ns of a level change, and its thermal noise makes 39 to 46 uVrms of the output noise (model bench).
-- The top unit is 1 kOhm short, so the specified 1 kOhm source completes it and every tap is k/8 of the source. The ratio then moves by about 0.2 % for each 100 ohm that a real source differs. The corners move the string but not the bench's ideal source, which gives the 0.2 to 0.34 % of the ratio row.
+- A unit is 6.02 kOhm at tt, 27 C, so the string is 48.2 kOhm and the 4/8 tap sees 12 kOhm. With INP's 0.41 to 0.46 pF (the pair's n-well is at VDD) that is 5 to 7 ns over the corners, well inside the 150 ns of a level change, and its thermal noise makes 39 to 50 uVrms of the output noise (run V, model bench).
+- The top unit is 1 kOhm short, so the specified 1 kOhm source completes it and every tap is k/8 of the source. The ratio then moves by about 0.2 % for each 100 ohm that a real source differs. The corners move the string but not the bench's ideal source, which gives the 0.03 to 0.34 % of the ratio row (run V).
 - The foot is 20/0.15 um (38 to 54 ohm), which moves the 4/8 tap by about 0.1 %. Off, it leaks 0.3 nA at ff_hot from REFIN, and the REFIN pin draws at most 0.29 nA with HG low and in power-down.
 - The sequencer registers HG and GSEL on CLK and changes the one-hot selects on that edge. Each switch has a driver that closes it in 0.5 to 0.8 ns and opens it 1.6 to 2.6 ns after its select falls, through a 0.42/8 um pull-down, so the new path makes before the old one breaks (scratch decks at the four corners, P).
 

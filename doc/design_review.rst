@@ -16,10 +16,10 @@ The runs named below are these, all on 2026-12-25.
 - Run O is ``signoff run signoff/refbuf.toml`` at commit ceff173, after the wake and power-up repairs below. It ended SIGNOFF PASS.
 - Run Q is ``signoff run signoff/refbuf_ota.toml`` at the same commit, the redrawn core alone.
 - Run U is ``bash .ci/run`` on a fresh clone of commit 82bd262 with an empty HOME, which ended SIGNOFF PASS for both configurations in 7 min 20 s on 8 cores.
-- Run V is ``signoff run signoff/refbuf.toml`` at the commit that adds the second reference level (see the closing figures in the README), and run W ``bash .ci/run`` on a fresh clone of it.
+- Run V is ``signoff run signoff/refbuf.toml`` at commit 6457a34, which adds the second reference level. It ended SIGNOFF PASS.
 - Run T is ``make crossings`` at commit 0ea7152, whose circuit differs from run O's only in the kicker's enable pull-down (0.42 against 2 um wide).
 
-Runs A, B, C and H are on the schematic, runs D, E, K, O, Q and T on the extracted core. Runs F (300-sample offset on the extracted core) and G (``make crossings``) are described in the design notes.
+Runs A, B, C and H are on the schematic, runs D, E, K, O, Q, T and V on the extracted core. Runs F (300-sample offset on the extracted core) and G (``make crossings``) are described in the design notes.
 
 Findings on the plan
 --------------------
@@ -276,12 +276,12 @@ P1 and P2 concern the second reference level, built after the wake and power-up 
      - A second level at REFIN x 2/8 took REFOUT to 0.075 V, where the common source's gm/gds falls to about 8 and the DC gain to 27.5 to 37.9 dB.
      - serious
      - The second level is REFIN x k/8 with k = 7 to 4, 0.15 to 0.48 V. Gain, phase margin and settling at 4/8 with REFIN 0.3 V are rows of their own.
-     - level_dc_gain: 56.8 dB worst (ff_hot). level_phase_margin: 63.2 deg worst, kicker off and on. level_settle: 109.9 ns worst, every code both ways (all run V). At ff, 1.62 V, 85 C the gain is 49.8 dB, a crossing in signoff/pending.
+     - level_dc_gain: 56.8 dB worst (ff_hot). level_phase_margin: 63.2 deg worst, kicker off and on. level_settle: 109.9 ns worst, every code both ways. level_wake: 571 ns (all run V). At ff, 1.62 V, 85 C the gain is 49.8 dB, a crossing in signoff/pending.
    * - P2
      - No string met both the ratio row and the 150 ns level change, because INP presents about 0.3 pF and the 4/8 tap sees a quarter of the string.
      - serious
-     - The string is 48.2 kOhm (eight 6.02 kOhm units), its top unit 1 kOhm short for the source, and the ratio is the slope between REFIN 0.3 and 0.55 V. The 4/8 tap's 12 kOhm against 0.4 pF is about 5 ns.
-     - level_ratio: 0.34 % worst (ss_hot). level_settle: 109.9 ns worst (ss_hot, REFIN 0.55 V, HG rising to 4/8). level_refin_load: 0.29 nA (ff_hot). The tap_one_off fault is caught by level_ratio (all run V).
+     - The string is 48.2 kOhm (eight 6.02 kOhm units), its top unit 1 kOhm short for the source, and the ratio is the slope between REFIN 0.3 and 0.55 V. The 4/8 tap's 12 kOhm against INP's 0.41 to 0.46 pF is 5 to 7 ns.
+     - level_ratio: 0.34 % worst (ss_hot). level_settle: 109.9 ns worst (ss_hot, REFIN 0.55 V, HG rising to 4/8). level_refin_load: 0.29 nA (ff_hot). The planted level_tap_one_off fault is caught by level_ratio at 19.7 to 20.2 % (all run V).
    * - P3
      - A four-fold tail kick starves the tail at ss_cold with REFIN 0.55 V (-73 mV of headroom), and the tail reaches only 3.4 times its current.
      - serious

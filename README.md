@@ -33,43 +33,51 @@ Every device is sized by gm/ID from tables that the project sweeps itself in ngs
 
 ## Results
 
-The OTA core (bias mirror, both stages, Cc and Rz) is drawn in Magic and every bench simulates it as extracted. The sequencer goes through the stock OpenROAD flow on sky130hd. Its routed netlist runs on the kit's cell transistors in the supply, power-down, frame, wake and power-up benches at every corner, and is co-simulated through Verilator in a frame of its own (cosim). The kicker stays a netlist, which is why signoff words most rows "met on the schematic". A Python model of the core, fed by runs of the extracted core at each corner, predicts the settling and the wake.
+The OTA core (bias mirror, both stages, Cc and Rz) is drawn in Magic and every bench simulates it as extracted. The kicker and the level block are netlists, which is why signoff words most rows "met on the schematic". The sequencer goes through the stock OpenROAD flow on sky130hd. Its routed netlist runs on the kit's cell transistors in the supply, power-down, frame, wake, power-up and level-change (hg) benches at every corner, and is co-simulated through Verilator in a frame of its own (cosim). A Python model of the core and the level block, fed by runs of the extracted core at each corner, predicts the settling, the wake and the level change.
 
-Every row of the specification and every own row is met at the locked corners, with every planted fault caught, and both configurations end SIGNOFF PASS (runs O and Q). signoff/pending holds one row, a miss at a crossing of the ranges outside the locked corners (below).
+Every row of the specification and every own row is met at the locked corners, with every planted fault caught, and both configurations end SIGNOFF PASS (runs V and Q). signoff/pending holds two rows, misses at crossings of the ranges outside the locked corners (below).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Open-loop DC gain | at least 64 dB | 70.2 dB | ff_hot, REFIN 0.3 V | extracted |
-| Phase margin, kicker off and on | at least 55 deg | 67.1 deg | ff_hot, kick 1 | extracted |
-| Gain margin, kicker off and on | at least 10 dB | 15.8 dB | ff_hot, kick 1 | extracted |
+| Phase margin, kicker off and on | at least 55 deg | 66.6 deg | ff_hot, kick 1 | extracted |
+| Gain margin, kicker off and on | at least 10 dB | 15.6 dB | ff_hot, kick 1 | extracted |
 | Closed-loop peaking, kicker off and on | at most 2 dB | under 1e-10 dB | every corner | extracted |
 | Rising step settling to 1 mV | at most 150 ns | 82.8 ns | ss_hot | extracted |
 | Falling step settling to 1 mV | at most 150 ns | 71.3 ns | ss_hot | extracted |
-| Supply current, kicker off | at most 500 uA | 201 uA | tt | cells |
-| Power-down current | at most 1000 nA | 171 nA | ff_hot | cells |
+| Supply current, kicker off | at most 500 uA | 202 uA | tt | cells |
+| Power-down current | at most 1000 nA | 175 nA | ff_hot | cells |
 | PD falling to settled and READY high | at most 2000 ns | 571 ns | ss_cold | cells |
 | The same, within the wake budget | at most 1000 ns | 571 ns | ss_cold | cells |
-| PD falling to REFOUT within 1 mV | at most 2000 ns | 311 ns | ss_cold, REFIN 0.55 V | cells |
+| PD falling to REFOUT within 1 mV | at most 2000 ns | 309 ns | ss_cold, REFIN 0.55 V | cells |
 | Wake with KICK held low over the kicked wake | at least 1.1 | 1.27 | ss_cold, worse clock phase | cells |
 | Offset sigma, 30 samples | at most 2.5 mV | 1.31 mV | ss_cold, REFIN 0.55 V | extracted |
-| Whole circuit, step each way, typical | at most 150 ns | 66.3 ns | tt | cells |
-| Whole circuit, step each way | at most 150 ns | 82.9 ns | ss_hot | cells |
-| REFOUT error once READY is high | at most 1000 uV | 105 uV | ff_hot | cells |
-| Co-simulated frame: wake, steps, error at READY | 2000 ns, 150 ns, 1000 uV | 571 ns, 82.9 ns, 105 uV | ss_cold, ss_hot, ff_hot | cosim |
-| Power-up, PD held: REFOUT over the whole ramp | at most 50 mV | 43.8 mV | ss_cold, 200 ns ramp | cells |
-| Power-up, PD held: READY above 0.6 V of supply | at most 10 % | 1.8 % | ff_hot, 200 ns ramp, flops at 1 | cells |
-| Power-up: READY after REFOUT settled | at least 0 ns | 242 ns | ss_hot | cells |
-| Model against extracted settling | at most 15 % | 8.8 % | tt | model |
+| Whole circuit, step each way, typical | at most 150 ns | 65.1 ns | tt | cells |
+| Whole circuit, step each way | at most 150 ns | 80.0 ns | ss_hot | cells |
+| REFOUT error once READY is high | at most 1000 uV | 108 uV | ff_hot | cells |
+| Co-simulated frame: wake, steps, error at READY | 2000 ns, 150 ns, 1000 uV | 571 ns, 80.0 ns, 108 uV | ss_cold, ss_hot, ff_hot | cosim |
+| Power-up, PD held: REFOUT over the whole ramp | at most 50 mV | 44.4 mV | ss_cold, 200 ns ramp | cells |
+| Power-up, PD held: READY above 0.6 V of supply | at most 10 % | 2.3 % | ff_hot, 200 ns ramp, flops at 1 | cells |
+| Power-up: READY after REFOUT settled | at least 0 ns | 246 ns | ss_hot | cells |
+| Second level: ratio against k/8, every code | within 1 % | 0.34 % | ss_hot | extracted |
+| Second level: HG change to 1 mV from its CLK edge | at most 150 ns | 110 ns | ss_hot, REFIN 0.55 V, to 4/8 | cells |
+| Second level: REFIN current, HG low and in power-down | at most 10 nA | 0.29 nA | ff_hot | cells |
+| Second level: DC gain at 4/8, REFIN 0.3 V | at least 54 dB | 56.8 dB | ff_hot | extracted |
+| Second level: phase margin at 4/8, kicker off and on | at least 55 deg | 63.2 deg | ff_hot, kick 1 | extracted |
+| Second level: wake into 4/8 | at most 1000 ns | 571 ns | ss_cold | cells |
+| Model against extracted settling | at most 15 % | 1.2 % | ss_cold | model |
 | Model against the analog wake | at most 25 % | 10.9 % | ss_hot | model |
+| Model against the level change | at most 15 % | 1.4 % | ff_hot | model |
 | Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | Icarus | RTL |
-| Routed sequencer: violations, setup, hold slack | 0, at least 0, at least 0 | 0, 77.1 ns, 0.20 ns | slow and fast Liberty, 5 % derate | routed layout |
+| Routed sequencer: violations, setup, hold slack | 0, at least 0, at least 0 | 0, 77.0 ns, 0.21 ns | slow and fast Liberty, 5 % derate | routed layout |
 | Output noise, 1 Hz to 10 MHz (stretch, from .noise) | at most 150 uVrms | 106 uVrms | ff_hot | extracted |
+| Output noise at 4/8 (stretch, from .noise) | at most 150 uVrms | 118 uVrms | ff_hot | extracted |
 | Settling in every mismatch sample (stretch) | at most 150 ns | 83.7 ns | ss_cold | extracted |
 | Drawn core alone: DC gain | at least 64 dB | 70.2 dB (run Q) | ff_hot | extracted |
 
-Unless marked, the figures are from run O, `signoff run signoff/refbuf.toml` at commit ceff173 on 2026-12-25. Run Q is `signoff run signoff/refbuf_ota.toml` at the same commit: zero DRC errors, an LVS match, and the DC gain met at every corner. Cells means the extracted core with the kicker's netlist and the routed sequencer on kit transistors, and cosim the same with the sequencer in Verilator. The power-up rows run with ramps of 200 ns and 20 us from 0.3 V and every flop started at 0 and at 1. doc/datasheet.rst gives every row with its corner, source and run, and the design review defines the runs.
+Unless marked, the figures are from run V, `signoff run signoff/refbuf.toml` at commit 6457a34 on 2026-12-25. Run Q is `signoff run signoff/refbuf_ota.toml` at commit ceff173, whose core is the one drawn today: zero DRC errors, an LVS match, and the DC gain met at every corner. Cells means the extracted core with the kicker's and the level block's netlists and the routed sequencer on kit transistors, and cosim the same with the sequencer in Verilator. The power-up rows run with ramps of 200 ns and 20 us from 0.3 V and every flop started at 0 and at 1. doc/datasheet.rst gives every row with its corner, source and run, and the design review defines the runs.
 
-Outside the locked corners, at ss, 1.62 V, -40 C with low resistors and capacitors, REFOUT reaches 53.0 mV during the 200 ns ramp with PD held, above the 50 mV of its row (run T, `make crossings`, extracted). It stands in signoff/pending, and the design notes give the cause and what was tried.
+Outside the locked corners, at ss, 1.62 V, -40 C with low resistors and capacitors, REFOUT reaches 53.0 mV during the 200 ns ramp with PD held, above the 50 mV of its row (run T, `make crossings`, extracted). At ff, 1.62 V, 85 C the DC gain at 4/8 with REFIN 0.3 V is 49.8 dB, under the 54 dB of its row (`signoff sim signoff/crossings.toml loop --corner ff_hot_lv`, extracted). Both stand in signoff/pending, and the design notes give the causes.
 
 The drawn core is 24,473 um2 with 1,349 fF of extracted wiring capacitance (run Q, from the extracted layout).
 
@@ -84,7 +92,7 @@ On a fresh machine with the tools below:
     make          # builds every view and runs the whole circuit once at typical
     make test     # pytest, the sequencer bench, both signoff configurations, then signoff/pending
 
-Other targets: `make flow` takes the sequencer through the stock OpenROAD flow into build/flow and writes its routed netlist for ngspice, `make layout` draws the core into build/layout, `make sizes` prints the gm/ID sizing table, `make plots` redraws the datasheet plots from the last `make signoff`, `make layout-png` redraws the layout picture, `make gmid-plots` redraws the gm/ID curves, `make signoff-schematic` runs the rows on the OTA's schematic, and `make crossings` runs the block benches at the crossings of the ranges (outside CI, about 15 min on 5 cores).
+Other targets: `make flow` takes the sequencer through the stock OpenROAD flow into build/flow and writes its routed netlist for ngspice, `make layout` draws the core into build/layout, `make sizes` prints the gm/ID sizing table, `make plots` redraws the datasheet plots from the last `make signoff`, `make layout-png` redraws the layout picture, `make gmid-plots` redraws the gm/ID curves, `make signoff-schematic` runs the rows on the OTA's schematic, and `make crossings` runs the block benches, the level benches among them, at the crossings of the ranges (outside CI, about 15 min on 5 cores before the level and hg benches joined it).
 
 ## CI time
 
