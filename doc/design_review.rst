@@ -17,6 +17,7 @@ The runs named below are these, all on 2026-12-25.
 - Run Q is ``signoff run signoff/refbuf_ota.toml`` at the same commit, the redrawn core alone.
 - Run U is ``bash .ci/run`` on a fresh clone of commit 82bd262 with an empty HOME, which ended SIGNOFF PASS for both configurations in 7 min 20 s on 8 cores.
 - Run V is ``signoff run signoff/refbuf.toml`` at commit 6457a34, which adds the second reference level. It ended SIGNOFF PASS.
+- Run W is ``bash .ci/run`` on a fresh clone of commit 1f6852a (run V's circuit with its documents) with an empty HOME, which ended SIGNOFF PASS for both configurations in 14 min 34 s on 8 cores.
 - Run T is ``make crossings`` at commit 0ea7152, whose circuit differs from run O's only in the kicker's enable pull-down (0.42 against 2 um wide).
 
 Runs A, B, C and H are on the schematic, runs D, E, K, O, Q, T and V on the extracted core. Runs F (300-sample offset on the extracted core) and G (``make crossings``) are described in the design notes.

@@ -96,9 +96,9 @@ Other targets: `make flow` takes the sequencer through the stock OpenROAD flow i
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit 82bd262 with an empty HOME took 7 min 20 s of wall time on this machine's 8 cores (run U), and ended SIGNOFF PASS for both configurations. The refbuf configuration took 301 s for its rows and 22 s for its seven faults, and refbuf_ota about 15 s. The rest went to the gm/ID sweeps, the OpenROAD flow, the Verilator builds, the layout, pytest and the sequencer's benches.
+`.ci/run` on a fresh clone of commit 1f6852a with an empty HOME took 14 min 34 s of wall time on this machine's 8 cores (run W), and ended SIGNOFF PASS for both configurations. The refbuf configuration took 686 s for its rows and 27 s for its nine faults, and refbuf_ota about 6 s. The rest went to the gm/ID sweeps, the OpenROAD flow, the Verilator builds, the layout, pytest and the sequencer's benches.
 
-The refbuf rows cost about 48 CPU minutes in run O, read from the run folders' file times. The longest are the frame on cell transistors at every corner and both REFIN ends (8 runs, about 14 CPU minutes, up to 2 min a run), the power-up bench with both ramps and both start states (16 runs, about 12 CPU minutes) and the wake bench (8 runs, about 11 CPU minutes). The model bench takes under half a minute a corner and the co-simulated frame under 10 s a run. On 2 cores the whole of CI should take about 30 min.
+The refbuf rows cost about 82 CPU minutes in run V, read from the run folders' file times. The longest are the power-up bench with both ramps and both start states (16 runs, about 21 CPU minutes), the frame on cell transistors at every corner and both REFIN ends (8 runs, about 19 CPU minutes, up to 2.5 min a run), the level-change bench on cells (hg, 8 runs, about 15 CPU minutes, up to 2 min a run) and the wake bench (8 runs, about 14 CPU minutes). The second level added about 17 CPU minutes in all: the hg bench, the ratio bench (4 runs of 2 s), the loop and noise at 4/8 (12 runs of about 2 s) and about 15 s a corner in the model bench. The co-simulated frame takes under 15 s a run. On 2 cores the whole of CI should take about 50 min, inside the 120-minute limit.
 
 ## Tools
 
