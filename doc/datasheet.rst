@@ -65,7 +65,7 @@ HG     GSEL   REFOUT      Readout gain
 1      11     4/8 REFIN   2
 =====  =====  ==========  ===========
 
-The second level spans 0.15 to 0.48 V. HG and GSEL are sampled on the rising edge of CLK, and a change lands on that edge. The sequencer moves the old and the new switch select together, and the level block's drivers close the new switch within 1 ns and open the old one 1.6 to 2.6 ns later, so INP is never left floating. REFOUT is within 1 mV of the new level 110 ns after the edge at the latest (run V, hg bench, cells). READY does not move on a level change. In power-down the direct path is forced and the string's foot switch is open, so REFIN carries no load. With HG high the string draws REFIN/49 kOhm from the reference, about 11 uA at 0.55 V.
+The second level spans 0.15 to 0.48 V. HG and GSEL are sampled on the rising edge of CLK, and a change lands on that edge. The sequencer moves the old and the new switch select together, and the level block's drivers close the new switch within 1 ns and open the old one 1.6 to 2.6 ns later, so INP is never left floating. REFOUT is within 1 mV of the new level 110 ns after the edge at the latest (run V, hg bench, cells). READY does not move on a level change. In power-down the direct path is forced and the string's foot switch is open, so REFIN carries no load. With HG high the string and the 1 kOhm source draw about 11 uA at 0.55 V (49.2 kOhm at tt, from the resistor lengths of ``make sizes``).
 
 The string's top unit is 1 kOhm short, so the ratio is k/8 of a source with exactly 1 kOhm behind it. Each 100 ohm by which a real source differs moves the ratio by about 0.2 %. The offset is not trimmed, and its 1.17 mV sigma (run F) is 0.8 % of the lowest level, 0.15 V. Neither is in the ratio row, which takes the slope of REFOUT between REFIN 0.3 and 0.55 V.
 
@@ -131,7 +131,7 @@ The noise figure is an estimate from ``.noise`` of the awake circuit, since ngsp
 
 The power-down current includes the routed sequencer on transistors. Its clock gate takes CLK on its true input, so nothing inside it switches while PD is high.
 
-At the crossing ss_passives_low (ss, 1.62 V, -40 C, low R and C), outside the locked corners, REFOUT reaches 53.0 mV during the 200 ns ramp with PD held, above the 50 mV of its row (run T, extracted). It stands in signoff/pending. The pair's gate couples REFOUT to its n-well and so to VDD, and below about 0.6 V of supply at -40 C no clamp conducts enough to take the charge away.
+At the crossing ss_passives_low (ss, 1.62 V, -40 C, low R and C), outside the locked corners, REFOUT reaches 54.0 mV during the 200 ns ramp with PD held, above the 50 mV of its row (run X of the design review, extracted; 53.0 mV in run T, before the level block). It stands in signoff/pending. The pair's gate couples REFOUT to its n-well and so to VDD, and below about 0.6 V of supply at -40 C no clamp conducts enough to take the charge away.
 
 Second level
 ~~~~~~~~~~~~

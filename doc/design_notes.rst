@@ -124,7 +124,7 @@ powerup_wake            ns      471         471        572              471
 
 The kicked DC gain at ff_hot_lv, REFIN 0.3 V, is 68.22 dB, the same as unkicked, against 62.5 dB with the first kicker (run T).
 
-powerup_refout_ramp misses at ss_passives_low: REFOUT reaches 53.0 mV during the 200 ns ramp, against 50 mV, and 29.8 mV during the 20 us ramp. This is the case of the ramp notes above at the low-capacitance end of the passives, where the 5 pF load is smaller against the pair's coupling to its n-well. A 16 by 16 um PDI capacitor with a 40 um clamp took the schematic figure there from 44.6 to 40.9 mV, and 20 by 20 um from 44.6 to 39.5 mV (P), an extracted figure near 48 mV at best for about three times the capacitor's area, so it was not built. The case is listed here, in the datasheet and in signoff/pending, and it is not a row of the locked corners.
+powerup_refout_ramp misses at ss_passives_low: REFOUT reaches 53.0 mV during the 200 ns ramp (54.0 mV with the level block in place, run X), against 50 mV, and 29.8 mV during the 20 us ramp. This is the case of the ramp notes above at the low-capacitance end of the passives, where the 5 pF load is smaller against the pair's coupling to its n-well. A 16 by 16 um PDI capacitor with a 40 um clamp took the schematic figure there from 44.6 to 40.9 mV, and 20 by 20 um from 44.6 to 39.5 mV (P), an extracted figure near 48 mV at best for about three times the capacitor's area, so it was not built. The case is listed here, in the datasheet and in signoff/pending, and it is not a row of the locked corners.
 
 Model against the extracted core
 --------------------------------
@@ -267,7 +267,7 @@ Second reference level
 
 For high-gain readout the level block (ip/refbuf_level.spice) sits between REFIN and the OTA's INP. A string of eight res_high_po_1p41 units runs from REFIN to VSS through an NMOS foot switch, and five NMOS switches pass REFIN itself or the tap at 7/8, 6/8, 5/8 or 4/8 onto INP.
 
-- A unit is 6.02 kOhm at tt, 27 C, so the string is 48.2 kOhm and the 4/8 tap sees 12 kOhm. With INP's 0.41 to 0.46 pF (the pair's n-well is at VDD) that is 5 to 7 ns over the corners, well inside the 150 ns of a level change, and its thermal noise makes 39 to 50 uVrms of the output noise (run V, model bench).
+- A unit is 6.02 kOhm at tt, 27 C (ngspice run of gmid/resistors.py, schematic device), so the string is 48.2 kOhm and the 4/8 tap sees 12 kOhm. With INP's 0.41 to 0.46 pF (the pair's n-well is at VDD) that is 5 to 7 ns over the corners, well inside the 150 ns of a level change, and its thermal noise makes 39 to 50 uVrms of the output noise (run V, model bench).
 - The top unit is 1 kOhm short, so the specified 1 kOhm source completes it and every tap is k/8 of the source. The ratio then moves by about 0.2 % for each 100 ohm that a real source differs. The corners move the string but not the bench's ideal source, which gives the 0.03 to 0.34 % of the ratio row (run V).
 - The foot is 20/0.15 um (38 to 54 ohm), which moves the 4/8 tap by about 0.1 %. Off, it leaks 0.3 nA at ff_hot from REFIN, and the REFIN pin draws at most 0.29 nA with HG low and in power-down.
 - The sequencer registers HG and GSEL on CLK and changes the one-hot selects on that edge. Each switch has a driver that closes it in 0.5 to 0.8 ns and opens it 1.6 to 2.6 ns after its select falls, through a 0.42/8 um pull-down, so the new path makes before the old one breaks (scratch decks at the four corners, P).
@@ -275,9 +275,11 @@ For high-gain readout the level block (ip/refbuf_level.spice) sits between REFIN
 These failures were met on the way.
 
 - The string's bottom net was first named ``foot``, the same net as the FOOT pin in a case-blind netlist. The string then ended on the gate line of the foot switch, and the loop bench at 4/8 read a tail headroom of -5 mV at tt (``signoff sim signoff/refbuf.toml loop --corner tt --at k=4``). The net is now ``bottom``, and the model bench fails if INP does not sit at the string's own ratio.
-- The first sequencer held the old select until the next falling edge of CLK, a make-before-break of half a period. INP then stayed near the old level for 50 ns and the OTA started its step only at the break. HG rising to 4/8 with REFIN at 0.55 V took 135 ns at tt and 154 ns at ss_hot, against 88 and 108 ns with a 1 ns overlap (extracted core with the selects driven from sources, P), and 136 ns at tt in the hg bench on cells. The selects now change together, and the overlap comes from the drivers.
-- With every driver device 0.15 um long, the five drivers leaked about 55 nA each at ff_hot, and the power-down current rose from 171 to 419 nA (``signoff sim signoff/refbuf.toml pd --corner ff_hot``, 262 nA of it in the level block). At 0.35 um a driver leaks 0.02 nA (P), and the row reads 174.6 nA.
+- The first sequencer held the old select until the next falling edge of CLK, a make-before-break of half a period. INP then stayed near the old level for 50 ns and the OTA started its step only at the break. HG rising to 4/8 with REFIN at 0.55 V took 135 ns at tt and 154 ns at ss_hot, against 88 and 108 ns with a 1 ns overlap (extracted core with the selects driven from sources, P), and 136 ns at tt in the hg bench on cells (``signoff sim signoff/refbuf.toml hg --corner tt --at vref=0.55`` on that design, extracted, not kept). The selects now change together, and the overlap comes from the drivers.
+- With every driver device 0.15 um long, the five drivers leaked about 55 nA each at ff_hot, and the power-down current rose from 171 to 419 nA (``signoff sim signoff/refbuf.toml pd --corner ff_hot`` on that design, extracted). A copy of that run with the level block on its own supply put 262 nA in the block and 12 nA in the sequencer (P). At 0.35 um a driver leaks 0.02 nA (P), and the row reads 174.6 nA (run V).
 - The kit's resistor formula (contact and sheet resistance of the model file) gives 6.25 kOhm for a 24.95 um unit, but ngspice's continuous models give 6.02 kOhm at tt, 27 C. The sizing now takes each resistor's end and body resistance from an ngspice run of two lengths (gmid/resistors.py), and a test holds every drawn resistor within 1 % of its designed value.
+
+- The hg bench's measurement first read the level before and after a change at the clock edges, where HG had already moved, and so named several changes after the wrong code. Its synthetic test in tests/test_measure.py failed on it. The level is now read just before and after the change of HG itself.
 
 At ff, 1.62 V, 85 C with HG high at 4/8 and REFIN 0.3 V, REFOUT sits at 0.15 V, the common source runs with 0.15 V across it and the DC gain falls to 49.8 dB, against the 54 dB of its row at the locked corners (``signoff sim signoff/crossings.toml loop --corner ff_hot_lv --at k=4 --at vref=0.3``). The pair keeps 42 mV above its Vdsat there. This crossing lies outside the locked corners and stands in signoff/pending. A deeper gain at the lowest level needs a cascoded first stage or a longer common source. At the four crossings the level ratio stays within 0.45 % of k/8 and every level change settles within 104.7 ns (``signoff sim signoff/crossings.toml level hg`` at each crossing, extracted, cells).
 

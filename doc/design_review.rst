@@ -17,10 +17,11 @@ The runs named below are these, all on 2026-12-25.
 - Run Q is ``signoff run signoff/refbuf_ota.toml`` at the same commit, the redrawn core alone.
 - Run U is ``bash .ci/run`` on a fresh clone of commit 82bd262 with an empty HOME, which ended SIGNOFF PASS for both configurations in 7 min 20 s on 8 cores.
 - Run V is ``signoff run signoff/refbuf.toml`` at commit 6457a34, which adds the second reference level. It ended SIGNOFF PASS.
+- Run X is ``signoff sim signoff/crossings.toml powerup --corner ss_passives_low --at ramp=200n --at start=0,1`` at commit 1de7ad6, the one crossing miss of run T run again with the level block in place.
 - Run W is ``bash .ci/run`` on a fresh clone of commit 1f6852a (run V's circuit with its documents) with an empty HOME, which ended SIGNOFF PASS for both configurations in 14 min 34 s on 8 cores.
 - Run T is ``make crossings`` at commit 0ea7152, whose circuit differs from run O's only in the kicker's enable pull-down (0.42 against 2 um wide).
 
-Runs A, B, C and H are on the schematic, runs D, E, K, O, Q, T and V on the extracted core. Runs F (300-sample offset on the extracted core) and G (``make crossings``) are described in the design notes.
+Runs A, B, C and H are on the schematic, runs D, E, K, O, Q, T, V and X on the extracted core. Runs F (300-sample offset on the extracted core) and G (``make crossings``) are described in the design notes.
 
 Findings on the plan
 --------------------
@@ -299,3 +300,5 @@ P1 and P2 concern the second reference level, built after the wake and power-up 
      - The frame was shortened from 10.5 to 5.6 us, and a frame on cells costs under 1 CPU minute. The 20 us ramp runs with CLK held low in about 25 s, so it stays in CI at every corner. The README gives the measured CI time.
      - The CI log's own timing: 7 min 20 s on 8 cores (run U, README).
 
+
+Minor items of this review that the second level touches: the tap's noise, about 117 uVrms in the band at 100 kOhm, is 39 to 50 uVrms with the 48 kOhm string (run V, model bench, model), and the whole output noise with HG high at 4/8 is 83 to 118 uVrms against the 150 uVrms stretch limit (level_noise, run V, extracted with the block's netlist). The setup and hold of HG and GSEL belong to the Liberty view of the drawn macro, which is not built yet, and the sequencer's timing with HG and GSEL constrained is covered by flow_setup_slack and flow_hold_slack: 76.99 and 0.21 ns (run V, routed layout).

@@ -77,7 +77,7 @@ Every row of the specification and every own row is met at the locked corners, w
 
 Unless marked, the figures are from run V, `signoff run signoff/refbuf.toml` at commit 6457a34 on 2026-12-25. Run Q is `signoff run signoff/refbuf_ota.toml` at commit ceff173, whose core is the one drawn today: zero DRC errors, an LVS match, and the DC gain met at every corner. Cells means the extracted core with the kicker's and the level block's netlists and the routed sequencer on kit transistors, and cosim the same with the sequencer in Verilator. The power-up rows run with ramps of 200 ns and 20 us from 0.3 V and every flop started at 0 and at 1. doc/datasheet.rst gives every row with its corner, source and run, and the design review defines the runs.
 
-Outside the locked corners, at ss, 1.62 V, -40 C with low resistors and capacitors, REFOUT reaches 53.0 mV during the 200 ns ramp with PD held, above the 50 mV of its row (run T, `make crossings`, extracted). At ff, 1.62 V, 85 C the DC gain at 4/8 with REFIN 0.3 V is 49.8 dB, under the 54 dB of its row (`signoff sim signoff/crossings.toml loop --corner ff_hot_lv`, extracted). Both stand in signoff/pending, and the design notes give the causes.
+Outside the locked corners, at ss, 1.62 V, -40 C with low resistors and capacitors, REFOUT reaches 54.0 mV during the 200 ns ramp with PD held, above the 50 mV of its row (run X, `signoff sim signoff/crossings.toml powerup --corner ss_passives_low --at ramp=200n` at commit 1de7ad6, extracted; 53.0 mV in run T, before the level block). At ff, 1.62 V, 85 C the DC gain at 4/8 with REFIN 0.3 V is 49.8 dB, under the 54 dB of its row (`signoff sim signoff/crossings.toml loop --corner ff_hot_lv`, extracted). Both stand in signoff/pending, and the design notes give the causes.
 
 The drawn core is 24,473 um2 with 1,349 fF of extracted wiring capacitance (run Q, from the extracted layout).
 
