@@ -1,12 +1,12 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/refbuf.toml
-CORE_CONFIG := signoff/refbuf_ota.toml
+BLOCK_CONFIGS := signoff/refbuf_ota.toml signoff/refbuf_kicker.toml signoff/refbuf_level.toml
 PYTHON_EXE ?= python3
 CROSSINGS := ss_cold_hv ff_hot_lv ss_passives_low ff_passives_high
 CROSSING_BENCHES := loop settle noise pd frame wake powerup level hg
 
-.PHONY: all views typical test pytest signoff signoff-core signoff-schematic pending plots crossings clean
+.PHONY: all views typical test pytest signoff signoff-blocks signoff-schematic pending plots crossings clean
 
 all: views typical
 
@@ -26,7 +26,7 @@ typical: flow seq-cosim layout
 
 # TESTS
 
-test: pytest seq-bench seq-smoke signoff-core signoff pending
+test: pytest seq-bench seq-smoke signoff-blocks signoff pending
 
 pytest: gmid-tables
 	$(PYTHON) -m pytest -q tests
@@ -34,17 +34,30 @@ pytest: gmid-tables
 signoff: views
 	$(SIGNOFF) run $(CONFIG)
 
-signoff-core: layout
-	$(SIGNOFF) run $(CORE_CONFIG)
+# Each drawn block alone, with its own row. The figures printed beside the
+# rows (VBT's speed-up, the release steps, the wiring on VBP, VBT and INP)
+# come from each run's post log.
+BLOCK_LOGS := build/signoff/refbuf_kicker/spec/kicker/*/post.log build/signoff/refbuf_level/spec/level_block/*/post.log
+
+signoff-blocks: layout
+	status=0; for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@for log in $(BLOCK_LOGS); do \
+	    test -s "$$log" || { echo "signoff-blocks: $$log is missing" >&2; exit 1; }; \
+	    echo "$${log#build/signoff/}: $$(tr '\n' ' ' < $$log)"; \
+	done
 
 # CROSSINGS OF THE RANGES
 
-# Run by hand, outside CI. The figures go to doc/design_notes.rst.
+# Run by hand, outside CI. The figures go to doc/design_notes.rst. Each entry
+# is a configuration under sweeps/ and a bench of it.
+CROSSING_RUNS := $(CROSSING_BENCHES:%=crossings:%) kicker_crossings:kicker level_crossings:level_block
+
 crossings: views
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
-	    for bench in $(CROSSING_BENCHES); do \
-	        $(SIGNOFF) sim signoff/crossings.toml $$bench --corner $$corner \
+	    for run in $(CROSSING_RUNS); do \
+	        config=$${run%%:*}; bench=$${run#*:}; \
+	        $(SIGNOFF) sim sweeps/$$config.toml $$bench --corner $$corner \
 	            > build/crossings/$$bench.$$corner.log 2>&1 || \
 	            echo "$$bench $$corner: signoff sim failed, see build/crossings/$$bench.$$corner.log"; \
 	        grep -E "^(row|$$bench) " build/crossings/$$bench.$$corner.log || true; \
@@ -69,5 +82,5 @@ clean:
 # The same rows on the OTA's schematic, for the README's schematic column.
 # Run by hand.
 signoff-schematic: views
-	$(PYTHON) signoff/schematic_twin.py
+	$(PYTHON) sweeps/schematic_twin.py
 	$(SIGNOFF) run build/schematic/refbuf_schematic.toml

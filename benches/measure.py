@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -43,6 +44,48 @@ def read_columns(path, names):
             raise MeasureError(f"{path} has no column {name} (columns: {' '.join(header)})")
         columns[name] = data[:, header.index(name.lower())]
     return columns
+
+
+# EXTRACTED WIRING
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+          "a": 1e-18}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*")
+
+
+def spice_number(word):
+    """A SPICE value such as 1.2f, 3e-15 or 0.5pF, in base units."""
+    match = SPICE_NUMBER.fullmatch(word.lower())
+    if not match:
+        raise ValueError(f"{word} is not a SPICE number")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def net_capacitance(path, cell, nets):
+    """Total capacitance in farads of the plain capacitors on each of nets, inside one subcircuit."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()]]
+    if len(starts) != 1:
+        raise MeasureError(f"{path} holds {len(starts)} definitions of {cell}")
+    totals = {net: 0.0 for net in nets}
+    for number, line in enumerate(lines[starts[0] + 1:], starts[0] + 2):
+        words = line.split()
+        if words and words[0].lower() == ".ends":
+            return totals
+        if not words or words[0][0] not in "cC":
+            continue
+        if len(words) < 4:
+            raise MeasureError(f"{path}:{number}: a capacitor needs two nodes and a value")
+        try:
+            value = spice_number(words[3])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+        for net in nets:
+            if net.lower() in (words[1].lower(), words[2].lower()):
+                totals[net] += value
+    raise MeasureError(f"{path}: {cell} has no .ends")
 
 
 # LOOP GAIN
@@ -151,6 +194,23 @@ def settle_time(time, value, start, end, band=SETTLE_BAND):
     if end - settled < QUIET_SHARE * (end - start):
         raise MeasureError(f"the value has not settled by {end:g} s (last outside the band at {settled:g} s)")
     return settled - start
+
+
+def first_arrival(time, value, start, end, band=SETTLE_BAND):
+    """Seconds from start until the value first comes within band of its value at end.
+
+    The value must have settled by end, as settle_time demands, so that its value
+    there is a final one.
+    """
+    settle_time(time, value, start, end, band)
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = (time >= start) & (time <= end)
+    t, v = time[inside], value[inside]
+    error = np.abs(v - float(np.interp(end, time, value)))
+    k = int(np.flatnonzero(error <= band)[0])
+    weight = (error[k - 1] - band) / (error[k - 1] - error[k])
+    return float(t[k - 1] + weight * (t[k] - t[k - 1])) - start
 
 
 def crossings(time, value, level, direction):
@@ -381,6 +441,44 @@ def bench_wake(folder):
     return figures
 
 
+def bench_kicker(folder):
+    """VBP and VBT after PD falls, kicked for one pulse of KICK and with KICK held low."""
+    names = ["time", "v(vdd_pin)", "v(pd)", "v(kick)", "v(vbp)", "v(vbt)", "v(vbp_held)", "v(vbt_held)"]
+    data = read_columns(folder / "kicker.dat", names)
+    time = data["time"]
+    half = float(np.median(data["v(vdd_pin)"])) / 2
+    pd_falls = crossings(time, data["v(pd)"], half, -1)
+    kick_rises = crossings(time, data["v(kick)"], half, +1)
+    kick_falls = crossings(time, data["v(kick)"], half, -1)
+    if len(pd_falls) != 1 or crossings(time, data["v(pd)"], half, +1):
+        raise MeasureError("kicker expects PD to fall once and stay low")
+    if len(kick_rises) != 1 or len(kick_falls) != 1 or not kick_rises[0] < kick_falls[0]:
+        raise MeasureError("kicker expects one pulse of KICK")
+    if not pd_falls[0] < kick_falls[0]:
+        raise MeasureError("kicker expects KICK to fall after PD")
+    wake, release, end = pd_falls[0], kick_falls[0], float(time[-1])
+
+    figures = {"kick_ns": (release - wake) * 1e9}
+    for node in ("vbp", "vbt"):
+        kicked = first_arrival(time, data[f"v({node})"], wake, end)
+        held = first_arrival(time, data[f"v({node}_held)"], wake, end)
+        after = time >= release
+        final = float(data[f"v({node})"][-1])
+        figures[f"{node}_kicked_ns"] = kicked * 1e9
+        figures[f"{node}_held_ns"] = held * 1e9
+        figures[f"{node}_speedup"] = held / kicked
+        figures[f"{node}_release_mv"] = float(np.max(np.abs(data[f"v({node})"][after] - final))) * 1e3
+    wiring = net_capacitance(folder / "cells.spice", "refbuf_kicker", ["VBP", "VBT"])
+    figures["vbp_wiring_ff"] = wiring["VBP"] * 1e15
+    figures["vbt_wiring_ff"] = wiring["VBT"] * 1e15
+    return figures
+
+
+def bench_level_block(folder):
+    """The wiring on INP of the level block that the run simulated."""
+    return {"inp_wiring_ff": net_capacitance(folder / "cells.spice", "refbuf_level", ["INP"])["INP"] * 1e15}
+
+
 def bench_hg(folder):
     """The wake into the second level, and the settling of every HG change from its CLK edge."""
     names = ["time", "v(vdd_pin)", "v(pd)", "v(clk)", "v(hg)", "v(gsel1)", "v(gsel0)", "v(refout)", "v(ready)"]
@@ -440,11 +538,62 @@ def bench_hg(folder):
     return figures
 
 
-def quiet_resistors(vectors, at_hz=1e3, least=3):
+# Nodes of each primitive that a flattened ngspice listing can hold
+ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "f": 2, "h": 2, "e": 4, "g": 4, "m": 4,
+                 "j": 3}
+
+
+def read_listing(path):
+    """Elements of an ngspice 'listing e' file as (path, nodes), with the path lower-case and dotted."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    elements, title = [], True
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        match = re.match(r"\s*\d+ : (\S+)(.*)", line)
+        if not match:
+            continue
+        if title or match.group(1).startswith("."):
+            title = False
+            continue
+        name, words = match.group(1).lower(), match.group(2).split()
+        count = ELEMENT_NODES.get(name[0])
+        if count is None:
+            raise MeasureError(f"{path}:{number}: no node count for element {name}")
+        if len(words) < count:
+            raise MeasureError(f"{path}:{number}: {name} has fewer than {count} nodes")
+        elements.append((name.removeprefix(name[0] + "."), [word.lower() for word in words[:count]]))
+    if not elements:
+        raise MeasureError(f"{path} lists no elements")
+    return elements
+
+
+def shorted_instance(elements, path):
+    """True where some instance around the element at path touches a single outside node.
+
+    Such an instance is a dummy with every terminal on one net, which makes no
+    noise at any node. An inner node that an element outside the instance also
+    touches rules the instance out.
+    """
+    parts = path.split(".")
+    for length in range(len(parts) - 1, 0, -1):
+        prefix = ".".join(parts[:length]) + "."
+        inside = [nodes for name, nodes in elements if name.startswith(prefix)]
+        touched = {node for nodes in inside for node in nodes}
+        inner = {node for node in touched if node.startswith(prefix)}
+        if len(touched - inner) != 1:
+            continue
+        if not any(node in inner for name, nodes in elements if not name.startswith(prefix) for node in nodes):
+            return True
+    return False
+
+
+def quiet_resistors(vectors, elements, at_hz=1e3, least=3):
     """Kit resistors with no thermal noise at one frequency, from a .noise run's vectors.
 
     A resistor inside a subcircuit (every kit poly resistor) reports its thermal
     noise as onoise_r.<path>_thermal. Plain bench resistors sit at the top level.
+    Dummies with every terminal on one net are counted apart.
     """
     if "frequency" not in vectors:
         raise MeasureError("the noise vectors have no frequency")
@@ -455,8 +604,16 @@ def quiet_resistors(vectors, at_hz=1e3, least=3):
     index = int(np.argmin(np.abs(np.log10(frequency / at_hz))))
     if abs(math.log10(frequency[index] / at_hz)) > 0.1:
         raise MeasureError(f"the noise run has no point near {at_hz:g} Hz")
-    quiet = [name for name in names if not vectors[name][index] > 0]
-    return {"quiet_resistors": len(quiet), "poly_noise_sources": len(names)}
+    listed = {name for name, _ in elements}
+    quiet, dummies = [], []
+    for name in names:
+        if vectors[name][index] > 0:
+            continue
+        path = name.removeprefix("onoise_r.").removesuffix("_thermal").lower()
+        if path not in listed:
+            raise MeasureError(f"{name} has no element in the listing")
+        (dummies if shorted_instance(elements, path) else quiet).append(name)
+    return {"quiet_resistors": len(quiet), "shorted_resistors": len(dummies), "poly_noise_sources": len(names)}
 
 
 def bench_noise(folder):
@@ -464,11 +621,12 @@ def bench_noise(folder):
         vectors = read_raw(folder / "noise_parts.raw")
     except SweepError as error:
         raise MeasureError(str(error)) from error
-    return quiet_resistors(vectors)
+    return quiet_resistors(vectors, read_listing(folder / "noise_listing.txt"))
 
 
 BENCHES = {"loop": bench_loop, "ota_loop": bench_ota_loop, "settle": bench_settle, "frame": bench_frame,
-           "noise": bench_noise, "powerup": bench_powerup, "wake": bench_wake, "hg": bench_hg}
+           "noise": bench_noise, "powerup": bench_powerup, "wake": bench_wake, "hg": bench_hg,
+           "kicker": bench_kicker, "level_block": bench_level_block}
 
 
 def main(argv=None):

@@ -33,9 +33,11 @@ echo "noise_uvrms = $&noise_uvrms"
 
 * POLY RESISTOR NOISE
 * Every noise source of the run goes to a raw file. The measurement counts the
-* kit resistors whose thermal noise is zero at 1 kHz, whatever extraction named them.
+* kit resistors whose thermal noise is zero at 1 kHz, whatever extraction named them,
+* and reads the flattened listing to tell a shorted dummy from a silent model.
 setplot noise1
 set filetype=binary
 write noise_parts.raw
+listing e > noise_listing.txt
 .endc
 .end

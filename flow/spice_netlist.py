@@ -3,6 +3,7 @@ import argparse
 import os
 import re
 import sys
+import tomllib
 
 DESIGN = "refbuf_seq"
 # Subcircuit pin order, as ip/refbuf.spice instantiates it
@@ -256,6 +257,17 @@ def build(args):
     return "\n".join(body), len(lines), left_out
 
 
+def check_listed_cells(text, config):
+    """Every kit cell of the routed netlist must be one that the configuration simulates from its layout."""
+    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*$", text, re.MULTILINE))
+    with open(config, "rb") as source:
+        cells = tomllib.load(source).get("cell", [])
+    listed = {cell["name"] for cell in cells if cell.get("parasitics")}
+    if used - listed:
+        raise NetlistError("%s does not list the routed netlist's kit cells %s" % (
+            config, " ".join(sorted(used - listed))))
+
+
 def main():
     pdk_root = os.environ.get("PDK_ROOT", "")
     flow_home = os.environ.get("FLOW_HOME", "")
@@ -267,6 +279,8 @@ def main():
     parser.add_argument("--kit", default=pdk_root + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     parser.add_argument("--lef", default=flow_home + "/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef")
     parser.add_argument("--output", default="build/flow/refbuf_seq.spice")
+    parser.add_argument("--config", default="signoff/refbuf.toml",
+                        help="the configuration whose [[cell]] list must hold the routed netlist's kit cells")
     args = parser.parse_args()
 
     for path in (args.def_file, args.kit, args.lef):
@@ -278,6 +292,7 @@ def main():
 
     try:
         text, cells, left_out = build(args)
+        check_listed_cells(text, args.config)
     except NetlistError as error:
         sys.exit("spice_netlist: %s" % error)
     with open(args.output, "w") as output:

@@ -79,11 +79,4 @@ xst1 midt1 PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.1
 xst2 midt2 PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xst3 midt3 PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* WIRE ESTIMATES
-cwgate gate VSS 10f
-cwdp dp VSS 15f
-cwdt dt VSS 15f
-cwen en VSS 5f
-cwenb enb VSS 5f
-
 .ends refbuf_kicker

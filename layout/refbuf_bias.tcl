@@ -6,109 +6,6 @@ source [file join [file dirname [info script]] common.tcl]
 
 # HELPERS
 
-proc pad {layer x y {half 0.16}} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via {x y} {
-    pad metal1 $x $y
-    pad metal2 $x $y
-    pad via1 $x $y 0.13
-}
-
-proc hwire {layer y x1 x2 {half 0.16}} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {half 0.16}} {
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-# The generators keep the poly centred on the cell origin, so the diffusion
-# sits off centre by the gate contact on one side; place by diffusion centre.
-proc device {name type x y w l gate args} {
-    if {[string match *pfet* $type]} {
-        set shift 0.18
-    } else {
-        set shift 0.155
-    }
-    if {$gate eq "top"} {
-        set contacts {topc 1 botc 0}
-        set dy $shift
-    } else {
-        set contacts {topc 0 botc 1}
-        set dy [expr {-$shift}]
-    }
-    box 0 0 0 0
-    magic::gencell sky130::$type $name w $w l $l nf 1 guard 0 {*}$contacts {*}$args
-    set def [instance list celldef $name]
-    select cell $name
-    delete
-    getcell $def child 0 0 parent [format %.3fum $x] [format %.3fum [expr {$y + $dy}]]
-    identify $name
-    select clear
-    set ::dev($name) [list $x $y $w $l $gate [string match *pfet* $type]]
-}
-
-# Device terminal geometry from the diffusion centre
-proc strip {name side} {
-    lassign $::dev($name) x y w l
-    set inner [expr {$l / 2.0 + 0.03}]
-    set outer [expr {$l / 2.0 + 0.26}]
-    if {$side eq "left"} {
-        return [list [expr {$x - $outer}] [expr {$y - $w / 2.0}] [expr {$x - $inner}] [expr {$y + $w / 2.0}]]
-    }
-    return [list [expr {$x + $inner}] [expr {$y - $w / 2.0}] [expr {$x + $outer}] [expr {$y + $w / 2.0}]]
-}
-
-proc gate_strip {name} {
-    lassign $::dev($name) x y w l gate pmos
-    set half [expr {max($l / 2.0 - 0.02, 0.145)}]
-    if {$gate eq "top"} {
-        set y1 [expr {$y + $w / 2.0 + 0.16}]
-    } elseif {$pmos} {
-        set y1 [expr {$y - $w / 2.0 - 0.435}]
-    } else {
-        set y1 [expr {$y - $w / 2.0 - 0.39}]
-    }
-    return [list [expr {$x - $half}] $y1 [expr {$x + $half}] [expr {$y1 + 0.23}]]
-}
-
-proc strip_center {name side} {
-    lassign [strip $name $side] x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
-}
-
-# Gate to a metal2 via just outside the gate contact
-proc gate_via {name {x ""}} {
-    lassign $::dev($name) xd - - - gate
-    lassign [gate_strip $name] x1 y1 x2 y2
-    if {$x eq ""} {
-        set x $xd
-    }
-    if {$gate eq "top"} {
-        set y [expr {$y1 + 0.16}]
-    } else {
-        set y [expr {$y2 - 0.16}]
-    }
-    rect metal1 [expr {min($x1, $x - 0.16)}] $y1 [expr {max($x2, $x + 0.16)}] $y2
-    via $x $y
-    return $y
-}
-
-# Drain strip to a metal2 via at x, level with the diffusion centre
-proc strip_via {name side x} {
-    lassign $::dev($name) - y
-    lassign [strip $name $side] x1 y1 x2 y2
-    rect metal1 [expr {min($x1, $x - 0.16)}] [expr {$y - 0.16}] [expr {max($x2, $x + 0.16)}] [expr {$y + 0.16}]
-    via $x $y
-}
-
-proc strip_extend {name side y} {
-    lassign [strip $name $side] x1 y1 x2 y2
-    rect metal1 $x1 [expr {min($y1, $y)}] $x2 [expr {max($y2, $y)}]
-}
-
 proc pin {name x1 y1 x2 y2} {
     rect metal2 $x1 $y1 $x2 $y2
     label $name c metal2
@@ -174,21 +71,10 @@ for {set c 0} {$c < 5} {incr c} {
     } else {
         lassign $pair mirror cascode
     }
-    device $mirror sky130_fd_pr__nfet_01v8 $x $y_mirror 6.46 2 bottom
-    device $cascode sky130_fd_pr__nfet_01v8 [expr {$x + 0.5}] $y_cascode 6.21 1 top
-
-    # mirror drain to cascode source
-    rect metal1 [expr {$x + 1.03}] [expr {$y_mirror + 3.1}] [expr {$x + 1.26}] [expr {$y_cascode - 3.0}]
-
+    leg_column $x $y_mirror $y_cascode $mirror $cascode [expr {$pair eq "dummy"}]
     if {$pair eq "dummy"} {
-        rect metal1 [expr {$x - 1.66}] 1.3 [expr {$x + 1.26}] [expr {$y_mirror - 3.0}]
-        rect metal1 [expr {$x - 0.26}] [expr {$y_cascode + 2.8}] [expr {$x + 1.26}] 17.7
         continue
     }
-
-    # source jog clears the gate contact by 0.15
-    rect metal1 [expr {$x - 1.66}] 1.3 [expr {$x - 1.13}] [expr {$y_mirror - 3.0}]
-    gate_via $mirror
     via [expr {$x + 1.145}] [lindex $tracks $c]
     via [expr {$x - 0.145}] [expr {$y_cascode + 2.46}]
 }

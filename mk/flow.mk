@@ -23,13 +23,18 @@ $(FLOW_RESULTS)/6_final.v: $(FLOW_ODB)
 
 # ROUTED NETLIST FOR NGSPICE
 
-$(FLOW_SPICE): $(FLOW_ODB) flow/spice_netlist.py | flow-home
+$(FLOW_SPICE): $(FLOW_ODB) flow/spice_netlist.py signoff/refbuf.toml | flow-home
 	$(PYTHON) flow/spice_netlist.py --output $@
 
 # FLOP START STATES FOR THE POWER-UP BENCH
 
+# The second file names the latch nodes as the kit's SPICE does, for the
+# schematic twin.
+FLOW_START_KIT := $(FLOW_BUILD)/refbuf_seq_start_kit.spice
+
 $(FLOW_START): $(FLOW_SPICE) flow/start_state.py
 	$(PYTHON) flow/start_state.py --netlist $< --output $@
+	$(PYTHON) flow/start_state.py --netlist $< --output $(FLOW_START_KIT) --kit
 
 # TIMING AND DRC
 

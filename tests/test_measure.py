@@ -549,3 +549,148 @@ def test_hg_needs_every_code(tmp_path):
     synthetic_hg(tmp_path, schedule=[row for row in HG_SCHEDULE if row[0] < 2.7e-6])
     with pytest.raises(measure.MeasureError, match="every code"):
         measure.bench_hg(tmp_path)
+
+
+# KICKER
+
+
+def synthetic_kicker(tmp_path, vbp_tau=(20e-9, 40e-9), vbt_tau=(30e-9, 15e-9), release_mv=2.0, pulse=True,
+                     cells="kicker_cells.spice"):
+    """PD falls at 0.2 us and KICK is high for 250 ns. Each bias node falls 0.8 V to its final value.
+
+    The kicked node then takes a release step of release_mv that dies out in 50 ns.
+    """
+    time = np.arange(0, 2.2e-6, 0.5e-9)
+    vdd = np.full_like(time, 1.8)
+    wake, release = 0.2e-6, 0.45e-6
+    pd = np.where(time < wake, 1.8, 0.54)
+    kick = np.where(pulse & (time >= wake) & (time < release), 1.8, 0.0)
+    since = np.clip(time - wake, 0, None)
+    after = np.clip(time - release, 0, None)
+    bump = np.where(time >= release, release_mv * 1e-3 * np.exp(-after / 50e-9), 0.0)
+
+    def node(final, tau):
+        return final + 0.8 * np.exp(-since / tau)
+
+    columns = {"v(vbp)": node(1.0, vbp_tau[0]) + bump, "v(vbt)": node(1.1, vbt_tau[0]) + bump,
+               "v(vbp_held)": node(1.0, vbp_tau[1]), "v(vbt_held)": node(1.1, vbt_tau[1])}
+    lines = [" time v(vdd_pin) v(pd) v(kick) " + " ".join(columns)]
+    for row in zip(time, vdd, pd, kick, *columns.values()):
+        lines.append(" " + " ".join(f"{value:.12e}" for value in row))
+    (tmp_path / "kicker.dat").write_text("\n".join(lines) + "\n")
+    if cells:
+        shutil.copy(CASES / cells, tmp_path / "cells.spice")
+
+
+def test_kicker_known_answer(tmp_path):
+    synthetic_kicker(tmp_path)
+    figures = measure.bench_kicker(tmp_path)
+    arrival = math.log(800)  # 0.8 V to within 1 mV
+    assert figures["kick_ns"] == pytest.approx(250, abs=1)
+    assert figures["vbp_kicked_ns"] == pytest.approx(20 * arrival, rel=0.02)
+    assert figures["vbp_held_ns"] == pytest.approx(40 * arrival, rel=0.02)
+    assert figures["vbp_speedup"] == pytest.approx(2.0, rel=0.02)
+    assert figures["vbt_speedup"] == pytest.approx(0.5, rel=0.02)
+    assert figures["vbp_release_mv"] == pytest.approx(2.0, abs=0.02)
+    assert figures["vbp_wiring_ff"] == pytest.approx(25.0, abs=1e-6)
+    assert figures["vbt_wiring_ff"] == pytest.approx(9.5, abs=1e-6)
+
+
+def test_kicker_arrival_comes_before_the_release_step(tmp_path):
+    # The kicked node arrives at 134 ns and leaves the band again at the release.
+    synthetic_kicker(tmp_path, release_mv=5.0)
+    figures = measure.bench_kicker(tmp_path)
+    assert figures["vbp_kicked_ns"] == pytest.approx(20 * math.log(800), rel=0.02)
+    assert figures["vbp_release_mv"] == pytest.approx(5.0, abs=0.02)
+
+
+def test_first_arrival_against_last_exit():
+    time = np.arange(0, 1e-6, 0.5e-9)
+    value = np.exp(-time / 20e-9) + np.where(time > 300e-9, 4e-3 * np.exp(-(time - 300e-9) / 50e-9), 0.0)
+    assert measure.first_arrival(time, value, 0, time[-1]) == pytest.approx(20e-9 * math.log(1000), rel=0.02)
+    assert measure.settle_time(time, value, 0, time[-1]) == pytest.approx(300e-9 + 50e-9 * math.log(4), rel=0.02)
+
+
+def test_kicker_needs_a_kick(tmp_path):
+    synthetic_kicker(tmp_path, pulse=False)
+    with pytest.raises(measure.MeasureError, match="one pulse of KICK"):
+        measure.bench_kicker(tmp_path)
+
+
+def test_kicker_unsettled_node_fails(tmp_path):
+    synthetic_kicker(tmp_path, vbp_tau=(20e-9, 600e-9))
+    with pytest.raises(measure.MeasureError, match="has not settled"):
+        measure.bench_kicker(tmp_path)
+
+
+@pytest.mark.parametrize("cells, message", [(None, "missing"), ("kicker_cells_garbled.spice", "not a SPICE number"),
+                                            ("kicker_cells_open.spice", "no .ends"),
+                                            ("frame_no_columns.dat", "0 definitions")])
+def test_kicker_wiring_needs_a_readable_netlist(tmp_path, cells, message):
+    synthetic_kicker(tmp_path, cells=cells)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.bench_kicker(tmp_path)
+
+
+def test_spice_numbers():
+    assert measure.spice_number("2.5f") == pytest.approx(2.5e-15)
+    assert measure.spice_number("0.0105p") == pytest.approx(10.5e-15)
+    assert measure.spice_number("1meg") == pytest.approx(1e6)
+    assert measure.spice_number("3e-15") == pytest.approx(3e-15)
+    with pytest.raises(ValueError):
+        measure.spice_number("f2")
+
+
+def test_level_block_wiring(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt refbuf_level REFIN INP VDD VSS\nCw0 INP VSS 4f\nCw1 tap4 inp 1.5f\n"
+                                          "Cw2 tap4 VSS 9f\n.ends refbuf_level\n")
+    assert measure.bench_level_block(tmp_path)["inp_wiring_ff"] == pytest.approx(5.5)
+
+
+# POLY RESISTOR NOISE
+
+
+def noise_vectors(**noise):
+    """Thermal noise at 1 kHz of the resistors of the listing case, zero unless given."""
+    vectors = {"frequency": np.array([100.0, 1e3, 1e4])}
+    for name in ("x1.xr1.x0.rhead", "x1.xr1.x0.rbody", "x1.xr2.x0.rhead", "x1.xr2.x0.rbody", "x1.xr3.x0.rhead",
+                 "x1.xr3.x0.rbody"):
+        vectors[f"onoise_r.{name}_thermal"] = np.full(3, noise.get(name.split(".")[1], 0.0))
+    return vectors
+
+
+def test_quiet_resistors_known_answer():
+    elements = measure.read_listing(CASES / "noise_listing.txt")
+    figures = measure.quiet_resistors(noise_vectors(xr1=1e-15, xr3=2e-15), elements)
+    assert figures == {"quiet_resistors": 0, "shorted_resistors": 2, "poly_noise_sources": 6}
+
+
+def test_silent_resistor_is_quiet_and_a_driven_inner_node_is_no_dummy():
+    # xr1 has two outside nodes, and xr3's inner node is also a gate outside it
+    elements = measure.read_listing(CASES / "noise_listing.txt")
+    figures = measure.quiet_resistors(noise_vectors(), elements)
+    assert figures["quiet_resistors"] == 4
+    assert figures["shorted_resistors"] == 2
+
+
+def test_shorted_instance():
+    elements = measure.read_listing(CASES / "noise_listing.txt")
+    assert measure.shorted_instance(elements, "x1.xr2.x0.rbody")
+    assert not measure.shorted_instance(elements, "x1.xr1.x0.rbody")
+    assert not measure.shorted_instance(elements, "x1.xr3.x0.rbody")
+
+
+@pytest.mark.parametrize("listing, message", [("noise_missing.txt", "missing"),
+                                              ("noise_listing_unknown.txt", "no node count"),
+                                              ("one_row.dat", "lists no elements")])
+def test_listing_must_be_readable(listing, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_listing(CASES / listing)
+
+
+def test_noise_source_without_an_element_fails():
+    elements = measure.read_listing(CASES / "noise_listing.txt")
+    vectors = noise_vectors()
+    vectors["onoise_r.x1.xr9.x0.rbody_thermal"] = np.zeros(3)
+    with pytest.raises(measure.MeasureError, match="no element"):
+        measure.quiet_resistors(vectors, elements)

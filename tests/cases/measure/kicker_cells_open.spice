@@ -1,0 +1,2 @@
+.subckt refbuf_kicker KICK PDI VBN VBC VBP VBT VDD VSS
+Cw0 VBP VSS 12.5f
