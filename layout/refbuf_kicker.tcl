@@ -109,12 +109,12 @@ rect psubdiffcont 0.5 0.39 [expr {$width - 0.5}] 0.56
 rect locali 0.42 0.39 [expr {$width - 0.42}] 0.56
 rect mcon 0.5 0.39 [expr {$width - 0.5}] 0.56
 
-# VSS up the left edge to the switch taps
-rect metal1 0.05 0 0.55 31.0
-rect psubdiff 0.05 22.0 0.55 31.0
-rect psubdiffcont 0.215 22.2 0.385 30.8
-rect locali 0.13 22.2 0.47 30.8
-rect mcon 0.215 22.2 0.385 30.8
+# VSS up the left edge to the switch taps, with the tap's implant inside the cell
+rect metal1 0.13 0 0.63 31.0
+rect psubdiff 0.13 22.0 0.63 31.0
+rect psubdiffcont 0.295 22.2 0.465 30.8
+rect locali 0.21 22.2 0.55 30.8
+rect mcon 0.295 22.2 0.465 30.8
 
 # NMOS LEGS
 
