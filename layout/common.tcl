@@ -31,6 +31,17 @@ proc ring {x1 y1 x2 y2 diff cont {sides {bottom top left right}}} {
     }
 }
 
+# VSS rail along the bottom over a substrate tap, and VDD along the top
+proc rails {width height} {
+    rect metal1 0 0 $width 1.2
+    rect metal1 0 [expr {$height - 1.2}] $width $height
+
+    rect psubdiff 0.3 0.25 [expr {$width - 0.3}] 0.7
+    rect psubdiffcont 0.5 0.39 [expr {$width - 0.5}] 0.56
+    rect locali 0.42 0.39 [expr {$width - 0.42}] 0.56
+    rect mcon 0.5 0.39 [expr {$width - 0.5}] 0.56
+}
+
 # SINGLE-FINGER DEVICES
 
 proc pad {layer x y {half 0.16}} {
@@ -138,9 +149,15 @@ proc strip_extend {name side y} {
 
 # CASCODE LEG COLUMNS
 
-# The mirror device under its cascode, joined drain to source. A dummy
-# column has both devices strapped to the VSS rail and the ring above.
-proc leg_column {x y_mirror y_cascode mirror cascode dummy} {
+# The mirror device under its cascode, joined drain to source. pair names
+# the two devices, or is "dummy" for a column with both devices strapped to
+# the VSS rail and the ring above. Returns 0 for a dummy.
+proc leg_column {x y_mirror y_cascode pair column} {
+    set dummy [expr {$pair eq "dummy"}]
+    if {$dummy} {
+        set pair [list xmdummy$column xcdummy$column]
+    }
+    lassign $pair mirror cascode
     device $mirror sky130_fd_pr__nfet_01v8 $x $y_mirror 6.46 2 bottom
     device $cascode sky130_fd_pr__nfet_01v8 [expr {$x + 0.5}] $y_cascode 6.21 1 top
     rect metal1 [expr {$x + 1.03}] [expr {$y_mirror + 3.1}] [expr {$x + 1.26}] [expr {$y_cascode - 3.0}]
@@ -148,10 +165,11 @@ proc leg_column {x y_mirror y_cascode mirror cascode dummy} {
     if {$dummy} {
         rect metal1 [expr {$x - 1.66}] 1.3 [expr {$x + 1.26}] [expr {$y_mirror - 3.0}]
         rect metal1 [expr {$x - 0.26}] [expr {$y_cascode + 2.8}] [expr {$x + 1.26}] 17.7
-        return
+        return 0
     }
 
     # source jog clears the gate contact by 0.15
     rect metal1 [expr {$x - 1.66}] 1.3 [expr {$x - 1.13}] [expr {$y_mirror - 3.0}]
     gate_via $mirror
+    return 1
 }

@@ -48,13 +48,7 @@ set x_jog 12.7
 
 # RAILS
 
-rect metal1 0 0 $width 1.2
-rect metal1 0 [expr {$height - 1.2}] $width $height
-
-rect psubdiff 0.3 0.25 [expr {$width - 0.3}] 0.7
-rect psubdiffcont 0.5 0.39 [expr {$width - 0.5}] 0.56
-rect locali 0.42 0.39 [expr {$width - 0.42}] 0.56
-rect mcon 0.5 0.39 [expr {$width - 0.5}] 0.56
+rails $width $height
 
 # NMOS MIRROR AND CASCODES
 
@@ -64,15 +58,7 @@ set tracks {0 7.0 7.6 8.2 0}
 
 for {set c 0} {$c < 5} {incr c} {
     set x [expr {$xg + $c * $pitch}]
-    set pair [lindex $legs $c]
-    if {$pair eq "dummy"} {
-        set mirror xmdummy$c
-        set cascode xcdummy$c
-    } else {
-        lassign $pair mirror cascode
-    }
-    leg_column $x $y_mirror $y_cascode $mirror $cascode [expr {$pair eq "dummy"}]
-    if {$pair eq "dummy"} {
+    if {![leg_column $x $y_mirror $y_cascode [lindex $legs $c] $c]} {
         continue
     }
     via [expr {$x + 1.145}] [lindex $tracks $c]

@@ -101,13 +101,7 @@ set x_pdi [expr {$x_sw + 1.2}]
 
 # RAILS
 
-rect metal1 0 0 $width 1.2
-rect metal1 0 [expr {$height - 1.2}] $width $height
-
-rect psubdiff 0.3 0.25 [expr {$width - 0.3}] 0.7
-rect psubdiffcont 0.5 0.39 [expr {$width - 0.5}] 0.56
-rect locali 0.42 0.39 [expr {$width - 0.42}] 0.56
-rect mcon 0.5 0.39 [expr {$width - 0.5}] 0.56
+rails $width $height
 
 # VSS up the left edge to the switch taps, with the tap's implant inside the cell
 rect metal1 0.13 0 0.63 31.0
@@ -124,22 +118,14 @@ set tracks {0 9.0 7.8 6.6 5.4 4.2 3.0 0}
 
 for {set c 0} {$c < 8} {incr c} {
     set x [expr {$xg + $c * $pitch}]
-    set pair [lindex $legs $c]
-    if {$pair eq "dummy"} {
-        set mirror xmdummy$c
-        set cascode xcdummy$c
-    } else {
-        lassign $pair mirror cascode
-    }
-    leg_column $x $y_mirror $y_cascode $mirror $cascode [expr {$pair eq "dummy"}]
-    if {$pair eq "dummy"} {
+    if {![leg_column $x $y_mirror $y_cascode [lindex $legs $c] $c]} {
         continue
     }
 
     # The six midpoints are alike to LVS, so each is labelled with its own
     # name for the benches that probe it.
     rect metal1 [expr {$x + 1.03}] [expr {$y_mirror + 3.1}] [expr {$x + 1.26}] [expr {$y_cascode - 3.0}]
-    label mid[string range $mirror 2 end] c metal1
+    label mid[string range [lindex $legs $c 0] 2 end] c metal1
     via [expr {$x + 1.145}] [lindex $tracks $c]
     via [expr {$x - 0.145}] [expr {$y_cascode + 2.46}]
     vwire metal2 [expr {$x - 0.145}] [expr {$y_cascode + 2.46}] $y_bus
