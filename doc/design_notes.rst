@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met so far, with its cause and its fix. Runs A to E, K, L and M are those of the design review, and run N is ``signoff sim signoff/refbuf.toml model --corner tt`` on a copy with the second circuit fault applied (not kept). Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core and run G is ``make crossings``, both at commit 31e645a. Runs O, Q and T are those of the design review (the wake and power-up repairs), and run T replaces run G for the core. Run V is ``signoff run signoff/refbuf.toml`` with the second reference level (commit 6457a34). Run I is ``signoff run signoff/refbuf.toml`` on the first drawn core (commit b4cdf26), and run J the same on the schematic just before the core was drawn (commit 02d5f10). Runs A, B, C, H and J are on the schematic, and runs D to G, I, O, Q and T on the extracted core. Figures marked P come from prototype decks run by hand in ngspice at the locked corners, outside the project, and were not kept. Those marked D come from single-device or single-inverter DC runs of the same kind. The pd figure before the lvt fix is from ``signoff sim signoff/refbuf.toml pd --corner ff_hot`` on the design of that time.
+Each design failure met so far, with its cause and its fix. Runs A to E, K, L and M are those of the design review, and run N is ``signoff sim signoff/refbuf.toml model --corner tt`` on a copy with the second circuit fault applied (not kept). Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core and run G is ``make crossings``, both at commit 31e645a. Runs O, Q and T are those of the design review (the wake and power-up repairs), and run T replaces run G for the core. Run V is ``signoff run signoff/refbuf.toml`` with the second reference level (commit 6457a34), and runs Y and Z are those of the design review with the kicker and the level block drawn. Run I is ``signoff run signoff/refbuf.toml`` on the first drawn core (commit b4cdf26), and run J the same on the schematic just before the core was drawn (commit 02d5f10). Runs A, B, C, H and J are on the schematic, and runs D to G, I, O, Q and T on the extracted core. Figures marked P come from prototype decks run by hand in ngspice at the locked corners, outside the project, and were not kept. Those marked D come from single-device or single-inverter DC runs of the same kind. The pd figure before the lvt fix is from ``signoff sim signoff/refbuf.toml pd --corner ff_hot`` on the design of that time.
 
 Loop polarity of the first prototype
 ------------------------------------
@@ -91,40 +91,52 @@ Every bench now runs the extracted core, with the kicker and the sequencer's kit
 Crossings of the ranges
 -----------------------
 
-The block benches (loop, settle, noise, pd, frame, wake and power-up) ran once through ``make crossings`` at four corners beyond the locked ones, with the extracted core: ss_cold_hv (ss, 1.98 V, -40 C, high R and C), ff_hot_lv (ff, 1.62 V, 85 C, low R and C), ss_passives_low (ss, 1.62 V, -40 C, low R and C) and ff_passives_high (ff, 1.98 V, 85 C, high R and C). Run T is that run on this revision. Every row held except one (below). The worst of each:
+The block benches and the drawn blocks' own rows run once through ``make crossings`` at four corners beyond the locked ones, with every analog block extracted: ss_cold_hv (ss, 1.98 V, -40 C, high R and C), ff_hot_lv (ff, 1.62 V, 85 C, low R and C), ss_passives_low (ss, 1.62 V, -40 C, low R and C) and ff_passives_high (ff, 1.98 V, 85 C, high R and C). The configurations are sweeps/crossings.toml, sweeps/kicker_crossings.toml and sweeps/level_crossings.toml, which add those corners to the ones under signoff/. Run Z is that run at commit bc64aef. It took 41 min on 8 cores, one bench at a time. Every row held except two (below). The worst of each:
 
-======================  ======  ==========  =========  ===============  ================
-Row                     Unit    ss_cold_hv  ff_hot_lv  ss_passives_low  ff_passives_high
-======================  ======  ==========  =========  ===============  ================
-dc_gain                 dB      74.04       68.22      73.70            70.19
-phase_margin            deg     79.4        66.7       70.4             75.1
-gain_margin             dB      17.1        15.4       17.1             16.4
-peaking                 dB      < 1e-10     < 1e-10    < 1e-10          < 1e-10
-pair_headroom           mV      462         169        405              225
-tail_headroom           mV      425         362        127              664
-settle_rise             ns      74.1        51.2       51.1             82.5
-settle_fall             ns      66.0        73.2       57.9             73.8
-settle_rise_mismatch    ns      79.7        69.0       56.3             87.1
-settle_fall_mismatch    ns      70.0        76.5       61.9             77.0
-noise                   uVrms   70.2        109.0      75.3             101.2
-pd_current              nA      1.8         140.2      1.2              171.0
-pd_ready_fall           ns      3.8         5.5        5.4              4.1
-pd_refout               mV      < 0.001     0.005      < 0.001          0.005
-pd_ibias                mV      12.9        22.4       14.6             19.3
-wake                    ns      525         525        571              525
-wake_settle             ns      247         208        308              208
-kick_speedup                    1.39        1.34       1.26             1.41
-function                ns      74.2        73.2       58.0             82.5
-frame_ready_fall        ns      3.1         3.9        3.8              3.2
-ready_settled           uV      49.7        108.6      43.3             122.2
-powerup_refout_ramp     mV      44.8        27.2       53.0 (missed)    25.9
-powerup_ready_ramp      %       0.20        3.24       0.22             1.74
-powerup_wake            ns      471         471        572              471
-======================  ======  ==========  =========  ===============  ================
+======================  ======  ==========  ===============  ===============  ================
+Row                     Unit    ss_cold_hv  ff_hot_lv        ss_passives_low  ff_passives_high
+======================  ======  ==========  ===============  ===============  ================
+dc_gain                 dB      74.04       68.22            73.70            70.19
+phase_margin            deg     79.0        65.8             69.4             74.6
+gain_margin             dB      17.0        15.1             17.0             16.2
+peaking                 dB      < 1e-10     < 1e-10          < 1e-10          < 1e-10
+pair_headroom           mV      462         169              405              225
+tail_headroom           mV      425         362              127              664
+settle_rise             ns      74.1        51.2             51.1             82.5
+settle_fall             ns      66.0        73.2             57.9             73.8
+settle_rise_mismatch    ns      79.7        69.1             56.3             87.0
+settle_fall_mismatch    ns      69.9        76.6             61.9             76.9
+noise                   uVrms   70.5        109.7            75.8             101.7
+pd_current              nA      3.1         143.3            1.9              175.5
+pd_ready_fall           ns      3.9         5.6              5.6              4.2
+pd_refout               mV      < 0.001     0.005            < 0.001          0.005
+pd_ibias                mV      12.9        22.4             14.6             19.3
+wake                    ns      526         526              572              525
+wake_settle             ns      249         211              311              209
+kick_speedup                    1.39        1.33             1.26             1.40
+function                ns      73.8        73.9             58.9             81.6
+frame_ready_fall        ns      3.2         4.0              3.9              3.3
+ready_settled           uV      46.0        108.3            40.7             118.8
+powerup_refout_ramp     mV      46.5        28.0             55.3 (missed)    26.7
+powerup_ready_ramp      %       0.31        2.09             0.31             5.11
+powerup_wake            ns      472         472              572              471
+level_ratio             %       0.22        0.27             0.45             0.34
+level_settle            ns      78.3        89.1             75.9             105.8
+level_dc_gain           dB      68.88       49.80 (missed)   68.23            57.00
+level_phase_margin      deg     74.9        64.2             66.9             69.6
+level_noise             uVrms   80.6        122.9            82.8             116.9
+level_wake              ns      471         471              572              470
+kicker_vbp_speedup              1.76        1.89             1.48             2.00
+level_block_ratio       %       0.24        0.24             0.43             0.41
+======================  ======  ==========  ===============  ===============  ================
 
-The kicked DC gain at ff_hot_lv, REFIN 0.3 V, is 68.22 dB, the same as unkicked, against 62.5 dB with the first kicker (run T).
+The kicked DC gain at ff_hot_lv, REFIN 0.3 V, is 68.22 dB, the same as unkicked, against 62.5 dB with the first kicker (run T). Against run T (commit 0ea7152, before the level block, with the kicker as a netlist and the sequencer's cells from the kit's SPICE) the largest moves are in powerup_ready_ramp, from 1.74 to 5.11 % at ff_passives_high and from 3.24 to 2.09 % at ff_hot_lv, which the flops' extracted capacitance sets (see the sequencer's cells below).
 
-powerup_refout_ramp misses at ss_passives_low: REFOUT reaches 53.0 mV during the 200 ns ramp (54.0 mV with the level block in place, run X), against 50 mV, and 29.8 mV during the 20 us ramp. This is the case of the ramp notes above at the low-capacitance end of the passives, where the 5 pF load is smaller against the pair's coupling to its n-well. A 16 by 16 um PDI capacitor with a 40 um clamp took the schematic figure there from 44.6 to 40.9 mV, and 20 by 20 um from 44.6 to 39.5 mV (P), an extracted figure near 48 mV at best for about three times the capacitor's area, so it was not built. The case is listed here, in the datasheet and in signoff/pending, and it is not a row of the locked corners.
+The first pass of run Z stopped the frame bench at ss_cold_hv, because the kicker's GDS was being redrawn in the same tree while it started, and signoff found no layout. That bench was run again alone (``signoff sim sweeps/crossings.toml frame --corner ss_cold_hv``) on the same GDS, and its figures are in the table.
+
+powerup_refout_ramp misses at ss_passives_low: REFOUT reaches 55.3 mV during the 200 ns ramp (run Z), against 50 mV, where run T gave 53.0 mV and run X 54.0 mV with the level block as a netlist. This is the case of the ramp notes above at the low-capacitance end of the passives, where the 5 pF load is smaller against the pair's coupling to its n-well. A 16 by 16 um PDI capacitor with a 40 um clamp took the schematic figure there from 44.6 to 40.9 mV, and 20 by 20 um from 44.6 to 39.5 mV (P), an extracted figure near 48 mV at best for about three times the capacitor's area, so it was not built. The case is listed here, in the datasheet and in signoff/pending, and it is not a row of the locked corners.
+
+level_dc_gain misses at ff_hot_lv: 49.80 dB with HG high at 4/8 and REFIN 0.3 V, against 54 dB (run Z), as in the second level's notes below.
 
 Model against the extracted core
 --------------------------------
@@ -281,7 +293,7 @@ These failures were met on the way.
 
 - The hg bench's measurement first read the level before and after a change at the clock edges, where HG had already moved, and so named several changes after the wrong code. Its synthetic test in tests/test_measure.py failed on it. The level is now read just before and after the change of HG itself.
 
-At ff, 1.62 V, 85 C with HG high at 4/8 and REFIN 0.3 V, REFOUT sits at 0.15 V, the common source runs with 0.15 V across it and the DC gain falls to 49.8 dB, against the 54 dB of its row at the locked corners (``signoff sim signoff/crossings.toml loop --corner ff_hot_lv --at k=4 --at vref=0.3``). The pair keeps 42 mV above its Vdsat there. This crossing lies outside the locked corners and stands in signoff/pending. A deeper gain at the lowest level needs a cascoded first stage or a longer common source. At the four crossings the level ratio stays within 0.45 % of k/8 and every level change settles within 104.7 ns (``signoff sim signoff/crossings.toml level hg`` at each crossing, extracted, cells).
+At ff, 1.62 V, 85 C with HG high at 4/8 and REFIN 0.3 V, REFOUT sits at 0.15 V, the common source runs with 0.15 V across it and the DC gain falls to 49.8 dB, against the 54 dB of its row at the locked corners (``signoff sim signoff/crossings.toml loop --corner ff_hot_lv --at k=4 --at vref=0.3`` with the level block as a netlist, and 49.80 dB drawn in run Z). The pair keeps 42 mV above its Vdsat there. This crossing lies outside the locked corners and stands in signoff/pending. A deeper gain at the lowest level needs a cascoded first stage or a longer common source. At the four crossings the level ratio stays within 0.45 % of k/8 and every level change settles within 105.8 ns (run Z, extracted, cells), against 0.45 % and 104.7 ns with the level block as a netlist.
 
 Model of the second level
 -------------------------
@@ -290,3 +302,49 @@ The model takes the string's units, the foot and the mux switches from replicas 
 
 - The first cut missed at ff_hot by 24.3 % (HG falling at REFIN 0.55 V, 70.4 ns against 53.3 ns). The transistors overshot by 1.22 mV, just outside the 1 mV band, and the model by 0.87 mV. The model held the input pair's channel capacitances at their operating point, about 220 fF at 0.1 V below it against 790 fF at 0.05 V above, so the device that turns off in a large step kept coupling the rising tail into INP and OUT1. The pair sweep (model/core_params.sp) now records the nine capacitances among drain, gate and source, and each input device follows its own state. The error is 1.4 % at ff_hot, and the same change brought the step comparison from 8.8 to 0.9 % at tt (``signoff sim signoff/refbuf.toml model`` at each corner, extracted, before and after).
 - The model's own loop gain, broken at INN's transconductance, crosses 0 dB at 12.2 MHz at ff_hot with REFIN 0.55 V against 10.7 MHz in the loop bench. Broken as the bench breaks it, with INN's gate capacitance carried across the break, the model gives 10.75 MHz, and its closed loop from REFIN to REFOUT matches the bench's within 0.01 dB at 10 MHz, so the difference is where the loop is broken and not a fault of the model. ``closed_loop`` and the noise use the model's own break.
+
+Drawn kicker and level block
+----------------------------
+
+The kicker and the level block are drawn by layout/refbuf_kicker.tcl and layout/refbuf_level.tcl from the kit's generators, each with a make target of its own (``make layout-kicker``, ``make layout-level``) that redraws only its GDS. Both take their layout keys in signoff/refbuf.toml, so every bench there simulates them extracted, and each has a configuration of kind analog (signoff/refbuf_kicker.toml, signoff/refbuf_level.toml) with one row on the block alone, in a deck of its own that includes the core's schematic. Run Y of the design review gives the figures below.
+
+- The kicker is 50.8 by 50.4 um, 2,561 um2 against a budget of 4,000 um2. The six speed-up diode units sit in one row between dummies, drawn as the core's diode units (one 25.61/2 um finger, gate contact at the bottom), and the six legs below them as the core's 1x legs, with a dummy column at each end inside a p-tap ring. The diode switches and their half-width dummies sit left of the diodes. The enable logic, the cascode gate switch and the slow release share the bottom left corner with an n-well of their own. VBP, VBT, VBN, VBC and PDI leave on the left edge, which faces the core, and KICK enters on metal3 at the bottom. Extraction puts 3.5 fF of wiring on VBP and 3.0 fF on VBT against 50 fF each, and 300 fF on all nets together.
+- The level block is 52 by 29 um, 1,508 um2 against 3,000 um2. The string is ten equal res_high_po_1p41 bars along x at the generator's 1.89 um pitch, with the dummy at each end tied to VSS, joined at alternate ends so that each tap is one join. The top unit is the same bar with its body 4.34 um shorter at the REFIN end. The foot switch sits at the string's bottom end, the five switches in a row at the INP port on the right edge, and the ten driver devices in a row on their own n-well strip along the bottom edge, where SELECT8 to SELECT4 enter. INP carries 5.6 fF of wiring against 30 fF, and the block 103 fF in all.
+
+=========================================  ========  ======  =======  ======  ======
+Block row, worse REFIN                     Limit     tt      ss_cold  ss_hot  ff_hot
+=========================================  ========  ======  =======  ======  ======
+VBP first within 1 mV, held over kicked    >= 1.3    1.830   1.479    1.696   2.025
+VBP first within 1 mV, kicked (ns)                   163.7   217.2    186.6   152.3
+VBP first within 1 mV, KICK held low (ns)            299.6   321.3    316.4   308.4
+VBT, held over kicked                                0.892   0.882    0.869   0.938
+VBP after the release (mV)                           1.92    1.30     1.81    2.46
+VBT after the release (mV)                           2.23    2.07     2.20    6.77
+INP slope against k/8, worst code (%)      <= 1      0.078   0.255    0.393   0.247
+=========================================  ========  ======  =======  ======  ======
+
+The kick is 250 ns from PD falling, the sequencer's shortest, with REFIN at 0.3 and 0.55 V. On the schematic kicker the VBP ratio was 1.51 at ss_cold and 2.08 at ff_hot, and VBT's 0.91 to 0.97 (``signoff sim signoff/refbuf_kicker.toml kicker --schematic`` at those corners, not kept), so the drawing costs about 2 % of the speed-up. VBT gains nothing from its half of the kick, as the review found (R13).
+
+These failures were met while drawing.
+
+- The level block's foot (four 5/0.15 um fingers) has its gate contacts at alternate ends, and the lone bottom pads were under metal1's minimum area (met1.6). A metal1 bar now joins them.
+- The foot's diffusion sat 0.495 um from the resistor bars, against 0.525 um (rpm.3, rpm.6 and nsd.5a). The string moved right and the foot with it.
+- The level block's tap ring put its implant 0.125 um outside the cell, which grew the bounding box to 1,522 um2. The ring is inset by 0.13 um, and the top dummy bar then sat 0.455 um from the ring's diffusion against 0.48 um (poly.9), so the string moved down 0.1 um.
+- The kicker's NMOS switch of the VBT row was first placed with the wrong sign and overlapped the VBP row's, which shorted VBP to VBT in the extraction. Each now sits against its own row's bias edge.
+- The kicker's midpoint switches at 1.1 um pitch broke poly.2, and at 1.2 um they pass.
+- Metal3 runs 0.3 um wide that ended at their centre points left notches at L corners and beside the via2 pads (m3.1 and m3.2). They are 0.4 um wide with square ends.
+- The kicker's pass PMOS brought its n-well within 0.34 um of the pass NMOS's diffusion (diff/tap.9), so it moved up 0.15 um.
+- netgen cannot tell the kicker's six leg midpoints apart, nor the three string joins below 4/8 (it merges xr1 to xr4 in series), so extraction named those nets by position and the pd bench stopped on v(xrefbuf.xkicker.midp1). The midpoints and the joins now carry labels in the drawing.
+- With the level block drawn, the poly_noise row read 4 at every corner. The two dummy bars have both ends on VSS and make no noise at any node, which a silent resistor model also gives. The noise deck now writes ngspice's flattened listing, and the measurement takes a silent resistor for a dummy only where the instance around it touches one outside node and nothing outside touches its inner nodes. Its tests hold a dummy, a silent resistor and a resistor whose inner node a gate also reaches.
+- The kicker's measurement first asked KICK to rise after PD falls. Both edges start together in the deck, and KICK crosses half the supply 0.2 ns before PD, which swings only to 0.3 VDD. It now asks for one pulse of KICK that ends after PD has fallen.
+- A [[goal]] sees only the rows' and the cells' figures, not a bench's, so a goal on the wiring could not run. The area budgets are goals, and the wiring on VBP, VBT and INP is printed by the block benches at every corner and by ``make test`` after the blocks' runs, without a bound.
+
+Sequencer cells from their layouts
+----------------------------------
+
+Every kit cell of the routed sequencer, and the co-simulation's buf_2 output buffers, is listed in signoff/refbuf.toml with parasitics = "c". signoff then extracts each from the kit's layout with its capacitance, simulates that netlist, and drops the decks' own include of the kit's SPICE library. A cell left out of the list is simulated from the kit's SPICE and named in a note, and the rows that use it read "met on the schematic", which the cosim rows did until buf_2 was listed. flow/spice_netlist.py now stops if the routed netlist uses a cell that the list lacks.
+
+- The extracted cells name the flops' inner nodes without the trailing # of the kit's SPICE, so the power-up deck's .ic lines stopped with a syntax error. flow/start_state.py now writes the extracted names, and a second file with the kit's names for the schematic twin.
+- Against the kit's SPICE (run V), the supply current rose from 201.7 to 204.1 uA, from the cells' drawn capacitance switching with the 10 MHz clock, and READY during a 200 ns ramp with every flop at 1 from 2.3 to 4.7 % of the supply at ff_hot, against 10 % (run Y).
+- KICK at READY's rise moved from 0.001 to 0.019 mV, which signoff took for a figure printed without its unit's prefix. The frame bench lists it in as_printed.
+- The refbuf rows took 801 s against 686 s on 8 cores (run Y against run W).

@@ -21,7 +21,12 @@ The runs named below are these, all on 2026-12-25.
 - Run W is ``bash .ci/run`` on a fresh clone of commit 1f6852a (run V's circuit with its documents) with an empty HOME, which ended SIGNOFF PASS for both configurations in 14 min 34 s on 8 cores.
 - Run T is ``make crossings`` at commit 0ea7152, whose circuit differs from run O's only in the kicker's enable pull-down (0.42 against 2 um wide).
 
-Runs A, B, C and H are on the schematic, runs D, E, K, O, Q, T, V and X on the extracted core. Runs F (300-sample offset on the extracted core) and G (``make crossings``) are described in the design notes.
+Runs Y and Z are on 2026-12-26, with the kicker and the level block drawn.
+
+- Run Y is ``bash .ci/run`` on a fresh clone of commit bc64aef with an empty HOME. Its ``signoff run`` of signoff/refbuf.toml, signoff/refbuf_ota.toml, signoff/refbuf_kicker.toml and signoff/refbuf_level.toml each ended SIGNOFF PASS, and the figures named run Y come from those four runs.
+- Run Z is ``make crossings`` at commit bc64aef, the block benches and the two drawn blocks' own rows at the crossings of the ranges.
+
+Runs A, B, C and H are on the schematic, runs D, E, K, O, Q, T, V and X on the extracted core, and runs Y and Z on every analog block extracted, with the sequencer's kit cells extracted from their layouts. Runs F (300-sample offset on the extracted core) and G (``make crossings``) are described in the design notes.
 
 Findings on the plan
 --------------------
@@ -302,3 +307,51 @@ P1 and P2 concern the second reference level, built after the wake and power-up 
 
 
 Minor items of this review that the second level touches: the tap's noise, about 117 uVrms in the band at 100 kOhm, is 39 to 50 uVrms with the 48 kOhm string (run V, model bench, model), and the whole output noise with HG high at 4/8 is 83 to 118 uVrms against the 150 uVrms stretch limit (level_noise, run V, extracted with the block's netlist). The setup and hold of HG and GSEL belong to the Liberty view of the drawn macro, which is not built yet, and the sequencer's timing with HG and GSEL constrained is covered by flow_setup_slack and flow_hold_slack: 76.99 and 0.21 ns (run V, routed layout).
+
+Review of the landed second level and the plan for the drawn blocks
+-------------------------------------------------------------------
+
+The review of the landed second level (R11 to R13) read the design at commit 481506c with its waveforms and the block benches at the crossings. The review of the plan for the drawn kicker, level block, macro and views (D1 to D5) read the plan against the landed design and signoff's behaviour. D1 and D3 concern the drawn macro and its views, which are not built yet and stand in signoff/pending as refbuf_macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R11
+     - REFOUT overshoots by 0.27 to 0.52 V on every wake, to 0.99 V at ss_cold with REFIN 0.55 V, and about 100 ns of the 309 ns analog wake is the return. Holding VBP at VDD for 40 to 160 ns after PD falls made it worse.
+     - minor
+     - None in this work. It is later work on the wake path, with a first stage that holds OUT1 near its operating point at release or a wake that starts the loop closed. READY stays low through it, and the datasheet states it.
+     - wake_settle: 311.3 ns worst, ss_cold with REFIN 0.55 V, where REFOUT peaks at 0.99 V 229 ns after PD falls (run Y, frame bench). The datasheet states the overshoot.
+   * - R12
+     - signoff/crossings.toml sat among the configurations that CI runs whole, and CI did not run it.
+     - minor
+     - The crossings moved to sweeps/ with their corners in a file of their own, and two more configurations there run the drawn blocks' own rows at the crossings. ``make crossings`` runs all three, and the schematic twin moved beside them.
+     - Run Z, recorded in the design notes with its misses, which stand in signoff/pending.
+   * - R13
+     - The VBT half of the kick buys nothing. VBT first comes within 1 mV at 116 to 162 ns held low against 118 to 168 ns kicked, the release moves it 1.6 to 5.5 mV, and with the VBT switches held open the analog wake was 2 to 30 ns shorter and the overshoot 36 to 91 mV lower.
+     - minor
+     - None in this work, because the specification asks for the bias mirror at four times its current. The kicker is drawn as it is, and the finding goes to the later work on the wake path with R11.
+     - VBT's ratio and both release steps are printed beside the kicker's row: 0.87 to 0.94, and 2.1 to 6.8 mV on VBT (run Y).
+   * - D2
+     - Once the level block had its layout key, level_tap_one_off (a netlist patch) would no longer reach the simulated extraction, so the faults check would fail.
+     - serious
+     - The fault patches ip/refbuf_level.spice and layout/refbuf_level.tcl alike, with build = "make layout". A second fault draws one tap from the wrong join in the layout alone.
+     - faults of signoff/refbuf.toml (level_tap_one_off caught by level_ratio) and of signoff/refbuf_level.toml (level_tap_wrong_join caught by LVS), run Y.
+   * - D4
+     - The kicker's first planned row, kicked VBP and VBT within 10 mV of unkicked, was a DC point that a kicker that never kicks also passes.
+     - serious
+     - The row is a transient of the extracted kicker beside the core's schematic with a 250 ns kick from PD falling: VBP's first arrival within 1 mV of its final value with KICK held low over the same kicked, at least 1.3 at every corner and both REFIN ends. A planted fault holds the enable low in the netlist and the drawing.
+     - kicker_vbp_speedup: 1.479 worst, ss_cold, REFIN 0.55 V (run Y). kicker_enable_stuck_low is caught by it at 1.00.
+   * - D5
+     - The kicker's netlist carried ideal wire capacitors, which LVS refuses, and the level bench instantiated the core and the kicker without including them.
+     - serious
+     - The kicker's schematic drops its wire estimates. Each block's row has a deck of its own (benches/kicker.sp, benches/level_block.sp) that includes the core's schematic. The sequencer's LVS twin belongs to the drawn macro.
+     - LVS match and the row at every corner in signoff/refbuf_kicker.toml and signoff/refbuf_level.toml (run Y).
+
+Minor items of the plan's review: each block has its own layout target (``make layout-ota``, ``make layout-kicker``, ``make layout-level``), so a redraw keeps the other blocks' GDS, and ``make signoff-schematic`` swaps every drawn block, and the sequencer's extracted kit cells, back to their netlists. The CI estimate for the views configuration belongs to the views.
+

@@ -33,9 +33,9 @@ Every device is sized by gm/ID from tables that the project sweeps itself in ngs
 
 ## Results
 
-The OTA core (bias mirror, both stages, Cc and Rz) is drawn in Magic and every bench simulates it as extracted. The kicker and the level block are netlists, which is why signoff words most rows "met on the schematic". The sequencer goes through the stock OpenROAD flow on sky130hd. Its routed netlist runs on the kit's cell transistors in the supply, power-down, frame, wake, power-up and level-change (hg) benches at every corner, and is co-simulated through Verilator in a frame of its own (cosim). A Python model of the core and the level block, fed by runs of the extracted core at each corner, predicts the settling, the wake and the level change.
+Every analog block is drawn in Magic from the kit's generators: the OTA core (bias mirror, both stages, Cc and Rz), the kicker and the level block. Every bench simulates them as extracted, and each block also has a configuration of its own with one row on the block alone. The sequencer goes through the stock OpenROAD flow on sky130hd. Its routed netlist runs on the kit's cell transistors, each cell extracted from the kit's own layout, in the supply, power-down, frame, wake, power-up and level-change (hg) benches at every corner, and is co-simulated through Verilator in a frame of its own (cosim). A Python model of the core and the level block, fed by runs of the extracted blocks at each corner, predicts the settling, the wake and the level change.
 
-Every row of the specification and every own row is met at the locked corners, with every planted fault caught, and both configurations end SIGNOFF PASS (runs V and Q). signoff/pending holds two rows, misses at crossings of the ranges outside the locked corners (below).
+Every row of the specification and every own row is met at the locked corners, with every planted fault caught, and all four configurations end SIGNOFF PASS (run Y). signoff/pending holds two misses at crossings of the ranges outside the locked corners (below), and the drawn macro, which is not built yet.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -45,43 +45,47 @@ Every row of the specification and every own row is met at the locked corners, w
 | Closed-loop peaking, kicker off and on | at most 2 dB | under 1e-10 dB | every corner | extracted |
 | Rising step settling to 1 mV | at most 150 ns | 82.8 ns | ss_hot | extracted |
 | Falling step settling to 1 mV | at most 150 ns | 71.3 ns | ss_hot | extracted |
-| Supply current, kicker off | at most 500 uA | 202 uA | tt | cells |
+| Supply current, kicker off | at most 500 uA | 204 uA | tt | cells |
 | Power-down current | at most 1000 nA | 175 nA | ff_hot | cells |
-| PD falling to settled and READY high | at most 2000 ns | 571 ns | ss_cold | cells |
-| The same, within the wake budget | at most 1000 ns | 571 ns | ss_cold | cells |
-| PD falling to REFOUT within 1 mV | at most 2000 ns | 309 ns | ss_cold, REFIN 0.55 V | cells |
+| PD falling to settled and READY high | at most 2000 ns | 572 ns | ss_cold | cells |
+| The same, within the wake budget | at most 1000 ns | 572 ns | ss_cold | cells |
+| PD falling to REFOUT within 1 mV | at most 2000 ns | 311 ns | ss_cold, REFIN 0.55 V | cells |
 | Wake with KICK held low over the kicked wake | at least 1.1 | 1.27 | ss_cold, worse clock phase | cells |
 | Offset sigma, 30 samples | at most 2.5 mV | 1.31 mV | ss_cold, REFIN 0.55 V | extracted |
 | Whole circuit, step each way, typical | at most 150 ns | 65.1 ns | tt | cells |
 | Whole circuit, step each way | at most 150 ns | 80.0 ns | ss_hot | cells |
-| REFOUT error once READY is high | at most 1000 uV | 108 uV | ff_hot | cells |
-| Co-simulated frame: wake, steps, error at READY | 2000 ns, 150 ns, 1000 uV | 571 ns, 80.0 ns, 108 uV | ss_cold, ss_hot, ff_hot | cosim |
-| Power-up, PD held: REFOUT over the whole ramp | at most 50 mV | 44.4 mV | ss_cold, 200 ns ramp | cells |
-| Power-up, PD held: READY above 0.6 V of supply | at most 10 % | 2.3 % | ff_hot, 200 ns ramp, flops at 1 | cells |
-| Power-up: READY after REFOUT settled | at least 0 ns | 246 ns | ss_hot | cells |
+| REFOUT error once READY is high | at most 1000 uV | 103 uV | ff_hot | cells |
+| Co-simulated frame: wake, steps, error at READY | 2000 ns, 150 ns, 1000 uV | 571 ns, 80.0 ns, 102 uV | ss_cold, ss_hot, ff_hot | cosim |
+| Power-up, PD held: REFOUT over the whole ramp | at most 50 mV | 45.4 mV | ss_cold, 200 ns ramp | cells |
+| Power-up, PD held: READY above 0.6 V of supply | at most 10 % | 4.7 % | ff_hot, 200 ns ramp, flops at 1 | cells |
+| Power-up: READY after REFOUT settled | at least 0 ns | 244 ns | ss_hot | cells |
 | Second level: ratio against k/8, every code | within 1 % | 0.34 % | ss_hot | extracted |
-| Second level: HG change to 1 mV from its CLK edge | at most 150 ns | 110 ns | ss_hot, REFIN 0.55 V, to 4/8 | cells |
-| Second level: REFIN current, HG low and in power-down | at most 10 nA | 0.29 nA | ff_hot | cells |
+| Second level: HG change to 1 mV from its CLK edge | at most 150 ns | 112 ns | ss_hot, REFIN 0.55 V, to 4/8 | cells |
+| Second level: REFIN current, HG low and in power-down | at most 10 nA | 0.30 nA | ff_hot | cells |
 | Second level: DC gain at 4/8, REFIN 0.3 V | at least 54 dB | 56.8 dB | ff_hot | extracted |
 | Second level: phase margin at 4/8, kicker off and on | at least 55 deg | 63.2 deg | ff_hot, kick 1 | extracted |
-| Second level: wake into 4/8 | at most 1000 ns | 571 ns | ss_cold | cells |
+| Second level: wake into 4/8 | at most 1000 ns | 572 ns | ss_cold | cells |
 | Model against extracted settling | at most 15 % | 1.2 % | ss_cold | model |
-| Model against the analog wake | at most 25 % | 10.9 % | ss_hot | model |
-| Model against the level change | at most 15 % | 1.4 % | ff_hot | model |
+| Model against the analog wake | at most 25 % | 10.0 % | ss_hot | model |
+| Model against the level change | at most 15 % | 1.5 % | ss_cold | model |
 | Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | Icarus | RTL |
 | Routed sequencer: violations, setup, hold slack | 0, at least 0, at least 0 | 0, 77.0 ns, 0.21 ns | slow and fast Liberty, 5 % derate | routed layout |
 | Output noise, 1 Hz to 10 MHz (stretch, from .noise) | at most 150 uVrms | 106 uVrms | ff_hot | extracted |
 | Output noise at 4/8 (stretch, from .noise) | at most 150 uVrms | 118 uVrms | ff_hot | extracted |
-| Settling in every mismatch sample (stretch) | at most 150 ns | 83.7 ns | ss_cold | extracted |
-| Drawn core alone: DC gain | at least 64 dB | 70.2 dB (run Q) | ff_hot | extracted |
+| Settling in every mismatch sample (stretch) | at most 150 ns | 83.6 ns | ss_cold | extracted |
+| Drawn core alone: DC gain | at least 64 dB | 70.2 dB | ff_hot | extracted |
+| Drawn kicker alone: VBP first within 1 mV, KICK held low over a 250 ns kick | at least 1.3 | 1.48 | ss_cold, REFIN 0.55 V | extracted |
+| Drawn level block alone: INP slope against k/8, every code | within 1 % | 0.39 % | ss_hot | extracted |
 
-Unless marked, the figures are from run V, `signoff run signoff/refbuf.toml` at commit 6457a34 on 2026-12-25. Run Q is `signoff run signoff/refbuf_ota.toml` at commit ceff173, whose core is the one drawn today: zero DRC errors, an LVS match, and the DC gain met at every corner. Cells means the extracted core with the kicker's and the level block's netlists and the routed sequencer on kit transistors, and cosim the same with the sequencer in Verilator. The power-up rows run with ramps of 200 ns and 20 us from 0.3 V and every flop started at 0 and at 1. doc/datasheet.rst gives every row with its corner, source and run, and the design review defines the runs.
+The figures are from run Y, `bash .ci/run` on a fresh clone of commit bc64aef on 2026-12-26, whose `signoff run` of signoff/refbuf.toml, signoff/refbuf_ota.toml, signoff/refbuf_kicker.toml and signoff/refbuf_level.toml each ended SIGNOFF PASS with zero DRC errors and an LVS match for every drawn block. Cells means the extracted blocks with the routed sequencer on the kit's cell transistors, and cosim the same with the sequencer in Verilator. The power-up rows run with ramps of 200 ns and 20 us from 0.3 V and every flop started at 0 and at 1. doc/datasheet.rst gives every row with its corner, source and run, and the design review defines the runs.
 
-Outside the locked corners, at ss, 1.62 V, -40 C with low resistors and capacitors, REFOUT reaches 54.0 mV during the 200 ns ramp with PD held, above the 50 mV of its row (run X, `signoff sim signoff/crossings.toml powerup --corner ss_passives_low --at ramp=200n` at commit 1de7ad6, extracted; 53.0 mV in run T, before the level block). At ff, 1.62 V, 85 C the DC gain at 4/8 with REFIN 0.3 V is 49.8 dB, under the 54 dB of its row (`signoff sim signoff/crossings.toml loop --corner ff_hot_lv`, extracted). Both stand in signoff/pending, and the design notes give the causes.
+Outside the locked corners, at ss, 1.62 V, -40 C with low resistors and capacitors, REFOUT reaches 55.3 mV during the 200 ns ramp with PD held, above the 50 mV of its row. At ff, 1.62 V, 85 C the DC gain at 4/8 with REFIN 0.3 V is 49.8 dB, under the 54 dB of its row. Both come from run Z, `make crossings` at commit bc64aef with every analog block extracted, in which every other row held at the four crossings. Both stand in signoff/pending, and the design notes give the causes.
 
-The drawn core is 24,473 um2 with 1,349 fF of extracted wiring capacitance (run Q, from the extracted layout).
+The drawn core is 24,473 um2 with 1,349 fF of extracted wiring capacitance, the kicker 2,561 um2 with 3.5 fF on VBP and 3.0 fF on VBT, and the level block 1,508 um2 with 5.6 fF on INP (run Y, from the extracted layouts).
 
 ![Drawn core](doc/img/refbuf_layout.png)
+
+![Drawn kicker](doc/img/refbuf_kicker_layout.png) ![Drawn level block](doc/img/refbuf_level_layout.png)
 
 doc/datasheet.rst has the pins, operation, the model and the plots. doc/design_review.rst holds the review tables and doc/design_notes.rst the design failures met so far, with the runs at the crossings of the ranges.
 
@@ -90,15 +94,17 @@ doc/datasheet.rst has the pins, operation, the model and the plots. doc/design_r
 On a fresh machine with the tools below:
 
     make          # builds every view and runs the whole circuit once at typical
-    make test     # pytest, the sequencer bench, both signoff configurations, then signoff/pending
+    make test     # pytest, the sequencer bench, every signoff configuration, then signoff/pending
 
-Other targets: `make flow` takes the sequencer through the stock OpenROAD flow into build/flow and writes its routed netlist for ngspice, `make layout` draws the core into build/layout, `make sizes` prints the gm/ID sizing table, `make plots` redraws the datasheet plots from the last `make signoff`, `make layout-png` redraws the layout picture, `make gmid-plots` redraws the gm/ID curves, `make signoff-schematic` runs the rows on the OTA's schematic, and `make crossings` runs the block benches, the level benches among them, at the crossings of the ranges (outside CI, about 15 min on 5 cores before the level and hg benches joined it).
+`make test` runs the three drawn blocks' configurations (signoff/refbuf_ota.toml, signoff/refbuf_kicker.toml, signoff/refbuf_level.toml) and then signoff/refbuf.toml, and prints the figures shown beside the blocks' rows: VBT's speed-up, the release steps, and the wiring on VBP, VBT and INP.
+
+Other targets: `make flow` takes the sequencer through the stock OpenROAD flow into build/flow and writes its routed netlist for ngspice, `make layout` draws the core, the kicker and the level block into build/layout (`make layout-ota`, `make layout-kicker` and `make layout-level` redraw one each), `make sizes` prints the gm/ID sizing table, `make plots` redraws the datasheet plots from the last `make signoff`, `make layout-png` redraws the layout pictures, `make gmid-plots` redraws the gm/ID curves, `make signoff-schematic` runs the rows with every drawn block and the sequencer's cells back on their netlists, and `make crossings` runs the block benches and the drawn blocks' own rows at the crossings of the ranges from the configurations in sweeps/ (outside CI, 41 min on 8 cores in run Z).
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit 1f6852a with an empty HOME took 14 min 34 s of wall time on this machine's 8 cores (run W), and ended SIGNOFF PASS for both configurations. The refbuf configuration took 686 s for its rows and 27 s for its nine faults, and refbuf_ota about 6 s. The rest went to the gm/ID sweeps, the OpenROAD flow, the Verilator builds, the layout, pytest and the sequencer's benches.
+`.ci/run` on a fresh clone of commit bc64aef with an empty HOME took 16 min 46 s of wall time on this machine's 8 cores (run Y), and ended SIGNOFF PASS for all four configurations. The refbuf configuration took 801 s for its rows and 30 s for its nine faults. The three drawn blocks' configurations took under 20 s each, faults included. The rest went to the gm/ID sweeps, the OpenROAD flow, the Verilator builds, the layout, pytest and the sequencer's benches.
 
-The refbuf rows cost about 82 CPU minutes in run V, read from the run folders' file times. The longest are the power-up bench with both ramps and both start states (16 runs, about 21 CPU minutes), the frame on cell transistors at every corner and both REFIN ends (8 runs, about 19 CPU minutes, up to 2.5 min a run), the level-change bench on cells (hg, 8 runs, about 15 CPU minutes, up to 2 min a run) and the wake bench (8 runs, about 14 CPU minutes). The second level added about 17 CPU minutes in all: the hg bench, the ratio bench (4 runs of 2 s), the loop and noise at 4/8 (12 runs of about 2 s) and about 15 s a corner in the model bench. The co-simulated frame takes under 15 s a run. On 2 cores the whole of CI should take about 50 min, inside the 120-minute limit.
+The refbuf rows cost about 96 CPU minutes in run Y, read from the run folders' file times, against about 82 in run V with the kicker and the level block as netlists and the sequencer's cells from the kit's SPICE. The longest are the power-up bench with both ramps and both start states (16 runs, about 27 CPU minutes, up to 2.8 min a run), the frame on cell transistors at every corner and both REFIN ends (8 runs, about 22 CPU minutes, up to 3 min a run), the level-change bench on cells (hg, 8 runs, about 16 CPU minutes) and the wake bench (8 runs, about 15 CPU minutes). These four run the sequencer's cells, and the extracted cells with the drawn blocks added about 14 CPU minutes to the rows in all. On 2 cores the whole of CI should take about 60 min, inside the 120-minute limit.
 
 ## Tools
 
