@@ -334,10 +334,10 @@ These failures were met while drawing.
 - The kicker's midpoint switches at 1.1 um pitch broke poly.2, and at 1.2 um they pass.
 - Metal3 runs 0.3 um wide that ended at their centre points left notches at L corners and beside the via2 pads (m3.1 and m3.2). They are 0.4 um wide with square ends.
 - The kicker's pass PMOS brought its n-well within 0.34 um of the pass NMOS's diffusion (diff/tap.9), so it moved up 0.15 um.
-- The kicker's VSS tap up the left edge put its implant 0.075 um outside the cell, so the block's left edge was not its pins' edge. The tap moved 0.08 um right, and the area fell from 2,565 to 2,561 um2.
+- The kicker's VSS tap up the left edge put its implant 0.075 um outside the cell, so the block's left edge was not its pins' edge. The tap moved 0.08 um right, and the area fell from 2,565 um2 (``signoff run signoff/refbuf_kicker.toml`` at commit 340efa1, extracted) to 2,561 um2 (run Y).
 - netgen cannot tell the kicker's six leg midpoints apart, nor the three string joins below 4/8 (it merges xr1 to xr4 in series), so extraction named those nets by position and the pd bench stopped on v(xrefbuf.xkicker.midp1). The midpoints and the joins now carry labels in the drawing.
 - With the level block drawn, the poly_noise row read 4 at every corner. The two dummy bars have both ends on VSS and make no noise at any node, which a silent resistor model also gives. The noise deck now writes ngspice's flattened listing, and the measurement takes a silent resistor for a dummy only where the instance around it touches one outside node and nothing outside touches its inner nodes. Its tests hold a dummy, a silent resistor and a resistor whose inner node a gate also reaches.
-- The kicker's measurement first asked KICK to rise after PD falls. Both edges start together in the deck, and KICK crosses half the supply 0.2 ns before PD, which swings only to 0.3 VDD. It now asks for one pulse of KICK that ends after PD has fallen.
+- The kicker's measurement first asked KICK to rise after PD falls. Both edges start together in the deck, and KICK crosses half the supply 0.2 ns before PD, which swings only to 0.3 VDD (the first ``signoff sim signoff/refbuf_kicker.toml kicker --corner tt --schematic``, which gave no figure, not kept). It now asks for one pulse of KICK that ends after PD has fallen.
 - A [[goal]] sees only the rows' and the cells' figures, not a bench's, so a goal on the wiring could not run. The area budgets are goals, and the wiring on VBP, VBT and INP is printed by the block benches at every corner and by ``make test`` after the blocks' runs, without a bound.
 
 Sequencer cells from their layouts
