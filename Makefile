@@ -2,11 +2,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/refbuf.toml
 BLOCK_CONFIGS := signoff/refbuf_ota.toml signoff/refbuf_kicker.toml signoff/refbuf_level.toml
+MACRO_CONFIG := signoff/refbuf_macro.toml
 PYTHON_EXE ?= python3
 CROSSINGS := ss_cold_hv ff_hot_lv ss_passives_low ff_passives_high
 CROSSING_BENCHES := loop settle noise pd frame wake powerup level hg
 
-.PHONY: all views typical test pytest signoff signoff-blocks signoff-schematic pending plots crossings clean
+.PHONY: all views typical test pytest signoff signoff-blocks signoff-macro signoff-schematic pending plots crossings clean
 
 all: views typical
 
@@ -26,13 +27,17 @@ typical: flow seq-cosim layout
 
 # TESTS
 
-test: pytest seq-bench seq-smoke signoff-blocks signoff pending
+test: pytest seq-bench seq-smoke signoff-blocks signoff signoff-macro pending
 
-pytest: gmid-tables
+pytest: gmid-tables layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: views
 	$(SIGNOFF) run $(CONFIG)
+
+# The whole macro, drawn and extracted, with the sequencer's cells as drawn
+signoff-macro: views
+	$(SIGNOFF) run $(MACRO_CONFIG)
 
 # Each drawn block alone, with its own row. The figures printed beside the
 # rows (VBT's speed-up, the release steps, the wiring on VBP, VBT and INP)

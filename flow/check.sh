@@ -14,7 +14,7 @@ fail() {
     exit 1
 }
 
-for file in 6_final.odb 6_final.v 6_final.spef; do
+for file in 6_final.odb 6_final.v 6_final.spef 6_final.gds; do
     test -s "$RESULTS/$file" || fail "$RESULTS/$file is missing, run flow/run.sh first"
 done
 mkdir -p "$WORK"
@@ -45,6 +45,14 @@ drc=$(sed -n 's/^drc markers \([0-9][0-9]*\)$/\1/p' "$WORK/drc.log")
 [[ $drc =~ ^[0-9]+$ ]] || fail "no DRC count in $WORK/drc.log"
 listed=$(grep -c '^violation type:' "$WORK/drc.rpt" || true)
 [[ $listed == "$drc" ]] || fail "$drc DRC markers but $listed violations in $WORK/drc.rpt"
+
+# NO METAL5
+
+# The block is placed inside the drawn macro, whose met5 belongs to the
+# integrator's grid.
+python3 layout/metals.py --gds "$RESULTS/6_final.gds" > "$WORK/met5.log" 2>&1 ||
+    fail "met5 or via4 in $RESULTS/6_final.gds, or the stream can't be read, see $WORK/met5.log"
+cat "$WORK/met5.log"
 
 # TIMING
 

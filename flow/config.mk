@@ -20,12 +20,18 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN AND ROUTING
 
-export CORE_UTILIZATION = 20
+# The core is one row in from the top and bottom edges and six sites in from
+# the sides, which leaves room to route from the edge pins into the rows.
+# CORE_MARGIN applies only to CORE_UTILIZATION and is dropped with it: it was
+# widened for the stock grid's met5 straps (PDN-0185), and this grid has none.
+export DIE_AREA = 0 0 46 65.28
+export CORE_AREA = 2.76 2.72 43.24 62.56
+export PDN_TCL = $(PROJECT_ROOT)/flow/pdn.tcl
+export IO_CONSTRAINTS = $(PROJECT_ROOT)/flow/pins.tcl
 
-# The stock grid's met5 straps need about 29 um of core height, or pdngen
-# stops with PDN-0185. The counter alone snapped to 10 rows (27.2 um) with the
-# default 1 um margin, and the 2 um margin gave it an eleventh. With the level
-# select the core has 17 rows, and the margin is kept.
-export CORE_MARGIN = 2
+# The block is a cell of the drawn macro, which keeps met5 for itself, so the
+# signals stop at met4 as the grid does.
+export MAX_ROUTING_LAYER = met4
+
 export OR_SEED = 7
 export NUM_CORES = 2

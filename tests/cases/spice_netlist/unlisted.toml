@@ -1,0 +1,3 @@
+[[cell]]
+name = "sky130_fd_sc_hd__inv_1"
+parasitics = "c"
