@@ -7,6 +7,8 @@ PYTHON_EXE ?= python3
 CROSSINGS := ss_cold_hv ff_hot_lv ss_passives_low ff_passives_high
 CROSSING_BENCHES := loop settle noise pd frame wake powerup level hg
 
+.DELETE_ON_ERROR:
+
 .PHONY: all views typical test pytest signoff signoff-blocks signoff-macro signoff-schematic pending plots crossings clean
 
 all: views typical

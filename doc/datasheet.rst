@@ -3,7 +3,7 @@ gayal-refbuf datasheet
 
 gayal-refbuf buffers a bench reference onto the heavily loaded reference line of a column ADC bank. It settles a 0.25 V step to within 1 mV in under 150 ns, powers down between frames, and flags READY once its output has settled after a wake-up. For high-gain readout it can also drive a second level, 7/8 to 4/8 of the reference, chosen per frame and switched within a row.
 
-Every figure below names its source and its run. Every analog block is drawn in Magic (the OTA with its bias mirror, both stages, Cc and Rz, the kicker and the level block), and signoff simulates their extracted netlists with the SKY130 models at the locked corners. The sequencer is routed by the stock OpenROAD flow and runs on the kit's cell transistors, each cell extracted from the kit's layout, or co-simulated through Verilator in the cosim rows. The model figures come from model/refbuf_model.py, fed by runs of the extracted blocks at the same corner.
+Every figure below names its source and its run. Every analog block is drawn in Magic (the OTA with its bias mirror, both stages, Cc and Rz, the kicker and the level block), and signoff simulates their extracted netlists with the SKY130 models at the locked corners. The whole macro is drawn too, with a LEF abstract, and its wake is signed off on its extraction. The sequencer is routed by the stock OpenROAD flow and runs on the kit's cell transistors, each cell extracted from the kit's layout, or co-simulated through Verilator in the cosim rows. The model figures come from model/refbuf_model.py, fed by runs of the extracted blocks at the same corner.
 
 Pins
 ----
@@ -39,18 +39,18 @@ CLK                         10                   MHz
 Load on REFOUT              5 pF behind 50 ohm
 ==========================  ===================  =====
 
-PD must be held high from the moment VDD starts to rise until VDD, IBIAS and CLK are valid. The buffered PD is the sequencer's only reset, so a power-up with PD low leaves KICK and READY undefined (both are X in RTL simulation). With PD held, the macro is held down from the first few hundred millivolts of supply. The PD path after the first inverter and every clamp and pull-up that acts during a ramp are lvt, and a MIM makes the buffered PD follow a fast ramp. Over 200 ns and 20 us ramps from 0.3 V, with every flop started at 0 or at 1, REFOUT stays under 45.4 mV and READY under 4.8 % of the supply once the supply has passed 0.6 V (run Y, power-up bench). The sequencer's own KICK pin is undefined below about 0.9 V, but the kicker's enable is gated by the buffered PD, so no leg conducts.
+PD must be held high from the moment VDD starts to rise until VDD, IBIAS and CLK are valid. The buffered PD is the sequencer's only reset, so a power-up with PD low leaves KICK and READY undefined (both are X in RTL simulation). With PD held, the macro is held down from the first few hundred millivolts of supply. The PD path after the first inverter and every clamp and pull-up that acts during a ramp are lvt, and a MIM makes the buffered PD follow a fast ramp. Over 200 ns and 20 us ramps from 0.3 V, with every flop started at 0 or at 1, REFOUT stays under 45.4 mV and READY under 5.9 % of the supply once the supply has passed 0.6 V (run AA, power-up bench). The sequencer's own KICK pin is undefined below about 0.9 V, but the kicker's enable is gated by the buffered PD, so no leg conducts.
 
 Operation
 ---------
 
 Awake, the OTA runs in unity gain with the kicker off. The bias mirror copies IBIAS into two 10 uA legs. One sets VBT, from which the tail (20 uA) is mirrored, and the other sets VBP, from which the output stage (150 uA) is mirrored.
 
-When PD falls, KICK rises with the buffered PD, and three more legs of the bias mirror feed three more units of each bias diode, switched onto VBP and VBT. The bias nodes then charge from VDD to their operating points with four times the current, and settle with four times the gm, while sitting at their 1x voltages, so the stage currents and the loop are those of the unkicked buffer. A two-flop synchroniser releases a saturating counter on the second CLK edge. KICK falls two cycles later and READY rises two cycles after that, 4.5 to 5.5 periods after the buffered PD falls depending on the clock phase (sequencer bench, Icarus). When KICK falls the switches open first and the legs fade out over about 100 ns, which moves REFOUT by under 1 mV. The buffered PD lags the pin by up to 47 ns at ss_cold (run Y, model bench, extracted), so READY comes 525 to 572 ns after PD falls (run Y, frame bench, cells). Where PD falls while CLK is high, the first edge of the gated clock comes with the release of the flip-flops' reset. That edge may be lost, which costs one clock period. The counter stops at its terminal count, so KICK never returns while READY is high.
+When PD falls, KICK rises with the buffered PD, and three more legs of the bias mirror feed three more units of each bias diode, switched onto VBP and VBT. The bias nodes then charge from VDD to their operating points with four times the current, and settle with four times the gm, while sitting at their 1x voltages, so the stage currents and the loop are those of the unkicked buffer. A two-flop synchroniser releases a saturating counter on the second CLK edge. KICK falls two cycles later and READY rises two cycles after that, 4.5 to 5.5 periods after the buffered PD falls depending on the clock phase (sequencer bench, Icarus). When KICK falls the switches open first and the legs fade out over about 100 ns, which moves REFOUT by under 1 mV. The buffered PD lags the pin by up to 47 ns at ss_cold (run AA, model bench, extracted), so READY comes 525 to 572 ns after PD falls (run AA, frame bench, cells). Where PD falls while CLK is high, the first edge of the gated clock comes with the release of the flip-flops' reset. That edge may be lost, which costs one clock period. The counter stops at its terminal count, so KICK never returns while READY is high.
 
-When PD rises, READY falls within 10 ns without a clock edge (3.0 to 7.4 ns in run Y), the bench current is diverted to VSS, REFOUT and every internal node are clamped, and the clock is stopped by a plain gate ahead of the flip-flops.
+When PD rises, READY falls within 10 ns without a clock edge (3.0 to 7.4 ns in run AA), the bench current is diverted to VSS, REFOUT and every internal node are clamped, and the clock is stopped by a plain gate ahead of the flip-flops.
 
-Before READY rises, REFOUT overshoots during the wake-up, because OUT1 starts at VSS and only the tail's current can lift it once REFOUT has passed REFIN. It peaks 123 to 229 ns after PD falls, at 0.64 to 0.99 V, and stays within 1 mV of REFIN from 311 ns at the latest (run Y, frame bench, all corners). With KICK held low the same wake takes 273 to 396 ns, so the kicker makes it 1.27 to 1.42 times faster (run Y, wake bench). The comparators must not use the reference before READY.
+Before READY rises, REFOUT overshoots during the wake-up, because OUT1 starts at VSS and only the tail's current can lift it once REFOUT has passed REFIN. It peaks 122 to 229 ns after PD falls, at 0.64 to 0.99 V, and stays within 1 mV of REFIN from 311 ns at the latest (run AA, frame bench, all corners). With KICK held low the same wake takes 273 to 396 ns, so the kicker makes it 1.27 to 1.42 times faster (run AA, wake bench). The comparators must not use the reference before READY.
 
 The second level
 ~~~~~~~~~~~~~~~~
@@ -65,69 +65,70 @@ HG     GSEL   REFOUT      Readout gain
 1      11     4/8 REFIN   2
 =====  =====  ==========  ===========
 
-The second level spans 0.15 to 0.48 V. HG and GSEL are sampled on the rising edge of CLK, and a change lands on that edge. The sequencer moves the old and the new switch select together, and the level block's drivers close the new switch within 1 ns and open the old one 1.6 to 2.6 ns later, so INP is never left floating. REFOUT is within 1 mV of the new level 112 ns after the edge at the latest (run Y, hg bench, cells). READY does not move on a level change. In power-down the direct path is forced and the string's foot switch is open, so REFIN carries no load. With HG high the string and the 1 kOhm source draw about 11 uA at 0.55 V (49.2 kOhm at tt, from the resistor lengths of ``make sizes``).
+The second level spans 0.15 to 0.48 V. HG and GSEL are sampled on the rising edge of CLK, and a change lands on that edge. The sequencer moves the old and the new switch select together, and the level block's drivers close the new switch within 1 ns and open the old one 1.6 to 2.6 ns later, so INP is never left floating. REFOUT is within 1 mV of the new level 112 ns after the edge at the latest (run AA, hg bench, cells). READY does not move on a level change. In power-down the direct path is forced and the string's foot switch is open, so REFIN carries no load. With HG high the string and the 1 kOhm source draw about 11 uA at 0.55 V (49.2 kOhm at tt, from the resistor lengths of ``make sizes``).
 
 The string's top unit is 1 kOhm short, so the ratio is k/8 of a source with exactly 1 kOhm behind it. Each 100 ohm by which a real source differs moves the ratio by about 0.2 %. The offset is not trimmed, and its 1.17 mV sigma (run F) is 0.8 % of the lowest level, 0.15 V. Neither is in the ratio row, which takes the slope of REFOUT between REFIN 0.3 and 0.55 V.
 
 Performance
 -----------
 
-Run Y is ``bash .ci/run`` on a fresh clone of commit bc64aef on 2026-12-26, in which ``signoff run`` ended SIGNOFF PASS for signoff/refbuf.toml, signoff/refbuf_ota.toml, signoff/refbuf_kicker.toml and signoff/refbuf_level.toml. It covers tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with REFIN at 0.3 and 0.55 V where a row asks. Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core of an earlier revision (commit 31e645a), whose pair and mirror are unchanged. Worst is the worst figure over every corner and REFIN value that the row runs.
+Run AA is ``bash .ci/run`` on a fresh clone of commit e2856b4 on 2026-12-26, in which ``signoff run`` ended SIGNOFF PASS for signoff/refbuf.toml, signoff/refbuf_ota.toml, signoff/refbuf_kicker.toml, signoff/refbuf_level.toml and signoff/refbuf_macro.toml. It covers tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with REFIN at 0.3 and 0.55 V where a row asks. Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core of an earlier revision (commit 31e645a), whose pair and mirror are unchanged. Worst is the worst figure over every corner and REFIN value that the row runs.
 
-In the source column, cells means the extracted core, kicker and level block with the routed sequencer on the kit's cell transistors, each cell extracted from the kit's layout, extracted the extracted blocks in a bench without the sequencer, cosim the same as cells but with the routed sequencer co-simulated in Verilator, and model the Python model against the extracted blocks.
+In the source column, cells means the extracted core, kicker and level block with the routed sequencer on the kit's cell transistors, each cell extracted from the kit's layout, extracted the extracted blocks in a bench without the sequencer, cosim the same as cells but with the routed sequencer co-simulated in Verilator, model the Python model against the extracted blocks, and macro the whole drawn macro extracted, with the sequencer's cells as drawn in it.
 
 ==========================================  ==========  ==========  =====  ===================  ==========  ===
 Row                                         Limit       Worst       Unit   Corner               Source      Run
 ==========================================  ==========  ==========  =====  ===================  ==========  ===
-Open-loop DC gain                           >= 64       70.19       dB     ff_hot, 0.3 V        extracted   Y
-Phase margin, kicker off and on             >= 55       66.58       deg    ff_hot, kick 1       extracted   Y
-Gain margin, kicker off and on              >= 10       15.61       dB     ff_hot, kick 1       extracted   Y
-Closed-loop peaking, kicker off and on      <= 2        6e-11       dB     ss_hot, kick 0       extracted   Y
-Rising 0.25 V step to 1 mV                  <= 150      82.83       ns     ss_hot               extracted   Y
-Falling 0.25 V step to 1 mV                 <= 150      71.34       ns     ss_hot               extracted   Y
-Supply current, kicker off                  <= 500      204.1       uA     tt                   cells       Y
-Power-down current                          <= 1000     175.5       nA     ff_hot               cells       Y
-PD falling to settled and READY high        <= 2000     571.5       ns     ss_cold              cells       Y
-The same, within the wake budget            <= 1000     571.5       ns     ss_cold              cells       Y
-PD falling to REFOUT within 1 mV            <= 2000     311.3       ns     ss_cold, 0.55 V      cells       Y
-Kicked wake faster than KICK held low       >= 1.1      1.266              ss_cold, 0.3 V       cells       Y
-Offset sigma, 30 samples                    <= 2.5      1.308       mV     ss_cold, 0.55 V      extracted   Y
+Open-loop DC gain                           >= 64       70.19       dB     ff_hot, 0.3 V        extracted   AA
+Phase margin, kicker off and on             >= 55       66.58       deg    ff_hot, kick 1       extracted   AA
+Gain margin, kicker off and on              >= 10       15.61       dB     ff_hot, kick 1       extracted   AA
+Closed-loop peaking, kicker off and on      <= 2        6e-11       dB     ss_hot, kick 0       extracted   AA
+Rising 0.25 V step to 1 mV                  <= 150      82.83       ns     ss_hot               extracted   AA
+Falling 0.25 V step to 1 mV                 <= 150      71.34       ns     ss_hot               extracted   AA
+Supply current, kicker off                  <= 500      205.8       uA     tt                   cells       AA
+Power-down current                          <= 1000     177.3       nA     ff_hot               cells       AA
+PD falling to settled and READY high        <= 2000     571.6       ns     ss_cold, 0.55 V      cells       AA
+The same, within the wake budget            <= 1000     571.6       ns     ss_cold, 0.55 V      cells       AA
+PD falling to REFOUT within 1 mV            <= 2000     311.3       ns     ss_cold, 0.55 V      cells       AA
+Kicked wake faster than KICK held low       >= 1.1      1.266              ss_cold, 0.3 V       cells       AA
+Offset sigma, 30 samples                    <= 2.5      1.308       mV     ss_cold, 0.55 V      extracted   AA
 Offset sigma, 300 samples                               1.17        mV     ss_cold, 0.55 V      extracted   F
-Whole circuit, step each way, typical       <= 150      65.10       ns     tt                   cells       Y
-Whole circuit, step each way                <= 150      80.01       ns     ss_hot, 0.3 V        cells       Y
-REFOUT error once READY is high             <= 1000     102.5       uV     ff_hot, 0.55 V       cells       Y
-KICK when READY rises                       <= 100      0.019       mV     ff_hot, 0.55 V       cells       Y
-PD rising to READY falling, 0.7 VDD high    <= 10       7.38        ns     ss_hot               cells       Y
-PD rising to READY falling, in a step       <= 10       5.47        ns     ss_hot               cells       Y
-REFOUT 1 us into power-down                 <= 10       0.005       mV     ff_hot               cells       Y
-IBIAS 1 us into power-down                  <= 50       25.3        mV     ss_hot               cells       Y
-Highest cascode midpoint, power-down        <= 10       7e-5        mV     ff_hot               cells       Y
-Input pair VSD above Vdsat                  >= 50       224.5       mV     ff_hot, 0.3 V        extracted   Y
-Tail VSD above Vdsat, kicker off and on     >= 50       126.6       mV     ss_cold, 0.55 V      extracted   Y
-Cosim frame: wake                           <= 2000     571.2       ns     ss_cold, 0.3 V       cosim       Y
-Cosim frame: step each way                  <= 150      80.02       ns     ss_hot, 0.3 V        cosim       Y
-Cosim frame: REFOUT error at READY          <= 1000     102.3       uV     ff_hot, 0.55 V       cosim       Y
-Power-up: REFOUT while held, whole ramp     <= 50       45.36       mV     ss_cold, 200 ns      cells       Y
-Power-up: READY share of supply, held       <= 10       4.71        %      ff_hot, 200 ns, 1    cells       Y
-Power-up: REFOUT once ramped, held          <= 10       0.23        mV     ss_hot, 200 ns, 0    cells       Y
-Power-up: READY after REFOUT settled        >= 0        243.8       ns     ss_hot, 20 us, 0     cells       Y
-Power-up: wake                              <= 2000     572.3       ns     ss_cold, 200 ns, 0   cells       Y
-Model against extracted settling            <= 15       1.22        %      ss_cold              model       Y
-Model against the analog wake               <= 25       10.04       %      ss_hot               model       Y
-Sequencer bench failures                    0           0                  Icarus               RTL         Y
-Sequencer unknown outputs after reset       0           0                  Icarus               RTL         Y
-Routed sequencer DRC violations             0           0                  routed               layout      Y
-Setup slack, slow and fast, 5% derate       >= 0        76.99       ns     slow Liberty         layout      Y
-Hold slack, slow and fast, 5% derate        >= 0        0.21        ns     fast Liberty         layout      Y
-Poly resistors without thermal noise        0           0                  every corner         extracted   Y
-Output noise, 1 Hz to 10 MHz (stretch)      <= 150      106.1       uVrms  ff_hot               extracted   Y
-Settling, every mismatch sample (stretch)   <= 150      83.62       ns     ss_cold, sample 23   extracted   Y
-Drawn core alone: DC gain                   >= 64       70.19       dB     ff_hot, 0.3 V        extracted   Y
-Drawn kicker: VBP held over kicked          >= 1.3      1.479              ss_cold, 0.55 V      extracted   Y
-Drawn level block: INP against k/8          <= 1        0.39        %      ss_hot               extracted   Y
+Whole circuit, step each way, typical       <= 150      65.10       ns     tt                   cells       AA
+Whole circuit, step each way                <= 150      80.01       ns     ss_hot, 0.3 V        cells       AA
+REFOUT error once READY is high             <= 1000     102.5       uV     ff_hot, 0.55 V       cells       AA
+KICK when READY rises                       <= 100      0.019       mV     ff_hot, 0.3 V        cells       AA
+PD rising to READY falling, 0.7 VDD high    <= 10       7.37        ns     ss_hot               cells       AA
+PD rising to READY falling, in a step       <= 10       5.46        ns     ss_hot               cells       AA
+REFOUT 1 us into power-down                 <= 10       0.005       mV     ff_hot               cells       AA
+IBIAS 1 us into power-down                  <= 50       25.3        mV     ss_hot               cells       AA
+Highest cascode midpoint, power-down        <= 10       7e-5        mV     ff_hot               cells       AA
+Input pair VSD above Vdsat                  >= 50       224.5       mV     ff_hot, 0.3 V        extracted   AA
+Tail VSD above Vdsat, kicker off and on     >= 50       126.6       mV     ss_cold, 0.55 V      extracted   AA
+Cosim frame: wake                           <= 2000     571.2       ns     ss_cold, 0.3 V       cosim       AA
+Cosim frame: step each way                  <= 150      80.02       ns     ss_hot, 0.3 V        cosim       AA
+Cosim frame: REFOUT error at READY          <= 1000     102.3       uV     ff_hot, 0.55 V       cosim       AA
+Power-up: REFOUT while held, whole ramp     <= 50       45.31       mV     ss_cold, 200 ns      cells       AA
+Power-up: READY share of supply, held       <= 10       5.86        %      ff_hot, 200 ns, 1    cells       AA
+Power-up: REFOUT once ramped, held          <= 10       0.23        mV     ss_hot, 200 ns, 0    cells       AA
+Power-up: READY after REFOUT settled        >= 0        244.0       ns     ss_hot, 20 us, 1     cells       AA
+Power-up: wake                              <= 2000     572.3       ns     ss_cold, 200 ns, 0   cells       AA
+Model against extracted settling            <= 15       1.22        %      ss_cold              model       AA
+Model against the analog wake               <= 25       10.04       %      ss_hot               model       AA
+Sequencer bench failures                    0           0                  Icarus               RTL         AA
+Sequencer unknown outputs after reset       0           0                  Icarus               RTL         AA
+Routed sequencer DRC violations             0           0                  routed               layout      AA
+Setup slack, slow and fast, 5% derate       >= 0        76.86       ns     slow Liberty         layout      AA
+Hold slack, slow and fast, 5% derate        >= 0        0.206       ns     fast Liberty         layout      AA
+Poly resistors without thermal noise        0           0                  every corner         extracted   AA
+Output noise, 1 Hz to 10 MHz (stretch)      <= 150      106.1       uVrms  ff_hot               extracted   AA
+Settling, every mismatch sample (stretch)   <= 150      83.62       ns     ss_cold, sample 23   extracted   AA
+Drawn core alone: DC gain                   >= 64       70.19       dB     ff_hot, 0.3 V        extracted   AA
+Drawn kicker: VBP held over kicked          >= 1.3      1.479              ss_cold, 0.55 V      extracted   AA
+Drawn level block: INP against k/8          <= 1        0.39        %      ss_hot               extracted   AA
+Whole macro drawn: wake                     <= 2000     571.6       ns     ss_cold, 0.55 V      macro       AA
 ==========================================  ==========  ==========  =====  ===================  ==========  ===
 
-The power-up rows run at every corner with ramps of 200 ns and 20 us and every flop started at 0 and at 1 (ramp and start in the corner column). The kicked DC gain, not a row, is 70.19 dB worst, equal to the unkicked one (run Y), and 68.22 dB at ff, 1.62 V, 85 C, REFIN 0.3 V, a crossing of the ranges (run T of the design review).
+The power-up rows run at every corner with ramps of 200 ns and 20 us and every flop started at 0 and at 1 (ramp and start in the corner column). The kicked DC gain, not a row, is 70.19 dB worst, equal to the unkicked one (run AA), and 68.22 dB at ff, 1.62 V, 85 C, REFIN 0.3 V, a crossing of the ranges (run T of the design review).
 
 The noise figure is an estimate from ``.noise`` of the awake circuit, since ngspice has no periodic noise analysis. The offset is untrimmed. The sequencer's slack comes from OpenSTA on the routed netlist with its SPEF, one Liberty corner at a time (ss, -40 C, 1.60 V and ff, -40 C, 1.95 V), and the layout source there is the routed block, not the analog core.
 
@@ -145,15 +146,15 @@ These rows run at every corner, with REFIN at 0.3 and 0.55 V where the corner co
 ==========================================  ==========  ==========  =====  ===================  ==========  ===
 Row                                         Limit       Worst       Unit   Corner               Source      Run
 ==========================================  ==========  ==========  =====  ===================  ==========  ===
-Ratio against k/8, worst code               <= 1        0.34        %      ss_hot               extracted   Y
-Level change to 1 mV from its CLK edge      <= 150      111.6       ns     ss_hot, 0.55 V       cells       Y
-READY falls during level changes            0           0                  every corner         cells       Y
-REFIN current, HG low and power-down        <= 10       0.30        nA     ff_hot               cells       Y
-DC gain at 4/8, REFIN 0.3 V                 >= 54       56.85       dB     ff_hot               extracted   Y
-Phase margin at 4/8, kicker off and on      >= 55       63.23       deg    ff_hot, kick 1       extracted   Y
-PD falling to settled and READY, at 4/8     <= 1000     571.5       ns     ss_cold              cells       Y
-Model against the level change              <= 15       1.53        %      ss_cold              model       Y
-Output noise at 4/8 (stretch)               <= 150      117.9       uVrms  ff_hot               extracted   Y
+Ratio against k/8, worst code               <= 1        0.34        %      ss_hot               extracted   AA
+Level change to 1 mV from its CLK edge      <= 150      111.8       ns     ss_hot, 0.55 V       cells       AA
+READY falls during level changes            0           0                  every corner         cells       AA
+REFIN current, HG low and power-down        <= 10       0.30        nA     ff_hot               cells       AA
+DC gain at 4/8, REFIN 0.3 V                 >= 54       56.85       dB     ff_hot               extracted   AA
+Phase margin at 4/8, kicker off and on      >= 55       63.23       deg    ff_hot, kick 1       extracted   AA
+PD falling to settled and READY, at 4/8     <= 1000     571.5       ns     ss_cold              cells       AA
+Model against the level change              <= 15       1.53        %      ss_cold              model       AA
+Output noise at 4/8 (stretch)               <= 150      117.9       uVrms  ff_hot               extracted   AA
 ==========================================  ==========  ==========  =====  ===================  ==========  ===
 
 At ff, 1.62 V, 85 C, a crossing outside the locked corners, the DC gain at 4/8 with REFIN 0.3 V is 49.8 dB, under the 54 dB of its row (run Z, extracted), and it stands in signoff/pending. REFOUT is then at 0.15 V, which leaves the common source 0.15 V of VDS.
@@ -174,7 +175,7 @@ ss_hot     82.83   83.68   71.34   71.73   1.0    232.2   223.7   10.0   456-556
 ff_hot     49.87   50.37   70.83   71.06   1.0    201.7   204.8   2.2    452-552  1.14    107.2   11.40
 =========  ======  ======  ======  ======  =====  ======  ======  =====  =======  ======  ======  ======
 
-Times are in ns, errors in %, the offset sigma in mV, the output noise from 1 Hz to 10 MHz in uVrms and GBW in MHz (REFIN 0.55 V). Rise, fall and wake are the extracted core's, from the model bench's own runs of the settle deck and of a wake deck with a 300 ns kick and REFIN 0.55 V (run Y), and the error is the worse of the two steps, or of the two REFIN levels for the wake (the wake columns show 0.55 V). READY is the model's window after PD falls. The noise bench gives 91.6 uVrms at tt against the model's 92.2 (both run Y, extracted), and the 300-sample offset run 1.17 mV (run F, extracted) against the model's 1.15 mV.
+Times are in ns, errors in %, the offset sigma in mV, the output noise from 1 Hz to 10 MHz in uVrms and GBW in MHz (REFIN 0.55 V). Rise, fall and wake are the extracted core's, from the model bench's own runs of the settle deck and of a wake deck with a 300 ns kick and REFIN 0.55 V (run AA), and the error is the worse of the two steps, or of the two REFIN levels for the wake (the wake columns show 0.55 V). READY is the model's window after PD falls. The noise bench gives 91.6 uVrms at tt against the model's 92.2 (both run AA, extracted), and the 300-sample offset run 1.17 mV (run F, extracted) against the model's 1.15 mV.
 
 For the second level the model adds the string, the foot and the mux switches from replicas at the corner, INP's capacitance from an AC run, and the switch timing from the gates in its own transistor run. INP follows its source through each switch state of a level change, and the core's equations carry the step. The tap's noise, 4kT R_tap through the closed loop, is added to the OTA's own. Each input device's channel capacitances follow its own state, because a device that turns off in a large step stops coupling the tail into INP.
 
@@ -188,63 +189,90 @@ ss_hot     99.50   100.8   71.71   71.62   110.6   111.1   84.40   85.28   1.3  
 ff_hot     80.65   81.60   42.38   42.18   84.96   85.36   70.53   69.55   1.4    118.0   116.5   45.9
 =========  ======  ======  ======  ======  ======  ======  ======  ======  =====  ======  ======  ======
 
-Rise and fall are HG rising to 4/8 and falling back, from the clock edge to REFOUT within 1 mV, at REFIN 0.3 and 0.55 V, in the model bench's own transistor run with the selects driven from sources as the sequencer drives them (run Y). Noise is the output noise from 1 Hz to 10 MHz with HG high at 4/8 and REFIN 0.3 V, from .noise and from the model, and Tap the model's share of it from the string.
+Rise and fall are HG rising to 4/8 and falling back, from the clock edge to REFOUT within 1 mV, at REFIN 0.3 and 0.55 V, in the model bench's own transistor run with the selects driven from sources as the sequencer drives them (run AA). Noise is the output noise from 1 Hz to 10 MHz with HG high at 4/8 and REFIN 0.3 V, from .noise and from the model, and Tap the model's share of it from the string.
 
 Layout
 ------
 
-The core is 24,473 um2, with 1,349 fF of extracted wiring capacitance (run Y, ``signoff run signoff/refbuf_ota.toml`` on the extracted layout, which passes DRC, LVS and its DC gain row). The bias block sits at the bottom, and a metal3 channel above it carries VBT, VBP, PDI and the supplies to the first stage (left) and the second stage (right). Each side of the input pair is four units of 26.27/3 um in two rows, A B B A over B A A B, with dummies at the row ends, so both sides share one centroid. The mirror load is interdigitated, A B B A between dummies. The bias legs, the tail (two units) and the output load (15 units) repeat one unit each, and the two bias diodes are single units of the load's 25.61/2 um. The PDI capacitor (12 by 12 um) sits over the bias diodes, and the PD buffer and its PMOS switches have an n-well of their own, apart from the diodes' well. Guard rings surround the pair, the mirrors and the output devices, and the MIM capacitor sits at the far right, away from the pair.
+The core is 24,473 um2, with 1,349 fF of extracted wiring capacitance (run AA, ``signoff run signoff/refbuf_ota.toml`` on the extracted layout, which passes DRC, LVS and its DC gain row). The bias block sits at the bottom, and a metal3 channel above it carries VBT, VBP, PDI and the supplies to the first stage (left) and the second stage (right). Each side of the input pair is four units of 26.27/3 um in two rows, A B B A over B A A B, with dummies at the row ends, so both sides share one centroid. The mirror load is interdigitated, A B B A between dummies. The bias legs, the tail (two units) and the output load (15 units) repeat one unit each, and the two bias diodes are single units of the load's 25.61/2 um. The PDI capacitor (12 by 12 um) sits over the bias diodes, and the PD buffer and its PMOS switches have an n-well of their own, apart from the diodes' well. Guard rings surround the pair, the mirrors and the output devices, and the MIM capacitor sits at the far right, away from the pair.
 
 .. figure:: img/refbuf_layout.png
 
    The drawn core (``make layout-png``).
 
-The kicker is 50.8 by 50.4 um (2,561 um2, run Y). Its six speed-up diode units sit in one row between dummies, drawn as the core's diode units, and its six legs below them as the core's 1x legs, so a kicked node sits at its 1x voltage. The diode switches, each with its half-width dummy beside it, sit left of the diodes, and the enable logic and the slow release in the bottom left corner with an n-well of their own. VBP, VBT, VBN, VBC and PDI leave on the left edge, which faces the core, and KICK enters at the bottom. Extraction puts 3.5 fF of wiring on VBP and 3.0 fF on VBT (run Y).
+The kicker is 50.8 by 50.4 um (2,561 um2, run AA). Its six speed-up diode units sit in one row between dummies, drawn as the core's diode units, and its six legs below them as the core's 1x legs, so a kicked node sits at its 1x voltage. The diode switches, each with its half-width dummy beside it, sit left of the diodes, and the enable logic and the slow release in the bottom left corner with an n-well of their own. VBP, VBT, VBN, VBC and PDI leave on the left edge, which faces the core, and KICK enters at the bottom. Extraction puts 3.5 fF of wiring on VBP and 3.0 fF on VBT (run AA).
 
 .. figure:: img/refbuf_kicker_layout.png
 
    The drawn kicker (``make layout-png``).
 
-The level block is 52 by 29 um (1,508 um2, run Y). The eight units are equal res_high_po_1p41 bars side by side at one pitch, with a dummy bar at each end tied to VSS, joined at alternate ends so that each tap is one join. The top unit is the same bar with a shorter body. The foot sits at the string's bottom, the five switches at the INP port on the right edge, and the drivers on an n-well strip of their own along the bottom, where the selects enter. INP carries 5.6 fF of wiring (run Y).
+The level block is 52 by 29 um (1,508 um2, run AA). The eight units are equal res_high_po_1p41 bars side by side at one pitch, with a dummy bar at each end tied to VSS, joined at alternate ends so that each tap is one join. The top unit is the same bar with a shorter body. The foot sits at the string's bottom, the five switches at the INP port on the right edge, and the drivers on an n-well strip of their own along the bottom, where the selects enter. INP carries 5.6 fF of wiring (run AA).
 
 .. figure:: img/refbuf_level_layout.png
 
    The drawn level block (``make layout-png``).
+
+The macro
+~~~~~~~~~
+
+The macro is 187 by 215.5 um (40,298 um2, run AA). The core sits on the right, the level block left of it with INP level with the core's INP, the kicker in the corner under the core's bias tracks, and the sequencer under the level block inside a p-tap ring, with an n-well ring on the sides that face the analog blocks. The analog pins enter on the top edge and the logic pins on the bottom edge. VDD and VSS are full-height met4 straps, which an integrator's met5 grid can drop onto, and nothing in the macro is on met5. The LEF abstract (build/layout/refbuf.lef, written by Magic) puts each pin on its own metal and every other metal under one obstruction a layer. Extraction of the whole macro gives 2,576 fF of wiring capacitance, and the frame on it, with the sequencer's cells as drawn, takes 525.5 to 571.6 ns from PD falling to a settled output and READY high, over the four corners and both REFIN ends (run AA, signoff/refbuf_macro.toml).
+
+.. figure:: img/refbuf_macro_layout.png
+
+   The drawn macro with its blocks (``make layout-png``).
+
+======  ======  ======  ===================================
+Pin     Metal   Edge    Centre from the lower left, um
+======  ======  ======  ===================================
+REFIN   met2    top     x 2.6
+REFOUT  met2    top     x 140.0
+IBIAS   met3    top     x 185.6
+CLK     met2    bottom  x 8.33
+HG      met2    bottom  x 14.31
+GSEL1   met2    bottom  x 20.29
+GSEL0   met2    bottom  x 26.73
+READY   met2    bottom  x 34.55
+PD      met2    bottom  x 114.9
+VDD     met4    strap   x 11.0, 31.4, 183.6, each 1.6 wide, full height
+VSS     met4    strap   x 21.2, 41.6, 181.0, each 1.6 wide, full height
+======  ======  ======  ===================================
+
+Signal pins are 0.4 um wide (0.5 um on the top edge) and 1 um deep.
 
 Plots
 -----
 
 .. figure:: img/refbuf_settle.png
 
-   Both 0.25 V steps at ss_hot, the worst corner, with the 1 mV band (run Y, extracted).
+   Both 0.25 V steps at ss_hot, the worst corner, with the 1 mV band (run AA, extracted).
 
 .. figure:: img/refbuf_loop.png
 
-   Loop gain by double injection at INN, kicker off (solid) and on (dashed), at the four corners (run Y, extracted). The two lie on each other, because the kick leaves the stage currents alone.
+   Loop gain by double injection at INN, kicker off (solid) and on (dashed), at the four corners (run AA, extracted). The two lie on each other, because the kick leaves the stage currents alone.
 
 .. figure:: img/refbuf_noise.png
 
-   Output noise density from ``.noise`` at the four corners, first level (run Y, extracted).
+   Output noise density from ``.noise`` at the four corners, first level (run AA, extracted).
 
 .. figure:: img/refbuf_wake.png
 
-   Wake at ss_cold, the slowest corner, with REFIN at 0.55 V and PD falling with CLK high, with the sequencer's KICK and with KICK held low (run Y, wake bench, cells). KICK is the sequencer's pin.
+   Wake at ss_cold, the slowest corner, with REFIN at 0.55 V and PD falling with CLK high, with the sequencer's KICK and with KICK held low (run AA, wake bench, cells). KICK is the sequencer's pin.
 
 .. figure:: img/refbuf_model.png
 
-   The model against the extracted core, both steps at every corner (run Y).
+   The model against the extracted core, both steps at every corner (run AA).
 
 .. figure:: img/refbuf_powerup.png
 
-   Power-up at ss_cold: VDD ramps from 0.3 V in 200 ns with PD held and every flop started at 1, then a wake (run Y, cells). The sequencer's KICK pin floats with the supply until its cells work, while the kicker's own enable stays low.
+   Power-up at ss_cold: VDD ramps from 0.3 V in 200 ns with PD held and every flop started at 1, then a wake (run AA, cells). The sequencer's KICK pin floats with the supply until its cells work, while the kicker's own enable stays low.
 
 .. figure:: img/refbuf_frame.png
 
-   Frame bench at tt: two wakes, a step each way, power-down during a falling step and a 500 ns PD pulse (run Y, cells).
+   Frame bench at tt: two wakes, a step each way, power-down during a falling step and a 500 ns PD pulse (run AA, cells).
 
 .. figure:: img/refbuf_hg.png
 
-   Wake into 4/8, then HG falling and rising at every code at ss_hot, the corner of the slowest level change, with REFIN at 0.55 V (run Y, hg bench, cells). Each change lands on the CLK edge after HG or GSEL moves.
+   Wake into 4/8, then HG falling and rising at every code at ss_hot, the corner of the slowest level change, with REFIN at 0.55 V (run AA, hg bench, cells). Each change lands on the CLK edge after HG or GSEL moves.
 
 ``make plots`` draws these from the runs of the last ``make signoff``. ``make gmid-plots`` draws the gm/ID curves (gmid_idw.png, gmid_ft.png, gmid_gain.png) from the project's own sweeps.
 

@@ -26,7 +26,11 @@ Runs Y and Z are on 2026-12-26, with the kicker and the level block drawn.
 - Run Y is ``bash .ci/run`` on a fresh clone of commit bc64aef with an empty HOME. Its ``signoff run`` of signoff/refbuf.toml, signoff/refbuf_ota.toml, signoff/refbuf_kicker.toml and signoff/refbuf_level.toml each ended SIGNOFF PASS, and the figures named run Y come from those four runs.
 - Run Z is ``make crossings`` at commit bc64aef, the block benches and the two drawn blocks' own rows at the crossings of the ranges.
 
-Runs A, B, C and H are on the schematic, runs D, E, K, O, Q, T, V and X on the extracted core, and runs Y and Z on every analog block extracted, with the sequencer's kit cells extracted from their layouts. Runs F (300-sample offset on the extracted core) and G (``make crossings``) are described in the design notes.
+Run AA is on 2026-12-26, with the whole macro drawn.
+
+- Run AA is ``bash .ci/run`` on a fresh clone of commit e2856b4 with an empty HOME. Its ``signoff run`` of signoff/refbuf.toml, signoff/refbuf_ota.toml, signoff/refbuf_kicker.toml, signoff/refbuf_level.toml and signoff/refbuf_macro.toml each ended SIGNOFF PASS, and the figures named run AA come from those five runs.
+
+Runs A, B, C and H are on the schematic, runs D, E, K, O, Q, T, V and X on the extracted core, runs Y and Z on every analog block extracted, and run AA on every analog block and the whole macro extracted, with the sequencer's kit cells extracted from their layouts. Runs F (300-sample offset on the extracted core) and G (``make crossings``) are described in the design notes.
 
 Findings on the plan
 --------------------
@@ -311,7 +315,7 @@ Minor items of this review that the second level touches: the tap's noise, about
 Review of the landed second level and the plan for the drawn blocks
 -------------------------------------------------------------------
 
-The review of the landed second level (R11 to R13) read the design at commit 481506c with its waveforms and the block benches at the crossings. The review of the plan for the drawn kicker, level block, macro and views (D1 to D5) read the plan against the landed design and signoff's behaviour. D1 and D3 concern the drawn macro and its views, which are not built yet and stand in signoff/pending as refbuf_macro.
+The review of the landed second level (R11 to R13) read the design at commit 481506c with its waveforms and the block benches at the crossings. The review of the plan for the drawn kicker, level block, macro and views (D1 to D5) read the plan against the landed design and signoff's behaviour. D3 is repaired with the drawn macro. D1 concerns the macro's Liberty view, which is not built yet and stands in signoff/pending as refbuf_views.
 
 .. list-table::
    :header-rows: 1
@@ -342,6 +346,11 @@ The review of the landed second level (R11 to R13) read the design at commit 481
      - serious
      - The fault patches ip/refbuf_level.spice and layout/refbuf_level.tcl alike, with build = "make layout". A second fault draws one tap from the wrong join in the layout alone.
      - faults of signoff/refbuf.toml (level_tap_one_off caught by level_ratio) and of signoff/refbuf_level.toml (level_tap_wrong_join caught by LVS), run Y.
+   * - D3
+     - The routed sequencer carried three 48.3 by 1.6 um met5 straps and its VDD and VSS pins on met5. The stock grid's met5 stripes over a macro would land within spacing of a strap in about half of all placements, or the LEF would have to block met5.
+     - serious
+     - The sequencer is routed on a grid of its own (met1 rails, met4 straps that are its supply pins, signals up to met4). The macro's supplies are full-height met4 straps, and nothing in it is on met5. ``make layout`` and the flow check stop on any met5 or via4 shape.
+     - tests/test_metals.py: planted met5 and via4 shapes in a GDS stream and met5 in a LEF pin and obstruction are found, and the built macro's GDS and LEF hold none (run AA). The flow bench's met5 check on the sequencer's GDS (run AA). The wrapper through the stock flow belongs to the views.
    * - D4
      - The kicker's first planned row, kicked VBP and VBT within 10 mV of unkicked, was a DC point that a kicker that never kicks also passes.
      - serious
@@ -350,8 +359,8 @@ The review of the landed second level (R11 to R13) read the design at commit 481
    * - D5
      - The kicker's netlist carried ideal wire capacitors, which LVS refuses, and the level bench instantiated the core and the kicker without including them.
      - serious
-     - The kicker's schematic drops its wire estimates. Each block's row has a deck of its own (benches/kicker.sp, benches/level_block.sp) that includes the core's schematic. The sequencer's LVS twin belongs to the drawn macro.
-     - LVS match and the row at every corner in signoff/refbuf_kicker.toml and signoff/refbuf_level.toml (run Y).
+     - The kicker's schematic drops its wire estimates. Each block's row has a deck of its own (benches/kicker.sp, benches/level_block.sp) that includes the core's schematic. The flow writes a second sequencer netlist without its SPEF capacitors (build/flow/refbuf_seq_lvs.spice), which the macro's schematic lists, while the benches keep the one with capacitors.
+     - LVS match and the row at every corner in signoff/refbuf_kicker.toml and signoff/refbuf_level.toml (run Y), and in signoff/refbuf_macro.toml with the sequencer's LVS netlist (run AA).
 
 Minor items of the plan's review: each block has its own layout target (``make layout-ota``, ``make layout-kicker``, ``make layout-level``), so a redraw keeps the other blocks' GDS, and ``make signoff-schematic`` swaps every drawn block, and the sequencer's extracted kit cells, back to their netlists. The CI estimate for the views configuration belongs to the views.
 

@@ -44,6 +44,7 @@ $(LAYOUT_BUILD)/refbuf_level.gds: layout/refbuf_level.tcl layout/common.tcl
 # LEF abstract beside its GDS.
 $(MACRO_GDS): layout/refbuf.tcl layout/common.tcl $(LAYOUT_GDS) $(SEQ_GDS)
 	$(call magic_block,refbuf)
+	grep "^refbuf: " $(LAYOUT_BUILD)/refbuf/magic.log
 	test -s $(LAYOUT_BUILD)/refbuf/refbuf.lef
 	mv $(LAYOUT_BUILD)/refbuf/refbuf.lef $(MACRO_LEF)
 	$(PYTHON) layout/metals.py --gds $@ --lef $(MACRO_LEF) || { rm -f $@ $(MACRO_LEF); exit 1; }

@@ -18,24 +18,32 @@ Every device is sized by gm/ID from tables that the project sweeps itself in ngs
 
 ## Pins
 
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| VDD | supply | 1.62 to 1.98 V | analog and logic supply |
-| VSS | ground | 0 V | |
-| REFIN | input | 0.3 to 0.55 V, 1 kOhm source | reference to copy |
-| REFOUT | output | REFIN or REFIN x k/8, 0 V in power-down | reference line, 5 pF behind 50 ohm |
-| IBIAS | input | 10 uA into the pin | bench bias current |
-| PD | input | CMOS, active high | power-down |
-| CLK | input | 10 MHz CMOS | sequencer clock |
-| HG | input | CMOS, sampled on CLK | low: REFIN; high: the second level |
-| GSEL1, GSEL0 | input | CMOS, static per frame | second level k = 7, 6, 5, 4 for codes 00, 01, 10, 11 |
-| READY | output | CMOS | high once REFOUT has settled after PD falls |
+| Pin | Direction | Level | Function | Metal, edge |
+|---|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | analog and logic supply | met4, three full-height straps |
+| VSS | ground | 0 V | | met4, three full-height straps |
+| REFIN | input | 0.3 to 0.55 V, 1 kOhm source | reference to copy | met2, top |
+| REFOUT | output | REFIN or REFIN x k/8, 0 V in power-down | reference line, 5 pF behind 50 ohm | met2, top |
+| IBIAS | input | 10 uA into the pin | bench bias current | met3, top |
+| PD | input | CMOS, active high | power-down | met2, bottom |
+| CLK | input | 10 MHz CMOS | sequencer clock | met2, bottom |
+| HG | input | CMOS, sampled on CLK | low: REFIN; high: the second level | met2, bottom |
+| GSEL1, GSEL0 | input | CMOS, static per frame | second level k = 7, 6, 5, 4 for codes 00, 01, 10, 11 | met2, bottom |
+| READY | output | CMOS | high once REFOUT has settled after PD falls | met2, bottom |
+
+The datasheet gives each pin's position.
+
+## Macro
+
+![Drawn macro](doc/img/refbuf_macro_layout.png)
+
+The macro is 187 by 215.5 um (40,298 um2), with 2,576 fF of extracted wiring capacitance (run AA). layout/refbuf.tcl places the drawn core, the kicker, the level block, the routed sequencer (its GDS read as a cell) and the READY clamp, and joins them with short straight tracks. INP crosses straight from the level block to the input pair, the kicker sits in the corner under the core's bias tracks, and the sequencer sits under the level block inside a p-tap ring with an n-well ring on the sides that face the analog blocks. VDD and VSS are full-height met4 straps, and nothing in the macro or its LEF is on met5, which stays free for the integrator's grid. Magic writes the LEF abstract (build/layout/refbuf.lef).
 
 ## Results
 
-Every analog block is drawn in Magic from the kit's generators: the OTA core (bias mirror, both stages, Cc and Rz), the kicker and the level block. Every bench simulates them as extracted, and each block also has a configuration of its own with one row on the block alone. The sequencer goes through the stock OpenROAD flow on sky130hd. Its routed netlist runs on the kit's cell transistors, each cell extracted from the kit's own layout, in the supply, power-down, frame, wake, power-up and level-change (hg) benches at every corner, and is co-simulated through Verilator in a frame of its own (cosim). A Python model of the core and the level block, fed by runs of the extracted blocks at each corner, predicts the settling, the wake and the level change.
+Every analog block is drawn in Magic from the kit's generators: the OTA core (bias mirror, both stages, Cc and Rz), the kicker and the level block. Every bench simulates them as extracted, and each block also has a configuration of its own with one row on the block alone. The whole macro has a configuration too (signoff/refbuf_macro.toml), which runs the frame on its extraction at every corner, with the sequencer's cells as drawn in it. The sequencer goes through the stock OpenROAD flow on sky130hd. Its routed netlist runs on the kit's cell transistors, each cell extracted from the kit's own layout, in the supply, power-down, frame, wake, power-up and level-change (hg) benches at every corner, and is co-simulated through Verilator in a frame of its own (cosim). A Python model of the core and the level block, fed by runs of the extracted blocks at each corner, predicts the settling, the wake and the level change.
 
-Every row of the specification and every own row is met at the locked corners, with every planted fault caught, and all four configurations end SIGNOFF PASS (run Y). signoff/pending holds two misses at crossings of the ranges outside the locked corners (below), and the drawn macro, which is not built yet.
+Every row of the specification and every own row is met at the locked corners, with every planted fault caught, and all five configurations end SIGNOFF PASS (run AA). signoff/pending holds two misses at crossings of the ranges outside the locked corners (below), and the macro's Liberty view, Verilog stub and wrapper flow, which are not built yet.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -45,8 +53,8 @@ Every row of the specification and every own row is met at the locked corners, w
 | Closed-loop peaking, kicker off and on | at most 2 dB | under 1e-10 dB | every corner | extracted |
 | Rising step settling to 1 mV | at most 150 ns | 82.8 ns | ss_hot | extracted |
 | Falling step settling to 1 mV | at most 150 ns | 71.3 ns | ss_hot | extracted |
-| Supply current, kicker off | at most 500 uA | 204 uA | tt | cells |
-| Power-down current | at most 1000 nA | 175 nA | ff_hot | cells |
+| Supply current, kicker off | at most 500 uA | 206 uA | tt | cells |
+| Power-down current | at most 1000 nA | 177 nA | ff_hot | cells |
 | PD falling to settled and READY high | at most 2000 ns | 572 ns | ss_cold | cells |
 | The same, within the wake budget | at most 1000 ns | 572 ns | ss_cold | cells |
 | PD falling to REFOUT within 1 mV | at most 2000 ns | 311 ns | ss_cold, REFIN 0.55 V | cells |
@@ -56,8 +64,8 @@ Every row of the specification and every own row is met at the locked corners, w
 | Whole circuit, step each way | at most 150 ns | 80.0 ns | ss_hot | cells |
 | REFOUT error once READY is high | at most 1000 uV | 103 uV | ff_hot | cells |
 | Co-simulated frame: wake, steps, error at READY | 2000 ns, 150 ns, 1000 uV | 571 ns, 80.0 ns, 102 uV | ss_cold, ss_hot, ff_hot | cosim |
-| Power-up, PD held: REFOUT over the whole ramp | at most 50 mV | 45.4 mV | ss_cold, 200 ns ramp | cells |
-| Power-up, PD held: READY above 0.6 V of supply | at most 10 % | 4.7 % | ff_hot, 200 ns ramp, flops at 1 | cells |
+| Power-up, PD held: REFOUT over the whole ramp | at most 50 mV | 45.3 mV | ss_cold, 200 ns ramp | cells |
+| Power-up, PD held: READY above 0.6 V of supply | at most 10 % | 5.9 % | ff_hot, 200 ns ramp, flops at 1 | cells |
 | Power-up: READY after REFOUT settled | at least 0 ns | 244 ns | ss_hot | cells |
 | Second level: ratio against k/8, every code | within 1 % | 0.34 % | ss_hot | extracted |
 | Second level: HG change to 1 mV from its CLK edge | at most 150 ns | 112 ns | ss_hot, REFIN 0.55 V, to 4/8 | cells |
@@ -69,19 +77,20 @@ Every row of the specification and every own row is met at the locked corners, w
 | Model against the analog wake | at most 25 % | 10.0 % | ss_hot | model |
 | Model against the level change | at most 15 % | 1.5 % | ss_cold | model |
 | Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | Icarus | RTL |
-| Routed sequencer: violations, setup, hold slack | 0, at least 0, at least 0 | 0, 77.0 ns, 0.21 ns | slow and fast Liberty, 5 % derate | routed layout |
+| Routed sequencer: violations, setup, hold slack | 0, at least 0, at least 0 | 0, 76.9 ns, 0.206 ns | slow and fast Liberty, 5 % derate | routed layout |
 | Output noise, 1 Hz to 10 MHz (stretch, from .noise) | at most 150 uVrms | 106 uVrms | ff_hot | extracted |
 | Output noise at 4/8 (stretch, from .noise) | at most 150 uVrms | 118 uVrms | ff_hot | extracted |
 | Settling in every mismatch sample (stretch) | at most 150 ns | 83.6 ns | ss_cold | extracted |
 | Drawn core alone: DC gain | at least 64 dB | 70.2 dB | ff_hot | extracted |
 | Drawn kicker alone: VBP first within 1 mV, KICK held low over a 250 ns kick | at least 1.3 | 1.48 | ss_cold, REFIN 0.55 V | extracted |
 | Drawn level block alone: INP slope against k/8, every code | within 1 % | 0.39 % | ss_hot | extracted |
+| Whole macro drawn: PD falling to settled and READY high | at most 2000 ns | 572 ns | ss_cold, REFIN 0.55 V | macro |
 
-The figures are from run Y, `bash .ci/run` on a fresh clone of commit bc64aef on 2026-12-26, whose `signoff run` of signoff/refbuf.toml, signoff/refbuf_ota.toml, signoff/refbuf_kicker.toml and signoff/refbuf_level.toml each ended SIGNOFF PASS with zero DRC errors and an LVS match for every drawn block. Cells means the extracted blocks with the routed sequencer on the kit's cell transistors, and cosim the same with the sequencer in Verilator. The power-up rows run with ramps of 200 ns and 20 us from 0.3 V and every flop started at 0 and at 1. doc/datasheet.rst gives every row with its corner, source and run, and the design review defines the runs.
+The figures are from run AA, `bash .ci/run` on a fresh clone of commit e2856b4 on 2026-12-26, whose `signoff run` of signoff/refbuf.toml, signoff/refbuf_ota.toml, signoff/refbuf_kicker.toml, signoff/refbuf_level.toml and signoff/refbuf_macro.toml each ended SIGNOFF PASS with zero DRC errors and an LVS match for every drawn block and the macro. Cells means the extracted blocks with the routed sequencer on the kit's cell transistors, cosim the same with the sequencer in Verilator, and macro the whole drawn macro extracted, with the sequencer's cells as drawn in it. The power-up rows run with ramps of 200 ns and 20 us from 0.3 V and every flop started at 0 and at 1. doc/datasheet.rst gives every row with its corner, source and run, and the design review defines the runs.
 
 Outside the locked corners, at ss, 1.62 V, -40 C with low resistors and capacitors, REFOUT reaches 55.3 mV during the 200 ns ramp with PD held, above the 50 mV of its row. At ff, 1.62 V, 85 C the DC gain at 4/8 with REFIN 0.3 V is 49.8 dB, under the 54 dB of its row. Both come from run Z, `make crossings` at commit bc64aef with every analog block extracted, in which every other row held at the four crossings. Both stand in signoff/pending, and the design notes give the causes.
 
-The drawn core is 24,473 um2 with 1,349 fF of extracted wiring capacitance, the kicker 2,561 um2 with 3.5 fF on VBP and 3.0 fF on VBT, and the level block 1,508 um2 with 5.6 fF on INP (run Y, from the extracted layouts).
+The drawn core is 24,473 um2 with 1,349 fF of extracted wiring capacitance, the kicker 2,561 um2 with 3.5 fF on VBP and 3.0 fF on VBT, and the level block 1,508 um2 with 5.6 fF on INP (run AA, from the extracted layouts).
 
 ![Drawn core](doc/img/refbuf_layout.png)
 
@@ -96,18 +105,18 @@ On a fresh machine with the tools below:
     make          # builds every view and runs the whole circuit once at typical
     make test     # pytest, the sequencer bench, every signoff configuration, then signoff/pending
 
-`make test` runs the three drawn blocks' configurations (signoff/refbuf_ota.toml, signoff/refbuf_kicker.toml, signoff/refbuf_level.toml) and then signoff/refbuf.toml, and prints the figures shown beside the blocks' rows: VBT's speed-up, the release steps, and the wiring on VBP, VBT and INP.
+`make test` runs the three drawn blocks' configurations (signoff/refbuf_ota.toml, signoff/refbuf_kicker.toml, signoff/refbuf_level.toml), then signoff/refbuf.toml and last the whole macro's, signoff/refbuf_macro.toml. It prints the figures shown beside the blocks' rows: VBT's speed-up, the release steps, and the wiring on VBP, VBT and INP. pytest reads the built macro's GDS and LEF and fails on any shape on met5 or via4.
 
-Other targets: `make flow` takes the sequencer through the stock OpenROAD flow into build/flow and writes its routed netlist for ngspice, `make layout` draws the core, the kicker and the level block into build/layout (`make layout-ota`, `make layout-kicker` and `make layout-level` redraw one each), `make sizes` prints the gm/ID sizing table, `make plots` redraws the datasheet plots from the last `make signoff`, `make layout-png` redraws the layout pictures, `make gmid-plots` redraws the gm/ID curves, `make signoff-schematic` runs the rows with every drawn block and the sequencer's cells back on their netlists, and `make crossings` runs the block benches and the drawn blocks' own rows at the crossings of the ranges from the configurations in sweeps/ (outside CI, 41 min on 8 cores in run Z).
+Other targets: `make flow` takes the sequencer through the stock OpenROAD flow into build/flow and writes its routed netlist for ngspice, `make layout` draws the core, the kicker, the level block and then the macro with its LEF into build/layout (`make layout-ota`, `make layout-kicker`, `make layout-level` and `make layout-macro` redraw one each), `make sizes` prints the gm/ID sizing table, `make plots` redraws the datasheet plots from the last `make signoff`, `make layout-png` redraws the layout pictures, `make gmid-plots` redraws the gm/ID curves, `make signoff-schematic` runs the rows with every drawn block and the sequencer's cells back on their netlists, and `make crossings` runs the block benches and the drawn blocks' own rows at the crossings of the ranges from the configurations in sweeps/ (outside CI, 41 min on 8 cores in run Z).
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit bc64aef with an empty HOME took 16 min 46 s of wall time on this machine's 8 cores (run Y), and ended SIGNOFF PASS for all four configurations. The refbuf configuration took 801 s for its rows and 30 s for its nine faults. The three drawn blocks' configurations took under 20 s each, faults included. The rest went to the gm/ID sweeps, the OpenROAD flow, the Verilator builds, the layout, pytest and the sequencer's benches.
+`.ci/run` on a fresh clone of commit e2856b4 with an empty HOME took 27 min 40 s of wall time on this machine's 8 cores (run AA), and ended SIGNOFF PASS for all five configurations. The refbuf configuration took 1116 s for its rows and 35 s for its nine faults, and the three drawn blocks' configurations under 20 s each, faults included. The macro's configuration took about 5 min: its DRC, LVS, extraction and LEF check about 20 s, its frame 282 s, and its fault 8 s. The rest went to the gm/ID sweeps, the OpenROAD flow, the Verilator builds, the layout, pytest and the sequencer's benches.
 
-The refbuf rows cost about 96 CPU minutes in run Y, read from the run folders' file times, against about 82 in run V with the kicker and the level block as netlists and the sequencer's cells from the kit's SPICE. The longest are the power-up bench with both ramps and both start states (16 runs, about 27 CPU minutes, up to 2.8 min a run), the frame on cell transistors at every corner and both REFIN ends (8 runs, about 22 CPU minutes, up to 3 min a run), the level-change bench on cells (hg, 8 runs, about 16 CPU minutes) and the wake bench (8 runs, about 15 CPU minutes). These four run the sequencer's cells, and the extracted cells with the drawn blocks added about 14 CPU minutes to the rows in all. On 2 cores the whole of CI should take about 60 min, inside the 120-minute limit.
+The macro's frame is 8 runs of the whole extracted macro, with the sequencer's cells as drawn, at about 32 CPU minutes in all and up to 4.6 min a run (run AA, read from the run folders' file times). The refbuf rows cost about 134 CPU minutes, against about 96 in run Y. Most of the rise is in the benches that run the sequencer's cells, which each took about half as long again a run (frame 33, power-up 32, hg 24 and wake 24 CPU minutes). Side by side, a wake at ss_cold on the re-routed sequencer took 178 s with its clkbuf_16 clock tree and 169 s with one held to clkbuf_8, so the clock buffers explain little of it, and the rest was not traced. On 2 cores the whole of CI should take about 90 min, inside the 120-minute limit.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Magic, Yosys, OpenROAD with the stock OpenROAD flow under `$FLOW_HOME` (sky130hd platform), the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and KLayout's Python module under `$PYTHON_EXE` for the layout picture. `.ci/run` installs the Python packages and checks for the rest.
+The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Magic, Yosys, OpenROAD with the stock OpenROAD flow under `$FLOW_HOME` (sky130hd platform), the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and KLayout's Python module for the layout pictures (under `$PYTHON_EXE`, and beside matplotlib under `python3` for the macro's picture with its block names). `.ci/run` installs the Python packages and checks for the rest.
 
 It also needs `signoff`, the sign-off command that judges the project against its locked limits. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
