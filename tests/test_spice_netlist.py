@@ -34,7 +34,7 @@ def capacitors(text):
 
 
 def test_one_capacitor_per_net(tmp_path):
-    result, output = write_netlist(tmp_path, "--spef", str(CASES / "routed.spef"))
+    result, output = write_netlist(tmp_path, "--spef", str(CASES / "routed_parasitics.txt"))
     assert result.returncode == 0, result.stderr
     text = output.read_text()
     assert len(capacitors(text)) == 13
@@ -43,7 +43,7 @@ def test_one_capacitor_per_net(tmp_path):
 
 
 def test_instances_follow_the_kit_pin_order(tmp_path):
-    result, output = write_netlist(tmp_path, "--spef", str(CASES / "routed.spef"))
+    result, output = write_netlist(tmp_path, "--spef", str(CASES / "routed_parasitics.txt"))
     assert result.returncode == 0, result.stderr
     lines = instances(output.read_text())
     assert len(lines) == 8
@@ -74,12 +74,12 @@ def test_lvs_netlist_has_no_capacitors(tmp_path):
     assert result.returncode == 0, result.stderr
     text = output.read_text()
     assert capacitors(text) == []
-    assert "routed.spef" not in text
+    assert "routed_parasitics.txt" not in text
     assert "absent.spef" not in text
 
 
 def test_lvs_netlist_keeps_the_instances(tmp_path):
-    with_wires, with_output = write_netlist(tmp_path, "--spef", str(CASES / "routed.spef"))
+    with_wires, with_output = write_netlist(tmp_path, "--spef", str(CASES / "routed_parasitics.txt"))
     assert with_wires.returncode == 0, with_wires.stderr
     expected = instances(with_output.read_text())
     result, output = write_netlist(tmp_path, "--no-parasitics")
