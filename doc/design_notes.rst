@@ -353,24 +353,24 @@ Every kit cell of the routed sequencer, and the co-simulation's buf_2 output buf
 Sequencer on a grid of its own
 ------------------------------
 
-The stock sky130hd grid gave the routed sequencer three met5 straps and its supply pins on met5, where an integrator's grid runs (design review, D3). flow/pdn.tcl now lays met1 follow-pin rails and vertical met4 straps 1.6 um wide, VDD at 7.5 and 27.9 um and VSS at 17.7 and 38.1 um from the die's left edge, and the straps are the block's supply pins. MAX_ROUTING_LAYER is met4, so no signal uses met5 either. The die is fixed at 46 by 65.28 um, with the core one row in from the top and bottom and six sites in from the sides (22 rows of 88 sites, 29 % used), and flow/pins.tcl puts every pin on the edge that faces the block it serves: the selects on top under the level block's ports, the string enable on the left, and CLK, HG, GSEL, READY, PD and KICK on the bottom.
+The stock sky130hd grid gave the routed sequencer three met5 straps and its supply pins on met5, where an integrator's grid runs (design review, D3). flow/pdn.tcl now lays met1 follow-pin rails and vertical met4 straps 1.6 um wide, VDD at 7.5 and 27.9 um and VSS at 17.7 and 38.1 um from the die's left edge, and the straps are the block's supply pins. MAX_ROUTING_LAYER is met4, so no signal uses met5 either. The die is fixed at 46 by 65.28 um, with the core one row in from the top and bottom and six sites in from the sides (22 rows of 88 sites, 29 % used by the routed cells, from the flow's report in run AA), and flow/pins.tcl puts every pin on the edge that faces the block it serves: the selects on top under the level block's ports, the string enable on the left, and CLK, HG, GSEL, READY, PD and KICK on the bottom.
 
 CORE_MARGIN went with CORE_UTILIZATION. The flow reads it only when it sizes the die from the utilisation, and its 2 um was there only for the stock grid's met5 straps (PDN-0185). flow/check.sh and ``make layout`` both stop on any met5 or via4 shape (layout/metals.py). The flow also writes refbuf_seq_lvs.spice, the routed netlist without its SPEF capacitors, which the macro's LVS reads.
 
 - After the re-route, clock-tree synthesis built its three clock buffers from clkbuf_16, where it used clkbuf_8 before. The cell list of signoff/refbuf.toml follows.
-- Magic's full rules found 24 licon.8a errors (poly overlap of a poly contact) in the sequencer's clkdlybuf4s15_1 cells, in the first DRC of the macro. The flow streams its final GDS from its own copy of the library, which draws that cell's poly differently from the kit's GDS. The kit's cell alone gives only the tap-distance and n-well tap errors that every tapless cell gives (a Magic run by hand, not kept). flow/run.sh now hands the flow the kit's GDS, and every cell of the final GDS then matches the kit's.
+- Magic's full rules found 24 licon.8a errors (poly overlap of a poly contact) in the sequencer's clkdlybuf4s15_1 cells, in the first DRC of the macro (``signoff run signoff/refbuf_macro.toml --only project,lock,drawn,goals`` while drawing, not kept). The flow streams its final GDS from its own copy of the library, which draws that cell's poly differently from the kit's GDS. The kit's cell alone gives only the tap-distance and n-well tap errors that every tapless cell gives (a Magic run by hand, not kept). flow/run.sh now hands the flow the kit's GDS, and every cell of the final GDS then matches the kit's.
 
 The setup slack is 76.86 ns at the slow Liberty and the hold slack 0.206 ns at the fast one, against 76.99 and 0.21 ns before, on the same hold path (sync[0] to sync[1]), with no routed violation (run AA).
 
 Drawn macro
 -----------
 
-layout/refbuf.tcl reads the GDS of the three drawn blocks and of the routed sequencer and places them in a 187 by 215.5 um outline (40,298 um2, against 31,545 um2 of blocks). The core sits on the right. The level block sits left of it with its INP level with the core's, so INP is one straight metal2 track 4.5 um long. The core's outline leaves a 64 by 58 um corner empty under its bias tracks, and the kicker fills it, so VBC, VBN, VBP and VBT each drop 36 to 58 um on metal2 beside the bias block into the kicker's left edge. The sequencer sits under the level block inside a p-tap ring, with an n-well ring on the two sides that face the level block and the core. Its selects run straight up into the level block, and KICK and PDI leave its bottom edge and run right under the core on metal3. REFOUT leaves INN beside the level block, runs along the core's top edge and comes down its right side to OUT.
+layout/refbuf.tcl reads the GDS of the three drawn blocks and of the routed sequencer and places them in a 187 by 215.5 um outline (40,298 um2 from the extracted layout in run AA, against 31,545 um2 of blocks from their outlines). The core sits on the right. The level block sits left of it with its INP level with the core's, so INP is one straight metal2 track 4.5 um long. The core's outline leaves a 64 by 58 um corner empty under its bias tracks, and the kicker fills it, so VBC, VBN, VBP and VBT each drop 36 to 58 um on metal2 (the track lengths that layout/refbuf.tcl draws) beside the bias block into the kicker's left edge. The sequencer sits under the level block inside a p-tap ring, with an n-well ring on the two sides that face the level block and the core. Its selects run straight up into the level block, and KICK and PDI leave its bottom edge and run right under the core on metal3. REFOUT leaves INN beside the level block, runs along the core's top edge and comes down its right side to OUT.
 
 REFIN, REFOUT and IBIAS enter on the top edge, and CLK, PD, HG, GSEL1, GSEL0 and READY on the bottom edge, under the sequencer except PD, which rises straight to the core's PD track. The supplies are six full-height met4 straps, the sequencer's four carried on past its die and a VSS and a VDD strap on the right, joined by metal1 bars along the bottom (VSS, over a substrate tap) and the top (VDD). Magic writes the LEF with every other metal under one obstruction a layer.
 
-- The router's pin wires start 0.34 um inside the die edge, and the first tracks ended 0.3 um in. CLK, HG, GSEL0, READY, KICK, three of the five selects and the string enable were open, and the first ``signoff extract signoff/refbuf_macro.toml`` found 373 nets in the layout against 364. The tracks now reach 1 um into the die.
-- With the tracks 0.8 um in, CLK's pin wire widens 0.835 um in, which left a 0.035 um notch (m2.2), and the string enable's 0.4 um track beside its 0.3 um pin wire left steps (m3.2). The tracks now reach past the widening, and the string enable's track has its pin wire's width.
+- The router's pin wires start 0.34 um inside the die edge, and the first tracks ended 0.3 um in. CLK, HG, GSEL0, READY, KICK, three of the five selects and the string enable were open, and the first ``signoff extract signoff/refbuf_macro.toml`` found 373 nets in the layout against 364 (a run while drawing, not kept). The tracks now reach 1 um into the die.
+- With the tracks 0.8 um in, CLK's pin wire widens 0.835 um in, which left a 0.035 um notch (m2.2), and the string enable's 0.4 um track beside its 0.3 um pin wire left steps (m3.2), both in the same first DRC of the macro, not kept. The tracks now reach past the widening, and the string enable's track has its pin wire's width.
 - IBIAS first rose 0.8 um from REFOUT's descent, beside it for 106 um. It now rises at the macro's right edge, with both right-hand supply straps between the two.
 
 The planted fault macro_vbn_on_vbp_track straps the kicker's VBN drop to the next track up, the core's VBP track, and the macro's LVS refuses it.

@@ -113,7 +113,7 @@ Other targets: `make flow` takes the sequencer through the stock OpenROAD flow i
 
 `.ci/run` on a fresh clone of commit e2856b4 with an empty HOME took 27 min 40 s of wall time on this machine's 8 cores (run AA), and ended SIGNOFF PASS for all five configurations. The refbuf configuration took 1116 s for its rows and 35 s for its nine faults, and the three drawn blocks' configurations under 20 s each, faults included. The macro's configuration took about 5 min: its DRC, LVS, extraction and LEF check about 20 s, its frame 282 s, and its fault 8 s. The rest went to the gm/ID sweeps, the OpenROAD flow, the Verilator builds, the layout, pytest and the sequencer's benches.
 
-The macro's frame is 8 runs of the whole extracted macro, with the sequencer's cells as drawn, at about 32 CPU minutes in all and up to 4.6 min a run (run AA, read from the run folders' file times). The refbuf rows cost about 134 CPU minutes, against about 96 in run Y. Most of the rise is in the benches that run the sequencer's cells, which each took about half as long again a run (frame 33, power-up 32, hg 24 and wake 24 CPU minutes). Side by side, a wake at ss_cold on the re-routed sequencer took 178 s with its clkbuf_16 clock tree and 169 s with one held to clkbuf_8, so the clock buffers explain little of it, and the rest was not traced. On 2 cores the whole of CI should take about 90 min, inside the 120-minute limit.
+The macro's frame is 8 runs of the whole extracted macro, with the sequencer's cells as drawn, at about 32 CPU minutes in all and up to 4.6 min a run (run AA, read from the run folders' file times). The refbuf rows cost about 134 CPU minutes, against about 96 in run Y. Most of the rise is in the benches that run the sequencer's cells, which each took about half as long again a run (frame 33, power-up 32, hg 24 and wake 24 CPU minutes). Side by side, a wake at ss_cold on the re-routed sequencer took 178 s with its clkbuf_16 clock tree and 169 s with one held to clkbuf_8 (two ``signoff sim signoff/refbuf.toml wake --corner ss_cold`` runs at once on extracted blocks and cells, the second in a scratch copy, not kept), so the clock buffers explain little of it, and the rest was not traced. On 2 cores the whole of CI should take about 90 min, inside the 120-minute limit, an estimate from run AA's CPU minutes that was not run.
 
 ## Tools
 
