@@ -39,7 +39,7 @@ CLK                         10                   MHz
 Load on REFOUT              5 pF behind 50 ohm
 ==========================  ===================  =====
 
-PD must be held high from the moment VDD starts to rise until VDD, IBIAS and CLK are valid. The buffered PD is the sequencer's only reset, so a power-up with PD low leaves KICK and READY undefined (both are X in RTL simulation). With PD held, the macro is held down from the first few hundred millivolts of supply. The PD path after the first inverter and every clamp and pull-up that acts during a ramp are lvt, and a MIM makes the buffered PD follow a fast ramp. Over 200 ns and 20 us ramps from 0.3 V, with every flop started at 0 or at 1, REFOUT stays under 45.4 mV and READY under 5.9 % of the supply once the supply has passed 0.6 V (run AA, power-up bench). The sequencer's own KICK pin is undefined below about 0.9 V, but the kicker's enable is gated by the buffered PD, so no leg conducts.
+PD must be held high from the moment VDD starts to rise until VDD, IBIAS and CLK are valid. The buffered PD is the sequencer's only reset, so a power-up with PD low leaves KICK and READY undefined (both are X in RTL simulation). The PD path after the first inverter and every clamp and pull-up that acts during a ramp are lvt, and a MIM makes the buffered PD follow a fast ramp. Over 200 ns and 20 us ramps from 0.3 V, with a bench current that follows the supply and every flop started at 0 or at 1, REFOUT stays under 45.4 mV and READY under 5.9 % of the supply once the supply has passed 0.6 V (run AA, power-up bench). A ramp from 0 V fails the 50 mV limit on REFOUT, and so does the full bench current flowing while the supply ramps (ss_cold, 200 ns from 0.3 V). At ss_cold a ramp from 0 V of 200 ns or less also fails the 10 % limit on READY. The sequencer's own KICK pin is undefined below about 0.9 V, but the kicker's enable is gated by the buffered PD, so no leg conducts.
 
 Operation
 ---------
@@ -128,7 +128,7 @@ Drawn level block: INP against k/8          <= 1        0.39        %      ss_ho
 Whole macro drawn: wake                     <= 2000     571.6       ns     ss_cold, 0.55 V      macro       AA
 ==========================================  ==========  ==========  =====  ===================  ==========  ===
 
-The power-up rows run at every corner with ramps of 200 ns and 20 us and every flop started at 0 and at 1 (ramp and start in the corner column). The kicked DC gain, not a row, is 70.19 dB worst, equal to the unkicked one (run AA), and 68.22 dB at ff, 1.62 V, 85 C, REFIN 0.3 V, a crossing of the ranges (run T of the design review).
+The power-up rows run at every corner with ramps of 200 ns and 20 us from 0.3 V, a bench current that follows the supply, and every flop started at 0 and at 1 (ramp and start in the corner column). A ramp from 0 V fails the 50 mV limit on REFOUT, and so does the full bench current flowing while the supply ramps (ss_cold, 200 ns from 0.3 V). At ss_cold a ramp from 0 V of 200 ns or less also fails the 10 % limit on READY. The kicked DC gain, not a row, is 70.19 dB worst, equal to the unkicked one (run AA), and 68.22 dB at ff, 1.62 V, 85 C, REFIN 0.3 V, a crossing of the ranges (run T of the design review).
 
 The noise figure is an estimate from ``.noise`` of the awake circuit, since ngspice has no periodic noise analysis. The offset is untrimmed. The sequencer's slack comes from OpenSTA on the routed netlist with its SPEF, one Liberty corner at a time (ss, -40 C, 1.60 V and ff, -40 C, 1.95 V), and the layout source there is the routed block, not the analog core.
 

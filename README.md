@@ -86,7 +86,7 @@ Every row of the specification and every own row is met at the locked corners, w
 | Drawn level block alone: INP slope against k/8, every code | within 1 % | 0.39 % | ss_hot | extracted |
 | Whole macro drawn: PD falling to settled and READY high | at most 2000 ns | 572 ns | ss_cold, REFIN 0.55 V | macro |
 
-The figures are from run AA, `bash .ci/run` on a fresh clone of commit e2856b4 on 2026-12-26, whose `signoff run` of signoff/refbuf.toml, signoff/refbuf_ota.toml, signoff/refbuf_kicker.toml, signoff/refbuf_level.toml and signoff/refbuf_macro.toml each ended SIGNOFF PASS with zero DRC errors and an LVS match for every drawn block and the macro. Cells means the extracted blocks with the routed sequencer on the kit's cell transistors, cosim the same with the sequencer in Verilator, and macro the whole drawn macro extracted, with the sequencer's cells as drawn in it. The power-up rows run with ramps of 200 ns and 20 us from 0.3 V and every flop started at 0 and at 1. doc/datasheet.rst gives every row with its corner, source and run, and the design review defines the runs.
+The figures are from run AA, `bash .ci/run` on a fresh clone of commit e2856b4 on 2026-12-26, whose `signoff run` of signoff/refbuf.toml, signoff/refbuf_ota.toml, signoff/refbuf_kicker.toml, signoff/refbuf_level.toml and signoff/refbuf_macro.toml each ended SIGNOFF PASS with zero DRC errors and an LVS match for every drawn block and the macro. Cells means the extracted blocks with the routed sequencer on the kit's cell transistors, cosim the same with the sequencer in Verilator, and macro the whole drawn macro extracted, with the sequencer's cells as drawn in it. The power-up rows run with ramps of 200 ns and 20 us from 0.3 V, a bench current that follows the supply, and every flop started at 0 and at 1. A ramp from 0 V fails the 50 mV limit on REFOUT, and so does the full bench current flowing while the supply ramps (ss_cold, 200 ns from 0.3 V). At ss_cold a ramp from 0 V of 200 ns or less also fails the 10 % limit on READY. doc/datasheet.rst gives every row with its corner, source and run, and the design review defines the runs.
 
 Outside the locked corners, at ss, 1.62 V, -40 C with low resistors and capacitors, REFOUT reaches 55.3 mV during the 200 ns ramp with PD held, above the 50 mV of its row. At ff, 1.62 V, 85 C the DC gain at 4/8 with REFIN 0.3 V is 49.8 dB, under the 54 dB of its row. Both come from run Z, `make crossings` at commit bc64aef with every analog block extracted, in which every other row held at the four crossings. Both stand in signoff/pending, and the design notes give the causes.
 
