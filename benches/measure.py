@@ -479,9 +479,22 @@ def bench_level_block(folder):
     return {"inp_wiring_ff": net_capacitance(folder / "cells.spice", "refbuf_level", ["INP"])["INP"] * 1e15}
 
 
+# The wakes after the first, in the hg deck's order, each with one HG change
+# and the CLK edge of the wake that must apply it, counted from the buffered
+# PD falling. The fixed count raises READY on the sixth.
+LATE_WAKES = (("ready_edge", 6), ("edge_before", 5))
+EDGE_CLEARANCE = 1e-9  # s, between the buffered PD falling and a CLK edge
+
+
 def bench_hg(folder):
-    """The wake into the second level, and the settling of every HG change from its CLK edge."""
-    names = ["time", "v(vdd_pin)", "v(pd)", "v(clk)", "v(hg)", "v(gsel1)", "v(gsel0)", "v(refout)", "v(ready)"]
+    """The wake into the second level, every HG change from its CLK edge, and wakes with a late HG change.
+
+    The first wake runs into 4/8 and then takes HG both ways at every code.
+    Each later wake takes one HG change late in the wake. REFOUT's distance
+    from its final value is judged from READY rising to the end of the wake.
+    """
+    names = ["time", "v(vdd_pin)", "v(pd)", "v(xrefbuf.pdi)", "v(clk)", "v(hg)", "v(gsel1)", "v(gsel0)", "v(refout)",
+             "v(ready)"]
     data = read_columns(folder / "hg.dat", names)
     time, refout, ready = data["time"], data["v(refout)"], data["v(ready)"]
     half = float(np.median(data["v(vdd_pin)"])) / 2
@@ -494,47 +507,95 @@ def bench_hg(folder):
         return 7 - (2 * bits[0] + bits[1])
 
     pd_falls = crossings(time, data["v(pd)"], half, -1)
-    if len(pd_falls) != 1 or crossings(time, data["v(pd)"], half, +1):
-        raise MeasureError("hg expects PD to fall once and stay low")
-    wake = pd_falls[0]
-    changes = sorted(crossings(time, data["v(hg)"], half, +1) + crossings(time, data["v(hg)"], half, -1))
+    pd_rises = crossings(time, data["v(pd)"], half, +1)
+    if len(pd_falls) != 1 + len(LATE_WAKES):
+        raise MeasureError(f"hg expects {1 + len(LATE_WAKES)} wakes, found {len(pd_falls)} falls of PD")
+    stops = [min([t for t in pd_rises if t > wake], default=end) for wake in pd_falls]
+    if any(stop > later for stop, later in zip(stops, pd_falls[1:])) or stops[-1] != end:
+        raise MeasureError("hg expects each wake to end as PD rises and the last to run to the end")
+    hg_changes = sorted(crossings(time, data["v(hg)"], half, +1) + crossings(time, data["v(hg)"], half, -1))
     clock_edges = crossings(time, data["v(clk)"], half, +1)
-    applied = []
-    for change in changes:
-        later = [t for t in clock_edges if t > change]
-        if not later:
-            raise MeasureError(f"no CLK edge applies the HG change at {change:g} s")
-        applied.append(later[0])
-    if not applied or applied[0] <= wake:
-        raise MeasureError("hg expects the macro to wake before HG first changes")
+    ready_rises = crossings(time, ready, half, +1)
+    ready_falls = crossings(time, ready, half, -1)
+
+    def wake_parts(wake, stop):
+        """The HG changes of one wake, each with the CLK edge that applies it, and READY's rise."""
+        changes = [t for t in hg_changes if wake < t < stop]
+        applied = []
+        for change in changes:
+            later = [t for t in clock_edges if change < t < stop]
+            if not later:
+                raise MeasureError(f"no CLK edge applies the HG change at {change:g} s")
+            applied.append(later[0])
+        rises = [t for t in ready_rises if wake < t < stop]
+        if not rises:
+            raise MeasureError(f"READY does not rise in the wake at {wake:g} s")
+        drops = len([t for t in ready_falls if rises[0] < t < stop])
+        return changes, applied, rises[0], drops
+
+    def ready_error(rise, stop):
+        window = (time >= rise) & (time <= stop)
+        return float(np.max(np.abs(refout[window] - float(np.interp(stop, time, refout))))) * 1e6
 
     # wake into the level that HG and GSEL hold at PD falling
-    rises = [t for t in crossings(time, ready, half, +1) if wake < t < applied[0]]
-    if not rises:
-        raise MeasureError("READY does not rise before the first HG change")
+    wake, stop = pd_falls[0], stops[0]
+    changes, applied, rise, drops = wake_parts(wake, stop)
+    if not applied or rise >= applied[0]:
+        raise MeasureError("hg expects READY to rise in the first wake before HG first changes")
     settled = wake + settle_time(time, refout, wake, applied[0])
     figures = {
         "wake_k": level(wake),
-        "wake_ns": (max(settled, rises[0]) - wake) * 1e9,
+        "wake_ns": (max(settled, rise) - wake) * 1e9,
         "wake_settle_ns": (settled - wake) * 1e9,
-        "ready_drops": len([t for t in crossings(time, ready, half, -1) if t > rises[0]]),
     }
+    ready_drops = drops
+    ready_errors = [ready_error(rise, applied[0])]
 
-    # every change, timed from the edge that applies it
+    # every change of the first wake, timed from the edge that applies it
     settle_ns = {}
     for k, (change, edge) in enumerate(zip(changes, applied)):
-        stop = applied[k + 1] if k + 1 < len(applied) else end
+        after_stop = applied[k + 1] if k + 1 < len(applied) else stop
         before, after = level(change - 1e-9), level(change + 1e-9)
         direction = "rise" if after < before else "fall"
         key = f"settle_ns_k{min(before, after)}_hg_{direction}"
         if key in settle_ns:
             raise MeasureError(f"hg changes twice between 8/8 and {min(before, after)}/8 with HG {direction}")
-        settle_ns[key] = settle_time(time, refout, edge, stop) * 1e9
+        settle_ns[key] = settle_time(time, refout, edge, after_stop) * 1e9
     expected = {f"settle_ns_k{k}_hg_{d}" for k in (4, 5, 6, 7) for d in ("rise", "fall")}
     if set(settle_ns) != expected:
         raise MeasureError(f"hg expects HG rising and falling at every code, found {sorted(settle_ns)}")
+
+    # later wakes, each with one HG change that lands late
+    late_wake_ns = []
+    buffered = crossings(time, data["v(xrefbuf.pdi)"], half, -1)
+    for (name, intended), wake, stop in zip(LATE_WAKES, pd_falls[1:], stops[1:]):
+        changes, applied, rise, drops = wake_parts(wake, stop)
+        if len(changes) != 1:
+            raise MeasureError(f"hg expects one HG change in the wake at {wake:g} s, found {len(changes)}")
+        edge = applied[0]
+        release = min([t for t in buffered if wake < t < stop], default=math.nan)
+        if not math.isfinite(release):
+            raise MeasureError(f"the buffered PD does not fall in the wake at {wake:g} s")
+        if min(abs(t - release) for t in clock_edges) < EDGE_CLEARANCE:
+            raise MeasureError(f"the buffered PD falls within {EDGE_CLEARANCE * 1e9:g} ns of a CLK edge at {release:g} s")
+        count = len([t for t in clock_edges if release < t <= edge])
+        if count != intended:
+            raise MeasureError(f"the HG change of the wake at {wake:g} s lands on edge {count}, expected {intended}")
+        settled = edge + settle_time(time, refout, edge, stop)
+        settle_ns[f"settle_ns_late_{name}"] = (settled - edge) * 1e9
+        figures[f"late_k_{name}"] = level(changes[0] + 1e-9)
+        figures[f"change_to_ready_ns_{name}"] = (rise - edge) * 1e9
+        figures[f"ready_error_uv_{name}"] = ready_error(rise, stop)
+        figures[f"wake_ns_{name}"] = (max(settled, rise) - wake) * 1e9
+        late_wake_ns.append(figures[f"wake_ns_{name}"])
+        ready_errors.append(figures[f"ready_error_uv_{name}"])
+        ready_drops += drops
+
     figures.update(settle_ns)
     figures["settle_ns"] = worst(settle_ns.values(), "max")
+    figures["late_wake_ns"] = worst(late_wake_ns, "max")
+    figures["ready_error_uv"] = worst(ready_errors, "max")
+    figures["ready_drops"] = ready_drops
     return figures
 
 

@@ -190,7 +190,7 @@ def plot_frame():
 def plot_hg(corner="ss_hot", vref=0.55):
     names = ["time", "v(pd)", "v(hg)", "v(gsel1)", "v(gsel0)", "v(refout)", "v(ready)"]
     data = read_columns(run_folder("hg", f"{corner}_vref_{vref}") / "hg.dat", names)
-    window = data["time"] > 1.1e-6
+    window = (data["time"] > 1.1e-6) & (data["time"] < 3.8e-6)  # the first wake's level changes
     time = data["time"][window] * 1e6
     fig = figure(4.0)
     analog = fig.add_subplot(2, 1, 1)

@@ -480,24 +480,41 @@ HG_SCHEDULE = [  # time of the HG or GSEL change, HG, GSEL code
     (1.22e-6, 0, 3), (1.42e-6, 0, 0), (1.52e-6, 1, 0), (1.82e-6, 0, 0), (2.02e-6, 0, 1), (2.12e-6, 1, 1),
     (2.42e-6, 0, 1), (2.62e-6, 0, 2), (2.72e-6, 1, 2), (3.02e-6, 0, 2), (3.22e-6, 0, 3), (3.32e-6, 1, 3),
 ]
+HG_PD = [(0.53e-6, 0), (3.72e-6, 1), (4.05e-6, 0), (5.02e-6, 1), (5.35e-6, 0)]  # time, PD
+HG_LATE = [(3.82e-6, 0), (4.52e-6, 1), (5.12e-6, 0), (5.72e-6, 1)]  # time, HG, asleep and late in a wake
+HG_END = 6.2e-6
 
 
-def synthetic_hg(tmp_path, tau=10e-9, slow=None, ready_drop=False, schedule=HG_SCHEDULE):
-    """A wake into 4/8 and every HG change, each settling with tau from the next CLK edge.
+def synthetic_hg(tmp_path, tau=10e-9, slow=None, ready_drop=False, schedule=HG_SCHEDULE, late=HG_LATE,
+                 late_tau=(40e-9, 40e-9), late_ready=(2, 2), pdi_lag=20e-9):
+    """A wake into 4/8, every HG change, then two wakes with HG rising late, as the hg deck runs them.
 
-    slow maps an index of the HG changes onto its own time constant.
+    Each change settles with tau from the next CLK edge. slow maps an index of
+    the first wake's HG changes onto its own time constant. The late changes
+    settle with late_tau, and READY rises late_ready periods after the edge
+    that applies each. REFOUT falls to 0 V and READY falls 5 ns after PD rises.
     """
-    time = np.arange(0, 3.7e-6, 0.5e-9)
+    time = np.arange(0, HG_END, 0.5e-9)
     vdd = np.full_like(time, 1.8)
     clk = np.where((time % 100e-9) < 50e-9, 1.8, 0.0)
-    pd = np.where(time < 0.53e-6, 1.8, 0.54)
+    pd = np.full_like(time, 1.8)
+    pdi = np.full_like(time, 1.8)
+    for at, value in HG_PD:
+        pd[time >= at] = 1.8 * value
+        pdi[time >= at + (pdi_lag if value == 0 else 0.0)] = 1.8 * value
+    pd = np.where(pd > 0.9, 1.8, 0.54)
     hg = np.full_like(time, 1.8)
     code = np.full_like(time, 3.0)
     for at, level, value in schedule:
         hg[time >= at] = 1.8 * level
         code[time >= at] = value
+    for at, level in late:
+        hg[time >= at] = 1.8 * level
     gsel1 = np.where(code >= 2, 1.8, 0.0)
     gsel0 = np.where(code % 2 == 1, 1.8, 0.0)
+
+    def edge_after(at):
+        return (math.floor(at / 100e-9) + 1) * 100e-9
 
     refin = 0.4
     refout = first_order(time, 0.53e-6, refin / 2, 40e-9)
@@ -506,16 +523,27 @@ def synthetic_hg(tmp_path, tau=10e-9, slow=None, ready_drop=False, schedule=HG_S
         new = refin * (7 - value) / 8 if level else refin
         if abs(new - target) < 1e-9:
             continue
-        edge = (math.floor(at / 100e-9) + 1) * 100e-9
         constant = (slow or {}).get(changes, tau)
+        edge = edge_after(at)
         refout = np.where(time < edge, refout, target + (new - target) * (1 - np.exp(-(time - edge) / constant)))
         target, changes = new, changes + 1
-    ready = np.where(time >= 1.1e-6, 1.8, 0.0)
+    ready = np.where((time >= 1.1e-6) & (time < 3.72e-6 + 5e-9), 1.8, 0.0)
     if ready_drop:
         ready[(time >= 2.0e-6) & (time < 2.05e-6)] = 0.0
 
-    lines = [" time v(vdd_pin) v(pd) v(clk) v(hg) v(gsel1) v(gsel0) v(refout) v(ready)"]
-    for row in zip(time, vdd, pd, clk, hg, gsel1, gsel0, refout, ready):
+    # the later wakes: REFIN until HG rises, then 4/8 from the edge that applies it
+    refout = np.where(time >= 3.72e-6 + 5e-9, 0.0, refout)
+    for (wake, stop), (rise, _), constant, periods in zip(((4.05e-6, 5.02e-6), (5.35e-6, HG_END)), late[1::2],
+                                                          late_tau, late_ready):
+        awake = (time >= wake) & (time < stop + 5e-9)
+        edge = edge_after(rise)
+        step = refin / 2 * (1 - np.exp(-np.clip(time - edge, 0, None) / constant))
+        level = first_order(time, wake, refin, 40e-9) - np.where(time >= edge, step, 0.0)
+        refout = np.where(awake, level, refout)
+        ready[(time >= edge + periods * 100e-9) & (time < stop + 5e-9)] = 1.8
+
+    lines = [" time v(vdd_pin) v(pd) v(xrefbuf.pdi) v(clk) v(hg) v(gsel1) v(gsel0) v(refout) v(ready)"]
+    for row in zip(time, vdd, pd, pdi, clk, hg, gsel1, gsel0, refout, ready):
         lines.append(" " + " ".join(f"{value:.12e}" for value in row))
     (tmp_path / "hg.dat").write_text("\n".join(lines) + "\n")
 
@@ -530,11 +558,58 @@ def test_hg_known_answer(tmp_path):
     # the 4/8 to 8/8 change is 0.2 V, the others 0.05 to 0.2 V
     assert figures["settle_ns_k4_hg_fall"] == pytest.approx(10 * math.log(200), rel=0.02)
     assert figures["settle_ns_k7_hg_rise"] == pytest.approx(10 * math.log(50), rel=0.02)
-    assert figures["settle_ns"] == pytest.approx(10 * math.log(200), rel=0.02)
+
+
+def test_hg_late_changes_known_answer(tmp_path):
+    synthetic_hg(tmp_path)
+    figures = measure.bench_hg(tmp_path)
+    for name, wake, edge in (("ready_edge", 4.05e-6, 4.6e-6), ("edge_before", 5.35e-6, 5.8e-6)):
+        assert figures[f"late_k_{name}"] == 4
+        assert figures[f"settle_ns_late_{name}"] == pytest.approx(40 * math.log(200), rel=0.02)
+        assert figures[f"change_to_ready_ns_{name}"] == pytest.approx(200, abs=1)
+        # 0.2 V less what decays in the two periods before READY
+        assert figures[f"ready_error_uv_{name}"] == pytest.approx(0.2 * math.exp(-5) * 1e6, rel=0.02)
+        assert figures[f"wake_ns_{name}"] == pytest.approx((edge - wake) * 1e9 + 40 * math.log(200), rel=0.01)
+    assert figures["late_wake_ns"] == pytest.approx(figures["wake_ns_ready_edge"])
+    assert figures["ready_error_uv"] == pytest.approx(0.2 * math.exp(-5) * 1e6, rel=0.02)
+    assert figures["settle_ns"] == pytest.approx(40 * math.log(200), rel=0.02)
+
+
+def test_hg_ready_on_the_changing_edge(tmp_path):
+    synthetic_hg(tmp_path, late_ready=(0, 2))
+    figures = measure.bench_hg(tmp_path)
+    assert figures["change_to_ready_ns_ready_edge"] == pytest.approx(0, abs=1)
+    assert figures["ready_error_uv_ready_edge"] == pytest.approx(0.2e6, rel=0.02)
+    assert figures["ready_error_uv"] == figures["ready_error_uv_ready_edge"]
+
+
+def test_hg_worst_late_wake_either_order(tmp_path):
+    synthetic_hg(tmp_path, late_tau=(40e-9, 50e-9))
+    later = measure.bench_hg(tmp_path)
+    assert later["ready_error_uv"] == pytest.approx(0.2 * math.exp(-200 / 50) * 1e6, rel=0.02)
+    assert later["ready_error_uv"] == later["ready_error_uv_edge_before"]
+    synthetic_hg(tmp_path, late_tau=(50e-9, 40e-9))
+    earlier = measure.bench_hg(tmp_path)
+    assert earlier["ready_error_uv"] == earlier["ready_error_uv_ready_edge"]
+    assert earlier["ready_error_uv"] == pytest.approx(later["ready_error_uv"], rel=0.02)
+
+
+def test_hg_late_change_on_the_wrong_edge(tmp_path):
+    # HG rises a period early in the first late wake, so its change lands on the fifth edge
+    late = [(3.82e-6, 0), (4.42e-6, 1), (5.12e-6, 0), (5.72e-6, 1)]
+    synthetic_hg(tmp_path, late=late)
+    with pytest.raises(measure.MeasureError, match="lands on edge 5, expected 6"):
+        measure.bench_hg(tmp_path)
+
+
+def test_hg_buffered_pd_beside_a_clock_edge(tmp_path):
+    synthetic_hg(tmp_path, pdi_lag=50e-9)  # the buffered PD falls at the first edge of the wake
+    with pytest.raises(measure.MeasureError, match="within 1 ns of a CLK edge"):
+        measure.bench_hg(tmp_path)
 
 
 def test_hg_worst_change_is_reported(tmp_path):
-    synthetic_hg(tmp_path, slow={5: 30e-9})  # the sixth change, HG rising to 5/8
+    synthetic_hg(tmp_path, slow={5: 30e-9}, late_tau=(5e-9, 5e-9))  # the sixth change, HG rising to 5/8
     figures = measure.bench_hg(tmp_path)
     assert figures["settle_ns_k5_hg_rise"] == pytest.approx(30 * math.log(150), rel=0.02)
     assert figures["settle_ns"] == figures["settle_ns_k5_hg_rise"]
@@ -548,6 +623,17 @@ def test_hg_ready_drop_is_counted(tmp_path):
 def test_hg_needs_every_code(tmp_path):
     synthetic_hg(tmp_path, schedule=[row for row in HG_SCHEDULE if row[0] < 2.7e-6])
     with pytest.raises(measure.MeasureError, match="every code"):
+        measure.bench_hg(tmp_path)
+
+
+def test_hg_needs_every_wake(tmp_path):
+    synthetic_hg(tmp_path)
+    path = tmp_path / "hg.dat"
+    lines = path.read_text().splitlines()
+    # cut the record before the last wake
+    kept = [line for line in lines[1:] if float(line.split()[0]) < 5.2e-6]
+    path.write_text("\n".join([lines[0]] + kept) + "\n")
+    with pytest.raises(measure.MeasureError, match="expects 3 wakes"):
         measure.bench_hg(tmp_path)
 
 

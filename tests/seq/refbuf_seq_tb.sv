@@ -56,6 +56,10 @@ module refbuf_seq_tb;
     int pd_falls_high = 0;
     int directed_steps = 0;
 
+    // READY against the level changes of its wake
+    int ready_early = 0;
+    realtime level_change_time = -1.0;
+
     // DESIGN AND MODEL
 
     refbuf_seq dut (
@@ -184,6 +188,31 @@ module refbuf_seq_tb;
             if (delay > ready_delay_max) ready_delay_max = delay;
             if (delay < READY_MIN || delay > READY_MAX) begin
                 fail($sformatf("ready rose %0.3f ns after PD", delay));
+            end
+        end
+    end
+
+    // READY AFTER A LEVEL CHANGE
+
+    // A level change takes more than one clock period to settle, so READY
+    // must rise two periods or more after the last change of its wake. The
+    // check waits half a nanosecond after READY rises so that a change on
+    // the same edge has been seen, whatever the order of the processes.
+    always @(level_select) begin
+        if (pd === 1'b0 && pd_fall_time >= 0.0) level_change_time = $realtime;
+    end
+
+    always @(posedge ready) begin
+        realtime rise;
+        realtime wake_start;
+        rise = $realtime;
+        wake_start = pd_fall_time;
+        #0.5;
+        if (wake_start >= 0.0 && level_change_time > wake_start && level_change_time <= rise &&
+            rise - level_change_time < 2.0 * PERIOD) begin
+            ready_early++;
+            if (ready_early <= REPORT_LIMIT) begin
+                $display("EARLY %0.3f ns: ready rose %0.3f ns after a level change", rise, rise - level_change_time);
             end
         end
     end
@@ -363,6 +392,7 @@ module refbuf_seq_tb;
         $display("pd_falls_with_hg_high = %0d", pd_falls_high);
         $display("codes_selected = %0d %0d %0d %0d",
                  code_selected[0], code_selected[1], code_selected[2], code_selected[3]);
+        $display("ready_early = %0d", ready_early);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish(0);
