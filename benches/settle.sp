@@ -1,5 +1,6 @@
 refbuf settling of a 0.25 V step each way, kicker off
 
+.param k=8
 
 * SUPPLIES AND BIAS
 vbench vdd 0 {vdd}
@@ -16,7 +17,10 @@ vkick kick_src 0 0
 rkick kick_src kick 100
 
 * CIRCUIT
-xota refin refout refout ibias pd pdi vbn vbp vbt vdd_pin 0 refbuf_ota
+* REFIN reaches the OTA through the level block's direct path, with the selects
+* as the sequencer drives them with HG low.
+.include "$ROOT/benches/level_select.spice"
+xota inp refout refout ibias pd pdi vbn vbp vbt vdd_pin 0 refbuf_ota
 xkicker kick pdi vbn ibias vbp vbt vdd_pin 0 refbuf_kicker
 
 * LOAD

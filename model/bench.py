@@ -163,7 +163,7 @@ def swing_curves(shares, admittances, levels, starts, names):
 def deck_text(source, header, netlist, nets, params=""):
     """A deck's text with the corner's header and cells included after its title."""
     lines = Path(source).read_text().splitlines()
-    body = "\n".join(lines[1:])
+    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
     for schematic, extracted in nets.items():
         body = body.replace(schematic, extracted)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", params, body, ""])
@@ -590,6 +590,8 @@ def main():
         "fall_ns": transistors["fall_ns"],
         "model_rise_ns": rise * 1e9,
         "model_fall_ns": fall * 1e9,
+        "rise_error_pct": 100 * errors[0],
+        "fall_error_pct": 100 * errors[1],
         "settle_error_pct": 100 * max(errors),
         "wake_high_ns": wake_high * 1e9,
         "wake_low_ns": wake_low * 1e9,
