@@ -506,8 +506,11 @@ def main():
         run_deck(folder, "noise", deck_text(ROOT / "model/noise.sp", header, netlist, nets))
         frequency, density = noise_density(folder / "noise_density.dat")
 
-        rise, rise_time, rise_out = model.settling(core_high, +STEP, WINDOW)
-        fall, fall_time, fall_out = model.settling(core_low, -STEP, WINDOW)
+        # Each step settles through the level block's direct path, taken at its final level.
+        level_high = level_at(folder, header, netlist, nets, HIGH)
+        level = level_at(folder, header, netlist, nets, LOW)
+        rise, rise_time, rise_out = model.settling(model.direct_path(core_high, level_high, HIGH), +STEP, WINDOW)
+        fall, fall_time, fall_out = model.settling(model.direct_path(core_low, level, LOW), -STEP, WINDOW)
 
         lag = model.pd_lag(wake.buffer)
         high_time, high_out = model.wake_response(core_high, wake, kick)
@@ -525,7 +528,6 @@ def main():
         noise = model.output_noise(frequency[band], density[band], model.closed_loop(core_low, frequency[band]))
 
         # SECOND LEVEL
-        level = level_at(folder, header, netlist, nets)
         taps = {source: source * model.tap_ratio(level, TAP) for source in (LOW, HIGH)}
         tap_cores = {source: core_at(folder, header, netlist, nets, taps[source]) for source in (LOW, HIGH)}
         direct_cores = {LOW: (core_low, op_low), HIGH: (core_high, op_high)}
@@ -615,6 +617,8 @@ def main():
         "out1_pf": core_high.c_out1 * 1e12,
         "out_pf": core_high.c_out * 1e12,
         "rz_kohm": core_high.r_zero / 1e3,
+        "direct_switch_ohm": 1 / float(level_high.direct(HIGH)),
+        "direct_inp_ff": level_high.c_direct * 1e15,
     }
     small = model.two_pole(core_high)
     slew = model.slew_rates(core_high)

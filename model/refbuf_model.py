@@ -790,6 +790,18 @@ def inp_source(level, k, source, direct, tap, foot):
     return float(voltage), float(resistance)
 
 
+def direct_path(core, level, source):
+    """The core behind the level block's direct path, as the sequencer sets it with HG low.
+
+    INP sees the source through the closed SELECT8 switch, taken at the
+    source's level, and carries the block's own capacitance beside the core's.
+    The foot is open, so the string carries no current.
+    """
+    capacitance = core.capacitance.copy()
+    capacitance[INP, INP] += level.c_direct
+    return replace(core, r_source=level.r_source + 1 / float(level.direct(source)), capacitance=capacitance)
+
+
 def level_phases(level, k, source, rising, close, open_at, foot):
     """INP's source through an HG change at tap k, as (start, voltage, resistance, capacitance) from the clock edge.
 

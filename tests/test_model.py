@@ -403,6 +403,22 @@ def test_source_rc_ahead_of_the_single_pole_follower():
     assert (model.settle_time(time, out) - 10e-9) * 1e9 == pytest.approx(621.36, rel=0.01)
 
 
+def test_direct_path_ahead_of_the_single_pole_follower():
+    core, _ = case_core("single_pole")
+    # The switch is 9 kOhm at 0.3 V and 4 kOhm at 0.55 V, behind the 1 kOhm
+    # source, and the block brings INP to 5 pF.
+    voltage = np.array([0.0, 0.3, 0.55, 1.0])
+    switch = model.Curve(voltage, 1 / np.array([9e3, 9e3, 4e3, 4e3]))
+    level = replace(level_case(c_direct=5e-12 - core.capacitance[model.INP, model.INP]), direct=switch)
+    low, high = model.direct_path(core, level, 0.3), model.direct_path(core, level, 0.55)
+    assert (low.r_source, high.r_source) == pytest.approx((10e3, 5e3), rel=1e-9)
+    assert low.capacitance[model.INP, model.INP] == pytest.approx(5e-12, rel=1e-9)
+    assert core.capacitance[model.INP, model.INP] < 1e-12
+    # 10 kOhm and 5 pF ahead of the loop's 100 ns, as in the driven case above
+    settle, _, _ = model.settling(low, 0.25, 1.2e-6)
+    assert settle * 1e9 == pytest.approx(621.36, rel=0.01)
+
+
 def test_source_response_and_input_admittance_of_the_single_pole_follower():
     core, _ = case_core("single_pole")
     capacitance = core.capacitance.copy()
