@@ -50,35 +50,6 @@ module refbuf_seq #(
         end
     end
 
-    // COUNTER
-
-    // The count stops at WAIT_END so that kick cannot return while ready
-    // is high.
-    logic [COUNT_BITS-1:0] count;
-    logic [COUNT_BITS-1:0] count_next;
-
-    assign count_next = (sync[1] && count != WAIT_END) ? count + 1'b1 : count;
-
-    // OUTPUTS
-
-    // The kick flop leaves reset high, so the kick starts as pd falls. It is
-    // gated by pd, so kick stays low in power-down.
-    logic kick_run;
-
-    always_ff @(posedge clk_run or posedge pd) begin
-        if (pd) begin
-            count    <= '0;
-            kick_run <= 1'b1;
-            ready    <= 1'b0;
-        end else begin
-            count    <= count_next;
-            kick_run <= count_next < KICK_END;
-            ready    <= count_next == WAIT_END;
-        end
-    end
-
-    assign kick = kick_run & ~pd;
-
     // LEVEL DECODE
 
     logic [4:0] level_code;
@@ -114,6 +85,43 @@ module refbuf_seq #(
             level_run <= sync[1] ? level_code : DIRECT;
         end
     end
+
+    // COUNTER
+
+    // The count stops at WAIT_END so that kick cannot return while ready
+    // is high. A level change that lands after the kick and before ready
+    // sends the count back to KICK_END, so that ready waits N_WAIT more
+    // edges, because a level change takes longer than a clock period to settle.
+    logic [COUNT_BITS-1:0] count;
+    logic [COUNT_BITS-1:0] count_next;
+    logic level_moves;
+    logic wait_restart;
+
+    // Both codes are one-hot, so they differ exactly when no bit is set in both.
+    assign level_moves  = sync[1] && !(|(level_code & level_run));
+    assign wait_restart = level_moves && count >= KICK_END && count != WAIT_END;
+    assign count_next = wait_restart ? KICK_END :
+                        (sync[1] && count != WAIT_END) ? count + 1'b1 : count;
+
+    // OUTPUTS
+
+    // The kick flop leaves reset high, so the kick starts as pd falls. It is
+    // gated by pd, so kick stays low in power-down.
+    logic kick_run;
+
+    always_ff @(posedge clk_run or posedge pd) begin
+        if (pd) begin
+            count    <= '0;
+            kick_run <= 1'b1;
+            ready    <= 1'b0;
+        end else begin
+            count    <= count_next;
+            kick_run <= count_next < KICK_END;
+            ready    <= count_next == WAIT_END;
+        end
+    end
+
+    assign kick = kick_run & ~pd;
 
     // Power-down also forces the direct path at the outputs, so that it does
     // not rest on the resets of the flops alone.

@@ -29,24 +29,30 @@ module refbuf_seq_model #(
         end
     end
 
-    assign kick  = !pd && edges < RELEASE_EDGE + N_KICK;
-    assign ready = !pd && edges >= RELEASE_EDGE + N_KICK + N_WAIT;
-
     // LEVEL
 
     // Levels in eighths of REFIN. The new level replaces the old one at a
-    // rising edge once the release is over.
+    // rising edge once the release is over. READY comes N_WAIT edges after
+    // the last level change that lands before it, and never before the
+    // fixed count.
     int level;
+    int level_next;
+    int change_edge;  // edge of the wake on which the level last changed before READY
+
+    always_comb level_next = (edges >= RELEASE_EDGE && hg) ? 7 - gsel : FULL;
 
     always @(posedge clk_run or posedge pd) begin
         if (pd) begin
             level <= FULL;
-        end else if (edges >= RELEASE_EDGE && hg) begin
-            level <= 7 - gsel;
+            change_edge <= 0;
         end else begin
-            level <= FULL;
+            level <= level_next;
+            if (level_next != level && !ready) change_edge <= edges + 1;
         end
     end
+
+    assign kick  = !pd && edges < RELEASE_EDGE + N_KICK;
+    assign ready = !pd && edges >= RELEASE_EDGE + N_KICK + N_WAIT && edges >= change_edge + N_WAIT;
 
     function automatic logic [4:0] select_of(input int eighths);
         return 5'b00001 << (FULL - eighths);

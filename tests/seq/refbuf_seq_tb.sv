@@ -8,8 +8,8 @@ module refbuf_seq_tb;
     localparam int EPISODES = 400;
     localparam int REPORT_LIMIT = 20;
 
-    // Ready rises 4.5 to 5.5 periods after PD falls, depending on the clock
-    // phase, and kick falls 2 periods earlier. With the clock high at PD fall
+    // Without a late level change, ready rises 4.5 to 5.5 periods after PD
+    // falls, depending on the clock phase. Kick falls 2 periods earlier. With the clock high at PD fall
     // the gated clock rises at once, which gives the earlier half.
     localparam realtime READY_MIN = 4.5 * PERIOD;
     localparam realtime READY_MAX = 5.5 * PERIOD;
@@ -58,6 +58,8 @@ module refbuf_seq_tb;
 
     // READY against the level changes of its wake
     int ready_early = 0;
+    int held_wakes = 0;      // READY held back by a late level change
+    int late_changes = 0;    // directed
     realtime level_change_time = -1.0;
 
     // DESIGN AND MODEL
@@ -177,27 +179,12 @@ module refbuf_seq_tb;
         end
     end
 
-    always @(posedge ready) begin
-        realtime delay;
-        if (pd_fall_time < 0.0) begin
-            fail("ready rose without a PD fall");
-        end else begin
-            delay = $realtime - pd_fall_time;
-            wakes++;
-            if (delay < ready_delay_min) ready_delay_min = delay;
-            if (delay > ready_delay_max) ready_delay_max = delay;
-            if (delay < READY_MIN || delay > READY_MAX) begin
-                fail($sformatf("ready rose %0.3f ns after PD", delay));
-            end
-        end
-    end
-
-    // READY AFTER A LEVEL CHANGE
-
-    // A level change takes more than one clock period to settle, so READY
-    // must rise two periods or more after the last change of its wake. The
-    // check waits half a nanosecond after READY rises so that a change on
-    // the same edge has been seen, whatever the order of the processes.
+    // READY rises 4.5 to 5.5 periods after PD falls, or two periods after
+    // the last level change of its wake where that is later. A level change
+    // takes more than one clock period to settle, so READY must never rise
+    // sooner than two periods after one. The check waits half a nanosecond
+    // after READY rises, so that a change on the same edge has been seen
+    // whatever the order of the processes.
     always @(level_select) begin
         if (pd === 1'b0 && pd_fall_time >= 0.0) level_change_time = $realtime;
     end
@@ -205,14 +192,34 @@ module refbuf_seq_tb;
     always @(posedge ready) begin
         realtime rise;
         realtime wake_start;
+        realtime delay;
+        realtime latest;
         rise = $realtime;
         wake_start = pd_fall_time;
         #0.5;
-        if (wake_start >= 0.0 && level_change_time > wake_start && level_change_time <= rise &&
-            rise - level_change_time < 2.0 * PERIOD) begin
-            ready_early++;
-            if (ready_early <= REPORT_LIMIT) begin
-                $display("EARLY %0.3f ns: ready rose %0.3f ns after a level change", rise, rise - level_change_time);
+        if (wake_start < 0.0) begin
+            fail("ready rose without a PD fall");
+        end else begin
+            delay = rise - wake_start;
+            latest = READY_MAX;
+            wakes++;
+            if (delay < ready_delay_min) ready_delay_min = delay;
+            if (delay > ready_delay_max) ready_delay_max = delay;
+            if (level_change_time > wake_start && level_change_time <= rise) begin
+                if (rise - level_change_time < 2.0 * PERIOD) begin
+                    ready_early++;
+                    if (ready_early <= REPORT_LIMIT) begin
+                        $display("EARLY %0.3f ns: ready rose %0.3f ns after a level change", rise,
+                                 rise - level_change_time);
+                    end
+                end
+                if (level_change_time - wake_start + 2.0 * PERIOD > READY_MAX) begin
+                    latest = level_change_time - wake_start + 2.0 * PERIOD;
+                    held_wakes++;
+                end
+            end
+            if (delay < READY_MIN || delay > latest + 0.001) begin
+                fail($sformatf("ready rose %0.3f ns after PD", delay));
             end
         end
     end
@@ -330,6 +337,30 @@ module refbuf_seq_tb;
         #20 set_pd(1'b0);   // clock high
         wait_ns(30 * PERIOD);
 
+        // DIRECTED LATE LEVEL CHANGES
+        // HG rises so that its change lands on the edge that would raise
+        // READY, and on the edge before. READY must follow two periods after
+        // the change, on the edge and not before it.
+        for (int early = 0; early < 2; early++) begin
+            set_pd(1'b1);
+            wait_ns(10 * PERIOD);
+            hg = 1'b0;
+            @(negedge clk);
+            #20 set_pd(1'b0);   // clock low, so the next rise is the first edge
+            repeat (5 - early) @(posedge clk);
+            #(LEVEL_DELAY) hg = 1'b1;
+            @(posedge clk);
+            #(2.0 * PERIOD - 1.0);
+            checks++;
+            if (ready !== 1'b0) fail("ready high sooner than two periods after a late level change");
+            #2.0;
+            checks++;
+            if (ready !== 1'b1) fail("ready low two periods after a late level change");
+            late_changes++;
+            wait_ns(10 * PERIOD);
+            step_level(1'b0, 2'b00);
+        end
+
         // DIRECTED LEVEL CHANGES
         // HG each way at every code
         for (int code = 0; code < 4; code++) begin
@@ -376,7 +407,7 @@ module refbuf_seq_tb;
             if (code_selected[code] == 0) fail($sformatf("code %0d was never selected", code));
         end
         if (hg_rises == 0 || hg_falls == 0 || gsel_changes_high == 0 ||
-            pd_rises_high == 0 || pd_falls_high == 0) begin
+            pd_rises_high == 0 || pd_falls_high == 0 || held_wakes == 0 || late_changes != 2) begin
             fail("a kind of level change was never exercised");
         end
 
@@ -392,6 +423,8 @@ module refbuf_seq_tb;
         $display("pd_falls_with_hg_high = %0d", pd_falls_high);
         $display("codes_selected = %0d %0d %0d %0d",
                  code_selected[0], code_selected[1], code_selected[2], code_selected[3]);
+        $display("late_level_changes = %0d", late_changes);
+        $display("wakes_held_by_a_level_change = %0d", held_wakes);
         $display("ready_early = %0d", ready_early);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
