@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met so far, with its cause and its fix. Runs A to E, K, L and M are those of the design review, and run N is ``signoff sim signoff/refbuf.toml model --corner tt`` on a copy with the second circuit fault applied (not kept). Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core and run G is ``make crossings``, both at commit 31e645a. Runs O, Q and T are those of the design review (the wake and power-up repairs), and run T replaces run G for the core. Run V is ``signoff run signoff/refbuf.toml`` with the second reference level (commit 6457a34), and runs Y and Z are those of the design review with the kicker and the level block drawn. Run I is ``signoff run signoff/refbuf.toml`` on the first drawn core (commit b4cdf26), and run J the same on the schematic just before the core was drawn (commit 02d5f10). Runs A, B, C, H and J are on the schematic, and runs D to G, I, O, Q and T on the extracted core. Figures marked P come from prototype decks run by hand in ngspice at the locked corners, outside the project, and were not kept. Those marked D come from single-device or single-inverter DC runs of the same kind. The pd figure before the lvt fix is from ``signoff sim signoff/refbuf.toml pd --corner ff_hot`` on the design of that time.
+Each design failure met so far, with its cause and its fix. Runs A to E, K, L and M are those of the design review, and run N is ``signoff sim signoff/refbuf.toml model --corner tt`` on a copy with the second circuit fault applied (not kept). Run F is ``signoff sim signoff/refbuf.toml offset --corner ss_cold --samples 300`` on the extracted core and run G is ``make crossings``, both at commit 31e645a. Runs O, Q and T are those of the design review (the wake and power-up repairs), and run T replaces run G for the core. Run V is ``signoff run signoff/refbuf.toml`` with the second reference level (commit 6457a34), runs Y and Z are those of the design review with the kicker and the level block drawn, and runs AA to AD those of the design review with the whole macro drawn. Run I is ``signoff run signoff/refbuf.toml`` on the first drawn core (commit b4cdf26), and run J the same on the schematic just before the core was drawn (commit 02d5f10). Runs A, B, C, H and J are on the schematic, and runs D to G, I, O, Q and T on the extracted core. Figures marked P come from prototype decks run by hand in ngspice at the locked corners, outside the project, and were not kept. Those marked D come from single-device or single-inverter DC runs of the same kind. The pd figure before the lvt fix is from ``signoff sim signoff/refbuf.toml pd --corner ff_hot`` on the design of that time.
 
 Loop polarity of the first prototype
 ------------------------------------
@@ -353,19 +353,19 @@ Every kit cell of the routed sequencer, and the co-simulation's buf_2 output buf
 Sequencer on a grid of its own
 ------------------------------
 
-The stock sky130hd grid gave the routed sequencer three met5 straps and its supply pins on met5, where an integrator's grid runs (design review, D3). flow/pdn.tcl now lays met1 follow-pin rails and vertical met4 straps 1.6 um wide, VDD at 7.5 and 27.9 um and VSS at 17.7 and 38.1 um from the die's left edge, and the straps are the block's supply pins. MAX_ROUTING_LAYER is met4, so no signal uses met5 either. The die is fixed at 46 by 65.28 um, with the core one row in from the top and bottom and six sites in from the sides (22 rows of 88 sites, 29 % used by the routed cells, from the flow's report in run AA), and flow/pins.tcl puts every pin on the edge that faces the block it serves: the selects on top under the level block's ports, the string enable on the left, and CLK, HG, GSEL, READY, PD and KICK on the bottom.
+The stock sky130hd grid gave the routed sequencer three met5 straps and its supply pins on met5, where an integrator's grid runs (design review, D3). flow/pdn.tcl now lays met1 follow-pin rails and vertical met4 straps 1.6 um wide, VDD at 7.5 and 27.9 um and VSS at 17.7 and 38.1 um from the die's left edge, and the straps are the block's supply pins. MAX_ROUTING_LAYER is met4, so no signal uses met5 either. The die is fixed at 46 by 65.28 um, with the core one row in from the top and bottom and six sites in from the sides (22 rows of 88 sites, 33 % used by the routed cells, from the flow's report in run AD), and flow/pins.tcl puts every pin on the edge that faces the block it serves: the selects on top under the level block's ports, the string enable on the left, and CLK, HG, GSEL, READY, PD and KICK on the bottom.
 
 CORE_MARGIN went with CORE_UTILIZATION. The flow reads it only when it sizes the die from the utilisation, and its 2 um was there only for the stock grid's met5 straps (PDN-0185). flow/check.sh and ``make layout`` both stop on any met5 or via4 shape (layout/metals.py). The flow also writes refbuf_seq_lvs.spice, the routed netlist without its SPEF capacitors, which the macro's LVS reads.
 
 - After the re-route, clock-tree synthesis built its three clock buffers from clkbuf_16, where it used clkbuf_8 before. The cell list of signoff/refbuf.toml follows.
 - Magic's full rules found 24 licon.8a errors (poly overlap of a poly contact) in the sequencer's clkdlybuf4s15_1 cells, in the first DRC of the macro (``signoff run signoff/refbuf_macro.toml --only project,lock,drawn,goals`` while drawing, not kept). The flow streams its final GDS from its own copy of the library, which draws that cell's poly differently from the kit's GDS. The kit's cell alone gives only the tap-distance and n-well tap errors that every tapless cell gives (a Magic run by hand, not kept). flow/run.sh now hands the flow the kit's GDS, and every cell of the final GDS then matches the kit's.
 
-The setup slack is 76.86 ns at the slow Liberty and the hold slack 0.206 ns at the fast one, against 76.99 and 0.21 ns before, on the same hold path (sync[0] to sync[1]), with no routed violation (run AA).
+With the restart of the wait count (Level change late in a wake, below) the setup slack is 75.90 ns at the slow Liberty and the hold slack 0.2065 ns at the fast one, on the same hold path (sync[0] to sync[1]) as before the re-route, with no routed violation (run AD).
 
 Drawn macro
 -----------
 
-layout/refbuf.tcl reads the GDS of the three drawn blocks and of the routed sequencer and places them in a 187 by 215.5 um outline (40,298 um2 from the extracted layout in run AA, against 31,545 um2 of blocks from their outlines). The core sits on the right. The level block sits left of it with its INP level with the core's, so INP is one straight metal2 track 4.5 um long. The core's outline leaves a 64 by 58 um corner empty under its bias tracks, and the kicker fills it, so VBC, VBN, VBP and VBT each drop 36 to 58 um on metal2 (the track lengths that layout/refbuf.tcl draws) beside the bias block into the kicker's left edge. The sequencer sits under the level block inside a p-tap ring, with an n-well ring on the two sides that face the level block and the core. Its selects run straight up into the level block, and KICK and PDI leave its bottom edge and run right under the core on metal3. REFOUT leaves INN beside the level block, runs along the core's top edge and comes down its right side to OUT.
+layout/refbuf.tcl reads the GDS of the three drawn blocks and of the routed sequencer and places them in a 187 by 215.5 um outline (40,298 um2 from the extracted layout in run AD, against 31,545 um2 of blocks from their outlines). The core sits on the right. The level block sits left of it with its INP level with the core's, so INP is one straight metal2 track 4.5 um long. The core's outline leaves a 64 by 58 um corner empty under its bias tracks, and the kicker fills it, so VBC, VBN, VBP and VBT each drop 36 to 58 um on metal2 (the track lengths that layout/refbuf.tcl draws) beside the bias block into the kicker's left edge. The sequencer sits under the level block inside a p-tap ring, with an n-well ring on the two sides that face the level block and the core. Its selects run straight up into the level block, and KICK and PDI leave its bottom edge and run right under the core on metal3. REFOUT leaves INN beside the level block, runs along the core's top edge and comes down its right side to OUT.
 
 REFIN, REFOUT and IBIAS enter on the top edge, and CLK, PD, HG, GSEL1, GSEL0 and READY on the bottom edge, under the sequencer except PD, which rises straight to the core's PD track. The supplies are six full-height met4 straps, the sequencer's four carried on past its die and a VSS and a VDD strap on the right, joined by metal1 bars along the bottom (VSS, over a substrate tap) and the top (VDD). Magic writes the LEF with every other metal under one obstruction a layer.
 
@@ -374,3 +374,22 @@ REFIN, REFOUT and IBIAS enter on the top edge, and CLK, PD, HG, GSEL1, GSEL0 and
 - IBIAS first rose 0.8 um from REFOUT's descent, beside it for 106 um. It now rises at the macro's right edge, with both right-hand supply straps between the two.
 
 The planted fault macro_vbn_on_vbp_track straps the kicker's VBN drop to the next track up, the core's VBP track, and the macro's LVS refuses it.
+
+Level change late in a wake
+---------------------------
+
+The sequencer first raised READY on its fixed count from the release of its reset, whatever the level did. HG that rose just before the sixth edge of a wake, the one that raised READY, put the change on READY's own edge, and READY rose as REFOUT started its step: 273.9 to 275.5 mV from the new level with REFIN at 0.55 V at the four corners (run AB). With the change one edge earlier REFOUT was still 2.2 mV off at ss_hot, because a level change takes up to 112.8 ns. Nothing in the specification or the datasheet asks HG to hold still during a wake. The hg bench had woken only into 4/8 with HG already high, and the sequencer bench compared READY with a reference model that had the same fixed count, so neither saw it.
+
+A level change that lands after the kick and before READY now sends the wait count back to its start, so READY rises two edges after the last such change. The kick keeps its clocked count, READY keeps its fixed count when the level holds, and a change once READY is high still leaves READY alone. In the hg bench READY now rises 200.7 to 201.8 ns after the edge of the late change, and in every wake of the hg bench REFOUT stays within 155.6 uV of its final value from READY on (run AD, ff_hot, in the wake into 4/8), against 1000 uV. The late wakes take 750.5 to 751.6 ns from PD falling to READY.
+
+- The late wakes need the change on the edge meant for it at every corner, but the buffered PD lags the pin by 2.4 ns at ff_hot and 47 ns at ss_cold (run AB). PD falls as CLK does, so that the buffered PD falls inside the low phase at every corner and the next rising edge is the first of the wake. The measurement counts the edges from the buffered PD and fails if the change lands on another edge, or if the buffered PD falls within 1 ns of a clock edge.
+- Written as a comparison of the two 5-bit level codes, the restart took the routed block from 56 to 84 cells, with 19 cell types new to it (``make flow``, not kept). Both codes are one-hot, so they differ exactly when no bit is set in both, and written so the block has 68 cells and 14 new types. The die stays 46 by 65.28 um, now 33 % used, and the macro keeps its outline.
+- The two late wakes add 2.5 us to the hg bench's record. In run AD its 8 runs took 129 CPU minutes, against 24 in run AA, part of which is this machine running slower than then (the README's CI time).
+- A planted fault, seq_ready_ignores_level, takes the restart out again. The sequencer bench then counts 84 early READY rises and 766 failures against the reference model.
+
+Model through the level block's direct path
+-------------------------------------------
+
+The settle deck first drove INP from REFIN behind 1 kOhm alone, while in the macro REFIN passes the level block's direct switch. With the block in the path the rising step at ff_hot settles in 66.28 ns (runs AC and AD), against 49.87 ns without it (run AA), because the switch and the block's capacitance at INP raise the overshoot to 1.20 mV (run AD), just outside the 1 mV band, and the last exit from the band moves out by 16 ns. The model, still fed the 1 kOhm source alone, gave 50.37 ns, 24.0 % off (run AC). At the other corners and on the falling step it stayed within 4.7 %.
+
+The model's steps now see the source through the closed SELECT8 switch, taken at the step's final level, with the block's own capacitance at INP in that state, both from the model bench's runs of the block and its switch replica at the same corner. Over the corners the switch is 571 to 1,621 ohm at REFIN 0.55 V and the block adds 24 to 37 fF at INP, and the model is within 1.6 % of the extracted settling at every corner, 65.22 against 66.28 ns rising at ff_hot (run AD). The circuit is unchanged, and both step rows hold with the block in the path.

@@ -30,7 +30,13 @@ Run AA is on 2026-12-26, with the whole macro drawn.
 
 - Run AA is ``bash .ci/run`` on a fresh clone of commit e2856b4 with an empty HOME. Its ``signoff run`` of signoff/refbuf.toml, signoff/refbuf_ota.toml, signoff/refbuf_kicker.toml, signoff/refbuf_level.toml and signoff/refbuf_macro.toml each ended SIGNOFF PASS, and the figures named run AA come from those five runs.
 
-Runs A, B, C and H are on the schematic, runs D, E, K, O, Q, T, V and X on the extracted core, runs Y and Z on every analog block extracted, and run AA on every analog block and the whole macro extracted, with the sequencer's kit cells extracted from their layouts. Runs F (300-sample offset on the extracted core) and G (``make crossings``) are described in the design notes.
+Runs AB to AD are on 2026-12-26, for the two findings on the landed macro at the end of this page.
+
+- Run AB is ``signoff sim signoff/refbuf.toml hg`` at each locked corner at commit 7cb83b4, where the hg bench first took the wakes with a late level change, before the sequencer was mended.
+- Run AC is ``signoff sim signoff/refbuf.toml model`` at each locked corner at commit 958eb2f, where the settle deck first took the level block, before the model was mended.
+- Run AD is ``bash .ci/run`` on a fresh clone of commit 87b50e2 with an empty HOME. Its ``signoff run`` of signoff/refbuf.toml, signoff/refbuf_ota.toml, signoff/refbuf_kicker.toml, signoff/refbuf_level.toml and signoff/refbuf_macro.toml each ended SIGNOFF PASS, and the figures named run AD come from those five runs.
+
+Runs A, B, C and H are on the schematic, runs D, E, K, O, Q, T, V and X on the extracted core, runs Y, Z, AB and AC on every analog block extracted, and runs AA and AD on every analog block and the whole macro extracted, with the sequencer's kit cells extracted from their layouts. Runs F (300-sample offset on the extracted core) and G (``make crossings``) are described in the design notes.
 
 Findings on the plan
 --------------------
@@ -364,3 +370,28 @@ The review of the landed second level (R11 to R13) read the design at commit 481
 
 Minor items of the plan's review: each block has its own layout target (``make layout-ota``, ``make layout-kicker``, ``make layout-level``), so a redraw keeps the other blocks' GDS, and ``make signoff-schematic`` swaps every drawn block, and the sequencer's extracted kit cells, back to their netlists. The CI estimate for the views configuration belongs to the views.
 
+
+Findings on the landed macro
+----------------------------
+
+Two faults were found after run AA, each by a case that no bench had run. Runs AB and AC show them, and run AD covers the repairs (definitions at the top of this page).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - HG landing on READY's edge, or the edge before, left REFOUT 275 or 2.2 mV off at READY (run AB).
+     - serious
+     - A late level change restarts the wait count.
+     - level_ready_settled: 155.6 uV worst (run AD).
+   * - L2
+     - Through the level block's direct switch, the model missed the rising step at ff_hot by 24 % (run AC).
+     - serious
+     - The model's steps carry the switch and the block's INP capacitance.
+     - model_settle: 1.60 % worst (run AD).

@@ -15,7 +15,7 @@ from benches.measure import MeasureError, read_columns, read_loop  # noqa: E402
 RUNS = ROOT / "build" / "signoff" / "refbuf" / "spec"
 OUT = ROOT / "doc" / "img"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-NOTE = "extracted core, signoff run signoff/refbuf.toml; made by make plots"
+NOTE = "extracted blocks, signoff run signoff/refbuf.toml; made by make plots"
 
 
 def run_folder(bench, name):
@@ -102,7 +102,7 @@ def plot_model():
             axes.plot(model["time"][keep] * 1e9, model[column][keep], color=color, lw=1, ls="--")
         axes.set_ylabel(f"REFOUT, {name} (V)")
         if row == 0:
-            axes.set_title("Extracted core (solid) and model (dashed), each corner", fontsize=9)
+            axes.set_title("Extracted blocks (solid) and model (dashed), each corner", fontsize=9)
             axes.legend(fontsize=6, ncol=4)
     axes.set_xlabel("time after the step (ns)")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
@@ -190,7 +190,7 @@ def plot_frame():
 def plot_hg(corner="ss_hot", vref=0.55):
     names = ["time", "v(pd)", "v(hg)", "v(gsel1)", "v(gsel0)", "v(refout)", "v(ready)"]
     data = read_columns(run_folder("hg", f"{corner}_vref_{vref}") / "hg.dat", names)
-    window = (data["time"] > 1.1e-6) & (data["time"] < 3.8e-6)  # the first wake's level changes
+    window = (data["time"] > 1.1e-6) & (data["time"] < 3.7e-6)  # the first wake's level changes
     time = data["time"][window] * 1e6
     fig = figure(4.0)
     analog = fig.add_subplot(2, 1, 1)
