@@ -180,7 +180,7 @@ ss_hot     79.95   81.07   70.00   70.15   1.4    232.2   223.7   10.0   456-556
 ff_hot     66.28   65.22   71.27   71.45   1.6    201.7   204.8   2.2    452-552  1.14    107.2   11.40
 =========  ======  ======  ======  ======  =====  ======  ======  =====  =======  ======  ======  ======
 
-Times are in ns, errors in %, the offset sigma in mV, the output noise from 1 Hz to 10 MHz in uVrms and GBW in MHz (REFIN 0.55 V). Rise, fall and wake are the extracted blocks', from the model bench's own runs of the settle deck, in which REFIN passes the level block's direct path, and of a wake deck with a 300 ns kick and REFIN 0.55 V (run AD), and the error is the worse of the two steps, or of the two REFIN levels for the wake (the wake columns show 0.55 V). READY is the model's window after PD falls. The direct switch is 571 to 1,621 ohm at REFIN 0.55 V and the block adds 24 to 37 fF at INP, over the corners (run AD, model bench). The noise bench gives 91.6 uVrms at tt against the model's 92.2 (both run AD, extracted), and the 300-sample offset run 1.17 mV (run F, extracted) against the model's 1.15 mV.
+Times are in ns, errors in %, the offset sigma in mV, the output noise from 1 Hz to 10 MHz in uVrms and GBW in MHz (REFIN 0.55 V). Rise, fall and wake are the extracted blocks', from the model bench's own runs of the settle deck, in which REFIN passes the level block's direct path, and of a wake deck with a 300 ns kick and REFIN 0.55 V (run AD), and the error is the worse of the two steps, or of the two REFIN levels for the wake (the wake columns show 0.55 V). READY is the model's window after PD falls. The direct switch is 571 to 1,621 ohm at REFIN 0.55 V, from its replica, and the extracted block adds 24 to 37 fF at INP, over the corners (run AD, model bench). The noise bench gives 91.6 uVrms at tt against the model's 92.2 (both run AD, extracted), and the 300-sample offset run 1.17 mV (run F, extracted) against the model's 1.15 mV.
 
 For the second level the model adds the string, the foot and the mux switches from replicas at the corner, INP's capacitance from an AC run, and the switch timing from the gates in its own transistor run. INP follows its source through each switch state of a level change, and the core's equations carry the step. The tap's noise, 4kT R_tap through the closed loop, is added to the OTA's own. Each input device's channel capacitances follow its own state, because a device that turns off in a large step stops coupling the tail into INP.
 

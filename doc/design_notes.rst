@@ -392,4 +392,4 @@ Model through the level block's direct path
 
 The settle deck first drove INP from REFIN behind 1 kOhm alone, while in the macro REFIN passes the level block's direct switch. With the block in the path the rising step at ff_hot settles in 66.28 ns (runs AC and AD), against 49.87 ns without it (run AA), because the switch and the block's capacitance at INP raise the overshoot to 1.20 mV (run AD), just outside the 1 mV band, and the last exit from the band moves out by 16 ns. The model, still fed the 1 kOhm source alone, gave 50.37 ns, 24.0 % off (run AC). At the other corners and on the falling step it stayed within 4.7 %.
 
-The model's steps now see the source through the closed SELECT8 switch, taken at the step's final level, with the block's own capacitance at INP in that state, both from the model bench's runs of the block and its switch replica at the same corner. Over the corners the switch is 571 to 1,621 ohm at REFIN 0.55 V and the block adds 24 to 37 fF at INP, and the model is within 1.6 % of the extracted settling at every corner, 65.22 against 66.28 ns rising at ff_hot (run AD). The circuit is unchanged, and both step rows hold with the block in the path.
+The model's steps now see the source through the closed SELECT8 switch, taken at the step's final level, with the block's own capacitance at INP in that state, both from the model bench's runs of the block and its switch replica at the same corner. Over the corners the switch replica is 571 to 1,621 ohm at REFIN 0.55 V and the extracted block adds 24 to 37 fF at INP, and the model is within 1.6 % of the extracted settling at every corner, 65.22 against 66.28 ns rising at ff_hot (run AD). The circuit is unchanged, and both step rows hold with the block in the path.
