@@ -380,12 +380,13 @@ Level change late in a wake
 
 The sequencer first raised READY on its fixed count from the release of its reset, whatever the level did. HG that rose just before the sixth edge of a wake, the one that raised READY, put the change on READY's own edge, and READY rose as REFOUT started its step: 273.9 to 275.5 mV from the new level with REFIN at 0.55 V at the four corners (run AB). With the change one edge earlier REFOUT was still 2.2 mV off at ss_hot, because a level change takes up to 112.8 ns. Nothing in the specification or the datasheet asks HG to hold still during a wake. The hg bench had woken only into 4/8 with HG already high, and the sequencer bench compared READY with a reference model that had the same fixed count, so neither saw it.
 
-A level change that lands after the kick and before READY now sends the wait count back to its start, so READY rises two edges after the last such change. The kick keeps its clocked count, READY keeps its fixed count when the level holds, and a change once READY is high still leaves READY alone. In the hg bench READY now rises 200.7 to 201.8 ns after the edge of the late change, and in every wake of the hg bench REFOUT stays within 155.6 uV of its final value from READY on (run AD, ff_hot, in the wake into 4/8), against 1000 uV. The late wakes take 750.5 to 751.6 ns from PD falling to READY.
+A level change that lands after the kick and before READY now sends the wait count back to its start, so READY rises two edges after the last such change. The kick keeps its clocked count, READY keeps its fixed count when the level holds, and a change once READY is high still leaves READY alone. In the hg bench READY now rises 200.7 to 201.8 ns after the edge of the late change (run AD, cells), and in every wake of the hg bench REFOUT stays within 155.6 uV of its final value from READY on (run AD, ff_hot, in the wake into 4/8), against 1000 uV. The late wakes take 750.5 to 751.6 ns from PD falling to READY.
 
 - The late wakes need the change on the edge meant for it at every corner, but the buffered PD lags the pin by 2.4 ns at ff_hot and 47 ns at ss_cold (run AB). PD falls as CLK does, so that the buffered PD falls inside the low phase at every corner and the next rising edge is the first of the wake. The measurement counts the edges from the buffered PD and fails if the change lands on another edge, or if the buffered PD falls within 1 ns of a clock edge.
-- Written as a comparison of the two 5-bit level codes, the restart took the routed block from 56 to 84 cells, with 19 cell types new to it (``make flow``, not kept). Both codes are one-hot, so they differ exactly when no bit is set in both, and written so the block has 68 cells and 14 new types. The die stays 46 by 65.28 um, now 33 % used, and the macro keeps its outline.
+- Written as a comparison of the two 5-bit level codes, the restart took the routed block from 56 to 84 cells, with 19 cell types new to it (``make flow``, not kept). Both codes are one-hot, so they differ exactly when no bit is set in both, and written so the block has 68 cells and 14 new types. The die stays 46 by 65.28 um, now 33 % used (the flow's report in run AD), and the macro keeps its outline.
 - The two late wakes add 2.5 us to the hg bench's record. In run AD its 8 runs took 129 CPU minutes, against 24 in run AA, part of which is this machine running slower than then (the README's CI time).
-- A planted fault, seq_ready_ignores_level, takes the restart out again. The sequencer bench then counts 84 early READY rises and 766 failures against the reference model.
+- The first cut of the hg measurement refused every record, because its check that each wake ends before the next one starts was written the wrong way round. Its synthetic test in tests/test_measure.py failed on it before any bench run, and the check was turned round.
+- A planted fault, seq_ready_ignores_level, takes the restart out again. The sequencer bench then counts 84 early READY rises and 766 failures against the reference model (Icarus, on a patched copy by hand, not kept), and signoff's fault check catches it in run AD.
 
 Model through the level block's direct path
 -------------------------------------------
